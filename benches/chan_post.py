@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Figures of the chan bench from the waveforms that benches/chan.sp writes (chan.txt).
+
+Definitions (the carrier's rising edges, at half the supply on car, cut the run into periods):
+  A_k          demodulated output pulse area of period k: the integral of V(outp) - V(outn) times
+               +1 while car is high and -1 while it is low. The carrier's mean-free +-1 weight
+               cancels a steady offset.
+  zq_mohm      A_k of the last whole period over the charge injected in it: two edges, each moving
+               2*delta*dV into inp and out of inn with the sign that the demodulator gives back, so
+               zq = A_k / (4*delta*dV); dV is the swing of excp in that period, between its mean
+               levels over the last 0.5 us of the high and of the low half (after its edges' ringing).
+  t_settle_us  from en crossing half the supply to the end of the first period k from which every
+               period's A_j lies within 1% of the last period's.
+  vos_cal_mv   mean of V(outp) - V(outn) over the last whole period.
+  idd_ua       mean supply current over the last two whole periods; no clock edge may lie in them.
+  code         the trim code d5..d0 at the end of the run.
+  vcm_err_mv   input common mode less V_CM at the end of PRE: 10 clock cycles after cal rises.
+  search_err_codes  the found code less the best code, where the best code is where a straight line,
+               fitted to the six outputs that the latch saw (V(outp) - V(outn) 1 ns before each rising
+               lclk edge) against the trial code then applied, crosses zero. Within +-1 means that
+               the search landed within one code of the best.
+A missing column, an unparsed line, or a run with fewer than three whole periods exits non-zero.
+"""
+import math
+import os
+import re
+import sys
+
+PRE_CYCLES = 10
+CLOCK_PERIOD = 0.5e-6
+COLUMNS = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(car)", "v(excp)", "v(en)", "v(clk)",
+           "v(xafe.cal)", "v(xafe.d5)", "v(xafe.d4)", "v(xafe.d3)", "v(xafe.d2)", "v(xafe.d1)",
+           "v(xafe.d0)", "v(xafe.lclk)", "vcm", "i(vdd)"]
+
+
+class Garbled(Exception):
+    pass
+
+
+def read_table(path):
+    """{column name: [values]} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as stream:
+        lines = [line.split() for line in stream if line.strip()]
+    if not lines:
+        raise Garbled(f"{path} is empty")
+    names = [name.lower() for name in lines[0]]
+    table = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise Garbled(f"{path} line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise Garbled(f"{path} line {number}: not a number") from None
+        for name, value in zip(names, values):
+            table[name].append(value)
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise Garbled(f"{path} lacks {', '.join(missing)}")
+    time = table["time"]
+    if len(time) < 10 or any(b < a for a, b in zip(time, time[1:])):
+        raise Garbled(f"{path}: time is not increasing over ten points or more")
+    # ngspice writes a breakpoint twice at the same time: keep the later row of such a pair.
+    keep = [i for i in range(len(time)) if i + 1 == len(time) or time[i + 1] > time[i]]
+    return {name: [values[i] for i in keep] for name, values in table.items()}
+
+
+def crossings(time, values, level, rising=True):
+    """Times where values cross level in the given direction, by linear interpolation."""
+    found = []
+    for i in range(1, len(values)):
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            found.append(time[i - 1] + (level - a) / (b - a) * (time[i] - time[i - 1]))
+    return found
+
+
+def integral(time, values, start, stop, weight=None):
+    """Trapezoidal integral of values (times weight(t) where given) from start to stop."""
+    total = 0.0
+    for i in range(1, len(time)):
+        a, b = max(time[i - 1], start), min(time[i], stop)
+        if b <= a:
+            continue
+        def at(t):
+            share = (t - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+        if weight is None:
+            total += 0.5 * (at(a) + at(b)) * (b - a)
+        else:
+            middle = 0.5 * (a + b)
+            total += weight(middle) * 0.5 * (at(a) + at(b)) * (b - a)
+    return total
+
+
+def value_at(time, values, t):
+    for i in range(1, len(time)):
+        if time[i] >= t:
+            share = (t - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise Garbled(f"no sample at {t:g} s")
+
+
+def code_at(table, when, half):
+    """The trim code d5..d0 at a time, each bit high above half the supply."""
+    t = table["time"]
+    return sum((value_at(t, table[f"v(xafe.d{i})"], when) > half) << i for i in range(6))
+
+
+def figures(table, delta, vdd):
+    """The chan figures from a table of waveforms; delta in F, vdd in V."""
+    if delta == 0:
+        raise Garbled("delta is zero, so no charge is injected")
+    t = table["time"]
+    half = vdd / 2
+    vd = [p - n for p, n in zip(table["v(outp)"], table["v(outn)"])]
+    rises = crossings(t, table["v(car)"], half, True)
+    falls = crossings(t, table["v(car)"], half, False)
+    if len(rises) < 4:
+        raise Garbled(f"only {len(rises)} carrier rising edges: three whole periods are needed")
+    periods = list(zip(rises, rises[1:]))
+    areas, swings = [], []
+    for start, stop in periods:
+        fall = next((f for f in falls if start < f < stop), None)
+        if fall is None:
+            raise Garbled(f"no carrier falling edge between {start:g} and {stop:g} s")
+        areas.append(integral(t, vd, start, stop, lambda m, fall=fall: 1.0 if m < fall else -1.0))
+        settle = min(0.5e-6, (fall - start) / 2, (stop - fall) / 2)
+        high = integral(t, table["v(excp)"], fall - settle, fall) / settle
+        low = integral(t, table["v(excp)"], stop - settle, stop) / settle
+        swings.append(high - low)
+    last = areas[-1]
+    out = {}
+    swing = swings[-1] if swings[-1] > 0.1 * vdd else vdd
+    out["zq_mohm"] = last / (4 * delta * swing) / 1e6
+    out["exc_swing_v"] = swings[-1]
+    t_en = crossings(t, table["v(en)"], half, True)
+    if not t_en:
+        raise Garbled("en never rises")
+    settled = None
+    if abs(out["zq_mohm"]) > 0.1:
+        for k in range(len(areas)):
+            if all(abs(a - last) <= 0.01 * abs(last) for a in areas[k:]):
+                settled = k
+                break
+    if settled is None or settled == len(areas) - 1:
+        out["t_settle_us"] = math.nan  # never released, or not seen to settle before the last period
+    else:
+        out["t_settle_us"] = (periods[settled][1] - t_en[0]) * 1e6
+    start, stop = periods[-1]
+    out["vos_cal_mv"] = integral(t, vd, start, stop) / (stop - start) * 1e3
+    start = periods[-2][0]
+    if [c for c in crossings(t, table["v(clk)"], half, True) if start <= c <= stop]:
+        raise Garbled("the clock still runs in the last two carrier periods")
+    out["idd_ua"] = -integral(t, table["i(vdd)"], start, stop) / (stop - start) * 1e6
+    out["code"] = code_at(table, t[-1], half)
+    decisions = crossings(t, table["v(xafe.lclk)"], half, True)
+    if len(decisions) >= 3:
+        codes = [code_at(table, tt - 1e-9, half) for tt in decisions]
+        seen = [value_at(t, vd, tt - 1e-9) for tt in decisions]
+        n = len(codes)
+        mean_c, mean_v = sum(codes) / n, sum(seen) / n
+        spread = sum((c - mean_c) ** 2 for c in codes)
+        if spread > 0:
+            slope = sum((c - mean_c) * (v - mean_v) for c, v in zip(codes, seen)) / spread
+            if slope != 0:
+                best = mean_c - mean_v / slope
+                out["search_err_codes"] = out["code"] - best
+    cal_up = crossings(t, table["v(xafe.cal)"], half, True)
+    if cal_up:
+        end_pre = cal_up[0] + PRE_CYCLES * CLOCK_PERIOD
+        cm = 0.5 * (value_at(t, table["v(inp)"], end_pre) + value_at(t, table["v(inn)"], end_pre))
+        out["vcm_err_mv"] = (cm - value_at(t, table["vcm"], end_pre)) * 1e3
+    for k, (a, (s, e)) in enumerate(zip(areas, periods)):
+        out[f"zq_period{k}_mohm"] = a / (4 * delta * swing) / 1e6
+    return out
+
+
+def delta_from_log(path):
+    with open(path) as stream:
+        found = re.findall(r"(?m)^delta_ff\s*=\s*(\S+)", stream.read())
+    if not found:
+        raise Garbled(f"{path} holds no 'delta_ff = number'")
+    return float(found[-1]) * 1e-15
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        delta = delta_from_log(os.path.join(folder, "run.log"))
+        result = figures(read_table(os.path.join(folder, "chan.txt")), delta, vdd)
+    except (Garbled, OSError, KeyError, ValueError) as error:
+        print(f"chan_post: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

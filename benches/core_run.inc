@@ -1,0 +1,38 @@
+* The running core for the trim and dac benches: bias, TIA, trim DAC at code dcode, the latch as
+* the outputs' load (clock held low), the bridge with its drivers at rest (excp = 0, excn = vdd) and
+* the next stage. cal = 1 for the first 4 us brings the inputs to V_CM fast, as PRE does; then the
+* core runs with cal = 0, code frozen: the running state. From all nodes at zero.
+* The offset then settles with R_F*(C_in + C_F) ~ 3.5 us; benches read it from 26 to 30 us (> 6 tau).
+.include ../cells/gurmic_bias.sp
+.include ../cells/gurmic_tia.sp
+.include ../cells/gurmic_dac.sp
+.include ../cells/gurmic_latch.sp
+.include bridge.inc
+.include gain_trim.inc
+
+.param dcode = 32
+.param dbit5 = {floor(dcode/32)}
+.param dbit4 = {floor(dcode/16) - 2*floor(dcode/32)}
+.param dbit3 = {floor(dcode/8) - 2*floor(dcode/16)}
+.param dbit2 = {floor(dcode/4) - 2*floor(dcode/8)}
+.param dbit1 = {floor(dcode/2) - 2*floor(dcode/4)}
+.param dbit0 = {dcode - 2*floor(dcode/2)}
+
+vdd vdd 0 {vdd}
+ven en 0 pwl(0 0 10n {vdd})
+vcal cal 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
+vd5 d5 0 {vdd*dbit5}
+vd4 d4 0 {vdd*dbit4}
+vd3 d3 0 {vdd*dbit3}
+vd2 d2 0 {vdd*dbit2}
+vd1 d1 0 {vdd*dbit1}
+vd0 d0 0 {vdd*dbit0}
+vexp excp 0 0
+vexn excn 0 {vdd}
+
+xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+xtia vdd 0 en inp inn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref gurmic_tia
+xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
+xlatch vdd 0 outp outn 0 q qb gurmic_latch
+xbr excp excn inp inn 0 gurmic_bridge delta=0
+xld outp outn 0 gurmic_load

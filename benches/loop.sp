@@ -1,0 +1,115 @@
+* Gurmic loop bench: loop gains of the TIA core, each loop broken without changing its DC state
+* Method: Middlebrook's double injection at the break (a 0 V source in series with AC voltage, then
+* an AC current into the return node, two AC runs), T = (Tv*Ti - 1)/(Tv + Ti + 2); exact for a
+* single loop whatever the impedances on either side. The core is instantiated as its amplifier
+* (gurmic_tia_amp) and its two feedback networks (gurmic_tia_fb), the same subcircuits that
+* gurmic_tia joins, so that the breaks sit where the loops pass between them:
+*  - differential loop: both R_F/C_F paths at their output ends, injected differentially;
+*  - CMFB loop: between the error amplifier's diode (vcmfb) and the S3 load gates (vgl).
+* Real bias, trim DAC (code 32) and latch (clock low), the bridge (delta = 0, excp held at 0, excn at
+* vdd), the next stage, and the corner's gain-trim code.
+* Figures: pm_dm_deg and fc_dm_mhz (running state, cal = 0), pm_cm_deg and fc_cm_mhz, pm_cal_deg and
+* fc_cal_mhz (differential loop with cal = 1, inputs tied to V_CM through R_p).
+.include ../cells/gurmic_bias.sp
+.include ../cells/gurmic_tia.sp
+.include ../cells/gurmic_dac.sp
+.include ../cells/gurmic_latch.sp
+.include bridge.inc
+.include gain_trim.inc
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vcal cal 0 0
+vd5 d5 0 {vdd}
+xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+xamp vdd 0 en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcmfb vgl gurmic_tia_amp
+xfba inp fn vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
+xfbb inn fp vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
+xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
+* differential break: V(fn) - V(outn) = vta, V(fp) - V(outp) = vtb; ita/itb inject into the outputs
+vta fn outn dc 0 ac 0.5
+vtb fp outp dc 0 ac -0.5
+ita 0 outn dc 0 ac 0
+itb 0 outp dc 0 ac 0
+* CMFB break: V(vgl) - V(vcmfb) = vtc; itc injects into vcmfb
+vtc vgl vcmfb dc 0 ac 0
+itc 0 vcmfb dc 0 ac 0
+xload outp outn 0 gurmic_load
+xlatch vdd 0 outp outn 0 lq lqb gurmic_latch
+vexp excp 0 0
+vexn excn 0 {vdd}
+xbr excp excn inp inn 0 gurmic_bridge delta=0
+
+.control
+* ---- differential loop, running state
+op
+ac dec 50 1k 1g
+let tv = -(v(outp) - v(outn))/(v(fp) - v(fn))
+alter vta acmag=0
+alter vtb acmag=0
+alter ita acmag=0.5
+alter itb acmag=-0.5
+ac dec 50 1k 1g
+let ifb = -(vta#branch - vtb#branch)
+let ti = (1 - ifb)/ifb
+let tv = ac1.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fc_dm when tm=1 fall=last
+meas ac ph_dm find tp when tm=1 fall=last
+meas ac t_dm_dc find tm at=1k
+let pm_dm_deg = 180 + ph_dm
+let fc_dm_mhz = fc_dm/1e6
+print pm_dm_deg
+print fc_dm_mhz
+* ---- CMFB loop
+alter ita acmag=0
+alter itb acmag=0
+alter vtc acmag=1
+ac dec 50 1k 1g
+let tvc = -v(vcmfb)/v(vgl)
+alter vtc acmag=0
+alter itc acmag=1
+ac dec 50 1k 1g
+let tic = (1 + vtc#branch)/(-vtc#branch)
+let tvc = ac3.tvc
+let tc = (tvc*tic - 1)/(tvc + tic + 2)
+let tcm = mag(tc)
+let tcp = 180/pi*cph(tc)
+meas ac fc_cm when tcm=1 fall=last
+meas ac ph_cm find tcp when tcm=1 fall=last
+meas ac t_cm_dc find tcm at=1k
+let pm_cm_deg = 180 + ph_cm
+let fc_cm_mhz = fc_cm/1e6
+print pm_cm_deg
+print fc_cm_mhz
+* ---- differential loop with cal = 1
+alter itc acmag=0
+let vv = op1.v(vdd)
+alter vcal dc=$&vv
+op
+alter vta acmag=0.5
+alter vtb acmag=-0.5
+ac dec 50 1k 1g
+let tvk = -(v(outp) - v(outn))/(v(fp) - v(fn))
+alter vta acmag=0
+alter vtb acmag=0
+alter ita acmag=0.5
+alter itb acmag=-0.5
+ac dec 50 1k 1g
+let ifbk = -(vta#branch - vtb#branch)
+let tik = (1 - ifbk)/ifbk
+let tvk = ac5.tvk
+let tk = (tvk*tik - 1)/(tvk + tik + 2)
+let tkm = mag(tk)
+let tkp = 180/pi*cph(tk)
+meas ac fc_cal when tkm=1 fall=last
+meas ac ph_cal find tkp when tkm=1 fall=last
+meas ac t_cal_dc find tkm at=1k
+let pm_cal_deg = 180 + ph_cal
+let fc_cal_mhz = fc_cal/1e6
+print pm_cal_deg
+print fc_cal_mhz
+.endc
+.end

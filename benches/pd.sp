@@ -1,0 +1,29 @@
+* pd: power-down supply current, enable low, clock and carrier held low
+* The whole channel as in chan, with the logic co-simulated behind its kit output cells on vddl.
+* The co-simulated logic itself draws no current: until the logic is a routed transistor netlist this
+* figure holds the analog, the always-on cells, the header and the logic's output cells only.
+.include ../cells/gurmic_afe.sp
+.include bridge.inc
+.include gain_trim.inc
+.include ctrl.inc
+
+vdd vdd 0 {vdd}
+ven en0 0 0
+ren en0 en 1k
+vclk clk0 0 0
+rclk clk0 clk 1k
+vcar car0 0 0
+rcar car0 car 1k
+
+xafe vdd 0 en car inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 d5 d4 d3 d2 d1 d0
++ cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy gurmic_afe
+xbr excp excn inp inn 0 gurmic_bridge delta=10f
+xld outp outn 0 gurmic_load
+xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl_cosim
+
+.meas tran ipd_avg avg i(vdd) from=15u to=20u
+.control
+tran 20n 20u
+let ipd_na = -ipd_avg * 1e9
+print ipd_na
+.endc

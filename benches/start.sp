@@ -1,0 +1,151 @@
+Gurmic start: bias start-up from all nodes at zero, and wake-up from power-down
+* Figures:
+*   t_bias_us  enable (en crossing vdd/2) to the last of the six bias currents entering and staying
+*              within 5% of its final value; the larger of two starts: (1) from all nodes at zero
+*              (uic), en rising at 10 ns; (2) a wake-up, en rising again at 16 us after 4 us of
+*              power-down. Final value = average over the last 2 us before each en fall / run end.
+*   t_zero_us, t_wake_us   the two starts separately
+*   ib_*_ua    each output's final current (start 1), i_bias_ua the bias cell's supply current
+* A dead core (final current < 0.2 uA) counts as never settled: the window length is printed.
+* Loads: each TIA port sinks into a diode NMOS with the gate load of its mirror (ratios 40, 20, 40,
+* 10, 4 as the core's tails: S1, S2, S3, CMFB, V_CM reference); ib_dac feeds the real trim DAC at
+* code 32, its l1p/l1n on 10 kOhm stand-ins for the stage-1 loads.
+
+.include ../cells/gurmic_bias.sp
+.include ../cells/gurmic_dac.sp
+
+* receiving block: diode NMOS (2 um / 1 um a unit) and its n-unit mirror, drain on vdd
+.subckt gurmic_rx in vdd vss n=1
+xd in in vss vss sg13_lv_nmos w=2u l=1u ng=1
+xm vdd in vss vss sg13_lv_nmos w={2u*n} l=1u ng={n}
+.ends gurmic_rx
+
+vdd vdd 0 {vdd}
+vib vdd vddb 0
+* en: 1 ns edges through the driver's output resistance
+ven ens 0 pwl(0 0 10n 0 11n {vdd} 12u {vdd} 12.001u 0 16u 0 16.001u {vdd})
+ren ens en 1k
+
+xbias vddb 0 en o1 o2 o3 o4 o5 o6 gurmic_bias
+vs1 o1 r1 0
+vs2 o2 r2 0
+vs3 o3 r3 0
+vs4 o4 r4 0
+vs5 o5 r5 0
+vs6 o6 r6 0
+xr1 r1 vdd 0 gurmic_rx n=40
+xr2 r2 vdd 0 gurmic_rx n=20
+xr3 r3 vdd 0 gurmic_rx n=40
+xr4 r4 vdd 0 gurmic_rx n=10
+xr6 r6 vdd 0 gurmic_rx n=4
+xdac vdd 0 r5 vdd 0 0 0 0 0 l1p l1n gurmic_dac
+rl1p vdd l1p 10k
+rl1n vdd l1n 10k
+
+.control
+save i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vib) v(en) v(vdd)
+tran 2n 28u 0 5n uic
+let hv = 0.5*vecmax(v(vdd))
+* en crossings (rising) of the two starts
+let ta = time + 1*(v(en) lt hv) + 1*(time gt 12u)
+let ten1 = vecmin(ta)
+let tb = time + 1*(v(en) lt hv) + 1*(time lt 14u)
+let ten2 = vecmin(tb)
+meas tran f1 avg i(vs1) from=10u to=12u
+meas tran f2 avg i(vs2) from=10u to=12u
+meas tran f3 avg i(vs3) from=10u to=12u
+meas tran f4 avg i(vs4) from=10u to=12u
+meas tran f5 avg i(vs5) from=10u to=12u
+meas tran f6 avg i(vs6) from=10u to=12u
+meas tran g1 avg i(vs1) from=26u to=28u
+meas tran g2 avg i(vs2) from=26u to=28u
+meas tran g3 avg i(vs3) from=26u to=28u
+meas tran g4 avg i(vs4) from=26u to=28u
+meas tran g5 avg i(vs5) from=26u to=28u
+meas tran g6 avg i(vs6) from=26u to=28u
+meas tran ibias avg i(vib) from=10u to=12u
+* window masks: start 1 from its en edge to 12 us, start 2 from its en edge to the end
+let w1 = (time ge ten1) * (time lt 12u)
+let w2 = (time ge ten2)
+* last time outside the 5% band in each window, for each output
+let fin1 = vector(6)
+let fin2 = vector(6)
+let fin1[0] = f1
+let fin1[1] = f2
+let fin1[2] = f3
+let fin1[3] = f4
+let fin1[4] = f5
+let fin1[5] = f6
+let fin2[0] = g1
+let fin2[1] = g2
+let fin2[2] = g3
+let fin2[3] = g4
+let fin2[4] = g5
+let fin2[5] = g6
+let tl1 = ten1
+let tl2 = ten2
+let b = w1 * (abs(i(vs1)/f1 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl1 = tl1 + (x - tl1)*(x gt tl1)
+let b = w1 * (abs(i(vs2)/f2 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl1 = tl1 + (x - tl1)*(x gt tl1)
+let b = w1 * (abs(i(vs3)/f3 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl1 = tl1 + (x - tl1)*(x gt tl1)
+let b = w1 * (abs(i(vs4)/f4 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl1 = tl1 + (x - tl1)*(x gt tl1)
+let b = w1 * (abs(i(vs5)/f5 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl1 = tl1 + (x - tl1)*(x gt tl1)
+let b = w1 * (abs(i(vs6)/f6 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl1 = tl1 + (x - tl1)*(x gt tl1)
+let b = w2 * (abs(i(vs1)/g1 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl2 = tl2 + (x - tl2)*(x gt tl2)
+let b = w2 * (abs(i(vs2)/g2 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl2 = tl2 + (x - tl2)*(x gt tl2)
+let b = w2 * (abs(i(vs3)/g3 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl2 = tl2 + (x - tl2)*(x gt tl2)
+let b = w2 * (abs(i(vs4)/g4 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl2 = tl2 + (x - tl2)*(x gt tl2)
+let b = w2 * (abs(i(vs5)/g5 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl2 = tl2 + (x - tl2)*(x gt tl2)
+let b = w2 * (abs(i(vs6)/g6 - 1) gt 0.05)
+let x = vecmax(time*b)
+let tl2 = tl2 + (x - tl2)*(x gt tl2)
+* a dead output never settles: the whole window
+if vecmin(fin1) lt 0.2e-6
+  let tl1 = 12u
+end
+if vecmin(fin2) lt 0.2e-6
+  let tl2 = 28u
+end
+let t_zero_us = (tl1 - ten1)*1e6
+let t_wake_us = (tl2 - ten2)*1e6
+let t_bias_us = t_zero_us + (t_wake_us - t_zero_us)*(t_wake_us gt t_zero_us)
+let ib_s1_ua = f1*1e6
+let ib_s2_ua = f2*1e6
+let ib_s3_ua = f3*1e6
+let ib_cm_ua = f4*1e6
+let ib_dac_ua = f5*1e6
+let ib_ref_ua = f6*1e6
+let i_bias_ua = ibias*1e6
+print t_bias_us
+print t_zero_us
+print t_wake_us
+print ib_s1_ua
+print ib_s2_ua
+print ib_s3_ua
+print ib_cm_ua
+print ib_dac_ua
+print ib_ref_ua
+print i_bias_ua
+.endc
+.end

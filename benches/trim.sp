@@ -1,0 +1,28 @@
+* trim: output offset before trim (mid code, running state) and over the trim DAC's half range
+* One mismatch sample a run. The same sample is run at codes 32, 0 and 63 (alterparam keeps the
+* sample's mismatch). vos_raw_mv = V(outp) - V(outn) at code 32; the DAC's half range in output
+* terms is (vos(0) - vos(63))/2; vos_over_range = vos_raw / half range.
+.include core_run.inc
+
+.control
+tran 20n 30u 0 50n uic
+let vd = v(outp) - v(outn)
+meas tran vmid avg vd from=26u to=30u
+set s_vmid = $&vmid
+alterparam dcode = 0
+reset
+tran 20n 30u 0 50n uic
+let vd = v(outp) - v(outn)
+meas tran vlow avg vd from=26u to=30u
+set s_vlow = $&vlow
+alterparam dcode = 63
+reset
+tran 20n 30u 0 50n uic
+let vd = v(outp) - v(outn)
+meas tran vhigh avg vd from=26u to=30u
+set s_vhigh = $&vhigh
+let vos_raw_mv = $s_vmid * 1e3
+let half_range_mv = ($s_vlow - $s_vhigh) / 2 * 1e3
+let vos_over_range = vos_raw_mv / half_range_mv
+print vos_raw_mv half_range_mv vos_over_range
+.endc

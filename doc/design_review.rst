@@ -1,0 +1,93 @@
+Gurmic design review: findings and what covers them
+====================================================
+
+The plan was reviewed before design work by reading it against the specification and the locked
+rows, working concrete cases through it. Each finding below was shown with a failing case; the plan
+was fixed before the circuits were drawn up. "Covered by" names the bench, row or run that shows
+the fix; where that bench or run does not exist yet, the entry says so and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A trim step on the stage-1 loads reaches the output through the noise gain (1 at DC, ~28 at
+       high frequency); with one cycle a bit the search decides on ringing: tt, raw offset -0.65 mV,
+       0.5 mV a code, the bit-4 trial reads the overshoot, code 48, residual +7.3 mV.
+     - serious
+     - In PRE and SEARCH each input is tied to V_CM through R_p ~100 kOhm (DC gain 11, overshoot ~2.6
+       steps, latch offset /11); three cycles a bit; SEARCH 18 cycles.
+     - ``chan`` (found code, ``vos_cal_mv`` over 16 mismatch samples at every corner). The planted
+       one-cycle-wait fault and the model's step response are not built yet (pending).
+   * - R2
+     - The phase-margin budget had no room: C_F chosen for Q = 1 and non-dominant poles at 4.9 MHz give
+       16 deg; realistic poles give 44 to 47 deg, R_F's own capacitance takes 3 to 4 deg more.
+     - serious
+     - C_F ~0.15 pF, f_T ~45 MHz, every non-dominant singularity >= 12x the crossover, R_F at
+       W = 0.5 um in >= 8 series instances; schematic targets 55/50 deg (tt/slow).
+     - ``loop.pm_dm_deg`` and ``ac.bw_mhz`` at tt, slow and fast, with each corner's gain-trim code
+       (schematic now; extracted core later).
+   * - R3
+     - With a ground-referred V_CM, S3's V_DS is ~0.05 V at fast 1.32 V and negative at the -0.18 V
+       output peak; S2's V_DS ~0.1 V.
+     - serious
+     - V_CM = VDD - d2 - V_GS3 + ~0.3 V from a 1:10 replica of S2's load and an S3 device; d2 - d1 <= 0.1 V.
+     - Project row ``headroom`` (``op.headroom_mv`` >= 50 mV at every corner at 1.08 and 1.32 V, at
+       rest and at +-0.18 V per side); ``chan`` at both supply ends (``settling`` row).
+   * - R4
+     - Gain-trim switches at the virtual ground: at wcs all are on where they conduct worst; a
+       long NMOS big enough puts 3 to 12 pF on the input (0.9 MHz, 33 deg), a short one stays off.
+     - serious
+     - Plain rhigh at the virtual-ground end; switched segments at the output end with long-channel
+       transmission gates, R_on <= 10% of the smallest segment at slow.
+     - ``ac``, ``loop``, ``noise`` at slow (wcs code 14, most switches on) and fast (bcs code 0, all
+       off); the code comes from ``benches/gain_trim.inc``.
+   * - R5
+     - Shorting R_F during PRE makes a unity-gain loop for an amplifier compensated for beta = 0.035:
+       phase margin -11 to -14 deg, oscillation through PRE, outputs rail at release.
+     - serious
+     - No bypass: R_p to V_CM (as R1) keeps the high-frequency feedback factor.
+     - ``loop.pm_cal_deg`` >= 45 deg (locked row) at every corner; ``chan`` prints the input
+       common-mode error at the end of PRE (``vcm_err_mv``).
+   * - R6
+     - Logic leakage alone exceeds the power-down limit: 20 reset flip-flops leak ~425 nA at ff,
+       85 C, 1.32 V against 200 nA; decap cells add gate leakage the final netlist drops.
+     - serious
+     - Logic on a gated supply vddl behind a stacked lv PMOS header off at en = 0; always-on clamps
+       on every logic-to-analog control; small always-on bridge drivers; fill cells only in the flow.
+     - ``pd`` at every process corner at 85 C (runs now with the logic co-simulated; the row stays
+       pending until the routed logic is a transistor netlist). The flow's decap check is not built yet.
+   * - R7
+     - The synchroniser releases 0.5 to 1 us after EN; PRE of 8 cycles ended 4.5 to 5 us after EN,
+       which the 5 us bias row allows.
+     - moderate
+     - Bias start-up budget <= 2.5 us at every corner; PRE 10 cycles.
+     - ``start.t_bias_us`` at every corner and both supplies; ``chan`` at slow. The run with EN 10 ns
+       before a clock edge is not built yet (pending).
+   * - R8
+     - The current table summed to 153 uA in one place and 133 uA in another.
+     - moderate
+     - Replica 1:10; one current table, kept in the README.
+     - ``chan.idd_ua`` at tt; branch currents printed by ``op``.
+   * - R9
+     - The residual-offset budget left out settling and counted the search's output noise at
+       0.4 mV instead of 0.8 to 0.9 mV rms.
+     - moderate
+     - With R_p the decision is made at 11x the offset, which puts both under 0.1 mV input-referred.
+     - ``chan.vos_cal_mv`` over its mismatch samples (transient noise is not simulated: ngspice's
+       devices are silent in transient, so the noise part rests on the hand estimate).
+   * - C1
+     - Logic on the gated supply gets no reset after it powers up: en, the only reset, is already
+       high when vddl comes up, so the flip-flops wake as their mismatch favours, possibly in RUN with
+       d = 0 (about 16 mV of added offset, no search).
+     - serious
+     - An always-on reset rst_n = en . vddl_up, made in the analog top from kit cells on vdd, resets
+       the logic asynchronously and holds every clamp and rdy until vddl is up.
+     - ``chan`` (the logic is reset by rst_n from the analog top at every wake-up). The repeated
+       wake-up of the routed transistor netlist through the header is not built yet (pending).

@@ -21,7 +21,7 @@ xtia vdd 0 en inp inn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 * loads: the next stage (0.5 pF a side) and the real latch, its clock held low (reset phase)
 xload outp outn 0 gurmic_load
-xlatch vdd 0 outp outn 0 lq lqb gurmic_latch
+xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * the bridge, excitation held still
 vexp excp 0 0
 vexn excn 0 {vdd}

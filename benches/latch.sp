@@ -22,7 +22,7 @@ cp inp 0 0.5p
 cn inn 0 0.5p
 vck ck0 0 pulse(0 {vdd} 20n 1n 1n 249n 500n)
 xck clk ck0 vdd 0 sg13g2_buf_1
-xdut vdd 0 inp inn clk q qb gurmic_latch
+xdut vdd 0 inp inn clk vdd q qb gurmic_latch
 .control
 let lo = -50m
 let hi = 50m

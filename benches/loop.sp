@@ -35,7 +35,7 @@ itb 0 outp dc 0 ac 0
 vtc vgl vcmfb dc 0 ac 0
 itc 0 vcmfb dc 0 ac 0
 xload outp outn 0 gurmic_load
-xlatch vdd 0 outp outn 0 lq lqb gurmic_latch
+xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -21,7 +21,7 @@ xtia vdd 0 en inp inn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib
 + gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 xload outp outn 0 gurmic_load
-xlatch vdd 0 outp outn 0 lq lqb gurmic_latch
+xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -31,7 +31,7 @@ vml1p l1p l1pd 0
 vml1n l1n l1nd 0
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1pd l1nd gurmic_dac
 xload outp outn 0 gurmic_load
-xlatch vdd 0 outp outn 0 lq lqb gurmic_latch
+xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -21,9 +21,9 @@ xbr excp excn inp inn 0 gurmic_bridge delta=10f
 xld outp outn 0 gurmic_load
 xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl_cosim
 
-.meas tran ipd_avg avg i(vdd) from=15u to=20u
 .control
 tran 20n 20u
+meas tran ipd_avg avg i(vdd) from=15u to=20u
 let ipd_na = -ipd_avg * 1e9
 print ipd_na
 .endc

@@ -241,6 +241,7 @@ module tb_gurmic_ctrl;
         check(at_powerdown(), "rst_n low: outputs moved");
 
         check(n_x == 0, $sformatf("%0d unknown output events after reset", n_x));
+        $display("x_outputs = %0d", n_x);   // the reset test's figure for signoff
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "%0d passed, %0d failed", n_pass, n_fail);
         $finish(0);   // prints nothing, so the summary stays the last line

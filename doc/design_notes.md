@@ -1,0 +1,69 @@
+# Gurmic design notes
+
+Each design failure met while building the first cut, with its cause and its fix. All figures here
+come from ngspice runs of the schematic (no layout yet), at the corner named; "scratch" means a
+bench outside the repository, run once while designing, and not kept.
+
+## Bias (cells/gurmic_bias.sp)
+
+1. The core current moved 7 to 9% between 1.08 and 1.32 V (scratch, tt). Cause: the weak-inversion
+   NMOS of the beta multiplier gains about 0.9 per volt of current with V_DS (drain-induced barrier
+   lowering, even at L = 2 um), and one of its drains followed vdd. Fix: a cascode with a
+   stacked-diode bias; now about 1% (`start` bench, `i_bias_ua` at 1.08 and 1.32 V).
+2. The first cascode bias left the lower device at V_DS ~50 mV at fast, in triode. Cause: the
+   cascode's gate sat one V_GS too low. Fix: the second diode at 1/8 of the cascode's current
+   density, so the lower device's V_DS tracks its partner's.
+3. The core current's mismatch sigma was 3.0% (scratch, 30 samples at tt). Cause: local mismatch of
+   a 0.5 um wide rhigh R_B. Fix: R_B 2 um wide and PMOS units 3 um / 6 um; now 1.4%.
+4. The first start-up sensor released at almost zero current at ff 85 C. Cause: a weak-inversion
+   NMOS sensor has an on/off ratio of only ~20 at 85 C. Fix: a ratio comparator (a 1/8 PMOS copy
+   against a copy of the core NMOS over 16 R_B) that releases at half the final current at any corner.
+5. A short start-up NMOS kicked the outputs to ~15 uA at wake-up. Fix: a long series device; the
+   peaks are now at most 2.1 uA.
+6. PMOS units of 4 um / 8 um slowed the start to 1.1 us at fast. Fix: 3 um / 6 um units; the
+   slowest start is now 0.56 us (slow, 1.32 V).
+
+## Trim DAC (cells/gurmic_dac.sp)
+
+7. The 63 long unit sinks leaked ~1 nA each at ff 85 C 1.32 V in power-down, 63 nA through the TIA's
+   loads. Fix: a common-source switch gated by the ib_dac node, which the bias pulls to vss at en = 0.
+8. The first power-down detector drew 5.5 nA of gate tunnelling current through a long PMOS
+   pull-up, and a leakage-keeper version failed at the fs crossing. Fix: both replaced by the switch
+   of note 7.
+
+## TIA core (cells/gurmic_tia.sp)
+
+9. Mirrors gave 1.9 times the intended current. Cause: a 1 um wide diode against 10 um fingers
+   shifts the narrow-width threshold. Fix: the same 2 um finger width in diodes and copies.
+10. The amplifier's unity-gain frequency came out ~20 times too high with C_M = 74 fF. Cause: the
+    plan took A1*A2*gm3/C_M, but with Miller compensation around S3 it is S2 that integrates into
+    C_M: f_T = A1*gm2/(2*pi*C_M). Fix: S2 at 10 uA and C_M = 1.55 pF a side; crossover 1.9 MHz and
+    60 deg at tt (`loop`).
+11. S2 left saturation at fast (-30 mV) and S3 had 45 mV at tt 1.08 V (`op`). Cause: S1, S2 and S3
+    share V_GS1 + V_GS2 + V_GS3 less their V_DSsat and the 0.18 V output swing, too little with S2
+    and S3 in weak inversion at ff hot. Fix: S2 W 20 -> 4 um, S3 W 10 -> 5 um, V_CM from a
+    replica-to-VDD divider, 80 um S3 PMOS loads, d1 and d2 retuned; the least margin is now 54 mV
+    (fast, 1.08 V).
+12. Single-finger PMOS of W = 40 to 80 um gave wrong currents in the kit's PSP card (not monotonic
+    above ~15 um a finger; outputs stuck at 0 V). Fix: fingers of at most 10 um.
+13. Power-down leakage of the core was 118 nA at ff 85 C (scratch). Cause: a long NMOS at V_GS = 0
+    leaks ~23 nA/um there, and current found a reverse path through the CMFB pair into the
+    resistors' supply. Fix: a PMOS header on the resistor branches, an NMOS footer on the CMFB tail,
+    the CMFB sense pair's drain to vdd, low-leakage inverters: 45 nA (scratch, operating point).
+14. The first leakage fix, a PMOS switch in the CMFB diode branch, starved the CMFB at the ss/bcs,
+    -20 C, 1.08 V crossing and latched the outputs at 0.11 V (Z = 1 kOhm). Fix: a short-channel
+    NMOS footer in its place.
+15. rhigh squares: the kit's r3_cmc card takes the effective width as w - 0.08 um (0.42 um at
+    W = 0.5 um), not w - 0.04 um. R_F is counted in the model's squares, so that the gain-trim law
+    (572 + (15 - g) * 27 squares) holds: 2.007 MOhm at tt with code 9 (`ac`).
+
+## Channel and benches
+
+16. chan first gave zq = 1.84 MOhm at tt against 2.01 MOhm from `ac`. Cause: the measurement took
+    the excitation swing as max - min of excp, which holds the ringing of its edges (1.30 V at a
+    1.2 V supply). Fix: the swing between excp's mean levels over the last 0.5 us of each half
+    period; zq = 1.998 MOhm at tt.
+17. ngspice's control language: a `.meas` result of the deck is not a vector that `let` can read
+    after a second analysis, and a vector lives in its own plot; `<` inside `let` is read as a
+    redirection; `.param ln` collides with the function ln(). The benches use control-mode `meas`,
+    `set` variables and `lt`/`gt`.

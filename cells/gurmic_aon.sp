@@ -1,0 +1,156 @@
+* gurmic_aon: always-on glue between the control logic (gated supply vddl) and the analog (vdd).
+* Hand-drawn in sg13_lv MOS for low power-down leakage; the same logic as the kit-cell glue:
+*  - rst_n = en . vddl_up, vddl_up a ratioed threshold on vddl near vdd/2, released three gate
+*    delays after that threshold; rstb = !rst_n.
+*  - clamps: x = x_l . rst_n for cal lclk run rdy d4..d0, d5 = d5_l + !rst_n; so while en = 0 or
+*    vddl is low the analog sees cal = lclk = run = rdy = 0 and d = 32.
+*  - bridge drivers: excn = !(run . car), excp = !excn (excp = 0, excn = 1 outside RUN).
+* Power-down (en = 0) state of every node, and what leaks there:
+*    rsa 1  rsb 0  rsc 1  rst_n 0  rstb 1  xn 1  x 0  d5x 0  d5 1  excn 1  excp 0
+*  Every gate's off network is a stack of two or three off devices (the vddl-side input, which may
+*  float anywhere, is never counted as off), except the big excp PMOS, which is one L = 0.5 um device.
+*  Every gate that sees a vddl-side input (vddl, x_l) has in series with it a device that en or
+*  rst_n holds off, so a floating input draws no crowbar current.
+* Sizing rules (scratch ngspice runs of single devices, off at ff 85 C 1.32 V, on at ss -20 C 1.08 V):
+*  - NMOS always L = 0.13 um: this kit's short NMOS leaks least (1.9 nA/um off, 13 nA/um at
+*    L = 0.5 um). W = 0.3 um for the small gates: it leaks as a 0.15 um device (0.53 nA) and drives
+*    1.35 times more. Two off in series leak 0.16 nA, three 0.10 nA (W = 0.15 um).
+*  - PMOS that are OFF in power-down: L = 0.5 um, the least off current per on current
+*    (Ioff/Ion 8.1e-3 at 0.5 um, 8.8e-3 at 0.3 um, 8.6e-3 at 1 um, 3.4e-2 at 0.13 um).
+*  - PMOS that are ON in power-down: L = 0.13 um; their only cost is gate tunnelling, least per
+*    drive at the short length.
+*  - NMOS that are on in power-down (gate high) tunnel ~0.3 nA per um of W: kept small.
+* Ports: en, car full-swing on vdd; vddl, d5_l..d0_l, cal_l, lclk_l, run_l, rdy_l from the vddl
+*   domain (may float in power-down); rst_n to the logic and the latch; the rest to the analog.
+.subckt gurmic_aon vdd vss en vddl car d5_l d4_l d3_l d2_l d1_l d0_l cal_l lclk_l run_l rdy_l
++ rst_n d5 d4 d3 d2 d1 d0 cal lclk run rdy excp excn
+
+* ---- reset: rsa = !(vddl . en); the vddl threshold is set by one short PMOS against a
+* three-NMOS stack (two of them en, off in power-down whatever vddl does)
+XRAP1 rsa  vddl vdd  vdd sg13_lv_pmos w=0.15u l=0.13u $ vddl pull-up, ratioed against the stack: threshold ~vdd/2
+XRAP2 rsa  en   vdd  vdd sg13_lv_pmos w=0.15u l=0.13u $ holds rsa high at en = 0; on in power-down
+XRAN1 rsa  vddl ra1  vss sg13_lv_nmos w=0.3u  l=0.13u $ vddl input, top of the stack
+XRAN2 ra1  en   ra2  vss sg13_lv_nmos w=0.3u  l=0.13u $ en, off in power-down: no crowbar from a floating vddl
+XRAN3 ra2  en   vss  vss sg13_lv_nmos w=0.3u  l=0.13u $ en again: two off devices even with vddl high
+* delay: three stacked inverters (the kit glue's two inverters and its rst_n driver)
+XRBP1 rb1  rsa  vdd  vdd sg13_lv_pmos w=0.3u  l=0.5u  $ rsb = 0 in power-down: two off PMOS in series
+XRBP2 rsb  rsa  rb1  vdd sg13_lv_pmos w=0.3u  l=0.5u  $ second of the pair
+XRBN1 rsb  rsa  vss  vss sg13_lv_nmos w=0.3u  l=0.13u $ on in power-down, small gate
+XRCP1 rsc  rsb  vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u $ on in power-down
+XRCN1 rsc  rsb  rc1  vss sg13_lv_nmos w=0.3u  l=0.13u $ rsc = 1 in power-down: two off NMOS in series
+XRCN2 rc1  rsb  vss  vss sg13_lv_nmos w=0.3u  l=0.13u $ second of the pair
+XRDP1 rd1  rsc  vdd  vdd sg13_lv_pmos w=0.6u  l=0.5u  $ rst_n pull-up (fan-out ~20 small gates): off pair in power-down
+XRDP2 rst_n rsc rd1  vdd sg13_lv_pmos w=0.6u  l=0.5u  $ second of the pair
+XRDN1 rst_n rsc vss  vss sg13_lv_nmos w=0.3u  l=0.13u $ holds rst_n low in power-down
+* rstb = !rst_n, for the d5 clamp
+XREP1 rstb rst_n vdd vdd sg13_lv_pmos w=0.3u  l=0.13u $ on in power-down
+XREN1 rstb rst_n re1 vss sg13_lv_nmos w=0.3u  l=0.13u $ rstb = 1 in power-down: two off NMOS in series
+XREN2 re1  rst_n vss vss sg13_lv_nmos w=0.3u  l=0.13u $ second of the pair
+
+* ---- clamps x = x_l . rst_n: a NAND whose NMOS stack is x_l over two rst_n devices (two off
+* devices whatever x_l does), then an inverter with two off PMOS in series in power-down.
+* The inverter's stacked PMOS (0.3/0.5 twice) gives ~6 uA at slow, 50 fF in well under 20 ns.
+XCAP1 caln cal_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l (on or floating in power-down)
+XCAP2 caln rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n, on in power-down
+XCAN1 caln cal_l ca1 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input, top of the stack
+XCAN2 ca1  rst_n ca2 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XCAN3 ca2  rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again: stack stays off with x_l high
+XCAP3 ca3  caln  vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair in power-down
+XCAP4 cal  caln  ca3 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XCAN4 cal  caln  vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds cal = 0 in power-down
+
+XLKP1 lclkn lclk_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XLKP2 lclkn rst_n  vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XLKN1 lclkn lclk_l lk1 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XLKN2 lk1   rst_n  lk2 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XLKN3 lk2   rst_n  vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XLKP3 lk3   lclkn  vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair
+XLKP4 lclk  lclkn  lk3 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XLKN4 lclk  lclkn  vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds lclk = 0
+
+XRUP1 runn run_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XRUP2 runn rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XRUN1 runn run_l ru1 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XRUN2 ru1  rst_n ru2 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XRUN3 ru2  rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XRUP3 ru3  runn  vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair (run also drives the bridge NAND)
+XRUP4 run  runn  ru3 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XRUN4 run  runn  vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds run = 0
+
+XRYP1 rdyn rdy_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XRYP2 rdyn rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XRYN1 rdyn rdy_l ry1 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XRYN2 ry1  rst_n ry2 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XRYN3 ry2  rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XRYP3 ry3  rdyn  vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair
+XRYP4 rdy  rdyn  ry3 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XRYN4 rdy  rdyn  vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds rdy = 0
+
+XD4P1 d4n d4_l  vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XD4P2 d4n rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XD4N1 d4n d4_l  d41 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XD4N2 d41 rst_n d42 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XD4N3 d42 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XD4P3 d43 d4n   vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair
+XD4P4 d4  d4n   d43 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XD4N4 d4  d4n   vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds d4 = 0
+
+XD3P1 d3n d3_l  vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XD3P2 d3n rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XD3N1 d3n d3_l  d31 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XD3N2 d31 rst_n d32 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XD3N3 d32 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XD3P3 d33 d3n   vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair
+XD3P4 d3  d3n   d33 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XD3N4 d3  d3n   vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds d3 = 0
+
+XD2P1 d2n d2_l  vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XD2P2 d2n rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XD2N1 d2n d2_l  d21 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XD2N2 d21 rst_n d22 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XD2N3 d22 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XD2P3 d23 d2n   vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair
+XD2P4 d2  d2n   d23 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XD2N4 d2  d2n   vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds d2 = 0
+
+XD1P1 d1n d1_l  vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XD1P2 d1n rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XD1N1 d1n d1_l  d11 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XD1N2 d11 rst_n d12 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XD1N3 d12 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XD1P3 d13 d1n   vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair
+XD1P4 d1  d1n   d13 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XD1N4 d1  d1n   vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds d1 = 0
+
+XD0P1 d0n d0_l  vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, x_l
+XD0P2 d0n rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ NAND pull-up, rst_n
+XD0N1 d0n d0_l  d01 vss sg13_lv_nmos w=0.3u l=0.13u $ x_l input
+XD0N2 d01 rst_n d02 vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n, off in power-down
+XD0N3 d02 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n again
+XD0P3 d03 d0n   vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ output pull-up, off pair
+XD0P4 d0  d0n   d03 vdd sg13_lv_pmos w=0.3u l=0.5u  $ second of the pair
+XD0N4 d0  d0n   vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds d0 = 0
+
+* ---- d5 = d5_l + !rst_n: d5x = !(d5_l + rstb) = !d5_l . rst_n (PMOS stack d5_l over two rstb
+* devices), then an inverter with two off NMOS in series in power-down (d5 = 1 there)
+XD5P1 d51 d5_l  d52 vdd sg13_lv_pmos w=0.3u l=0.5u  $ NOR pull-up, x_l (bottom of the stack)
+XD5P2 d52 rstb  d53 vdd sg13_lv_pmos w=0.3u l=0.5u  $ rstb, off in power-down: no crowbar from a floating d5_l
+XD5P3 d53 rstb  vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ rstb again: two off devices with d5_l low
+XD5N1 d51 d5_l  vss vss sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-down, x_l
+XD5N2 d51 rstb  vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds d5x low in power-down
+XD5P4 d5  d51   vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ output pull-up, on in power-down
+XD5N3 d5  d51   d54 vss sg13_lv_nmos w=0.3u l=0.13u $ output pull-down, off pair in power-down
+XD5N4 d54 d51   vss vss sg13_lv_nmos w=0.3u l=0.13u $ second of the pair
+
+* ---- bridge drivers into 2 kOhm + 2 pF each. excn = !(car . run): car over two run NMOS (two off
+* devices whatever car does); excp = !excn. Sized for 10-90% edges of <= 16 ns at the 2 pF node at
+* slow (20 ns allowed; the 2 kOhm alone gives 8.8 ns): wider drivers cost leakage (scratch, ff 85 C:
+* 8.5 nA for the whole cell with 4/5/10/2 um here, 7.3 nA with these, 6.5 nA with 2.5/3/7/1.2 um).
+XEXP1 excn car  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 $ excn rise on car: on in power-down (car low), gate leak only
+XEXP2 excn run  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ excn rise on run: only the one-time exit from RUN, small
+XEXN1 excn car  ex1 vss sg13_lv_nmos w=4u   l=0.13u ng=1 $ excn fall, car input (top); stack of three: 3x the width of one
+XEXN2 ex1  run  ex2 vss sg13_lv_nmos w=4u   l=0.13u ng=1 $ run, off in power-down
+XEXN3 ex2  run  vss vss sg13_lv_nmos w=4u   l=0.13u ng=1 $ run again: two off devices even with car high
+XEPP1 excp excn vdd vdd sg13_lv_pmos w=8u   l=0.5u  ng=2 $ excp rise: the one single off device in power-down (~2 nA)
+XEPN1 excp excn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ excp fall: on in power-down, kept narrow (gate tunnelling)
+.ends gurmic_aon

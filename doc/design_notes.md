@@ -57,13 +57,35 @@ bench outside the repository, run once while designing, and not kept.
     W = 0.5 um), not w - 0.04 um. R_F is counted in the model's squares, so that the gain-trim law
     (572 + (15 - g) * 27 squares) holds: 2.007 MOhm at tt with code 9 (`ac`).
 
+## Latch (cells/gurmic_latch.sp)
+
+18. The flip point moved 0.9 mV with the state held (hysteresis; scratch, tt). Cause: with the
+    set-reset latch on the core nodes, its state changed their gate load, which reached the core
+    through the first inverter's Miller charge. Fix: two inverters a side before the set-reset latch.
+19. The latch NMOS pair alone gave 5.1 mV offset sigma (scratch). Cause: a strong tail (4u/0.13u)
+    left the input pair in strong inversion, so its integration gain did not divide the latch pairs'
+    offset. Fix: a weak tail of two short narrow devices; that pair now adds 0.3 mV.
+20. Kickback of 65 mV on the inputs, briefly reversing the differential input. Cause: the same strong
+    tail. Fix: the weak tail; 12 mV now.
+21. Leakage with the clock low was 28 nA at fast 85 C. Fix: a stacked short tail, short narrow NMOS
+    and L = 0.5 um PMOS: 4 nA.
+22. The pd bench read 18 uA at fast 85 C. Cause: in power-down the NAND set-reset latch rested at its
+    balance point (q = qb = 0.57 V) and its keepers conducted; nothing set its state. Fix: a third
+    input on the qb NAND from the always-on reset rst_n, which clears q in power-down; the pd figure
+    fell to 200 nA.
+
+## Logic (rtl/gurmic_ctrl.sv)
+
+23. run could rise up to 1 us into the carrier's high phase (0.88 us seen in co-simulation). Cause:
+    release on one synchronised sample of car. Fix: both samples low; at most 0.5 us late.
+
 ## Channel and benches
 
-16. chan first gave zq = 1.84 MOhm at tt against 2.01 MOhm from `ac`. Cause: the measurement took
+24. chan first gave zq = 1.84 MOhm at tt against 2.01 MOhm from `ac`. Cause: the measurement took
     the excitation swing as max - min of excp, which holds the ringing of its edges (1.30 V at a
     1.2 V supply). Fix: the swing between excp's mean levels over the last 0.5 us of each half
     period; zq = 1.998 MOhm at tt.
-17. ngspice's control language: a `.meas` result of the deck is not a vector that `let` can read
+25. ngspice's control language: a `.meas` result of the deck is not a vector that `let` can read
     after a second analysis, and a vector lives in its own plot; `<` inside `let` is read as a
     redirection; `.param ln` collides with the function ln(). The benches use control-mode `meas`,
     `set` variables and `lt`/`gt`.

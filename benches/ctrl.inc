@@ -18,7 +18,18 @@
 * inputs: one threshold at vdd/2 (no band where the logic would see an unknown on a clock edge),
 * 10 ps delay (the logic's input gates are far faster than the 1 ns edges that reach them)
 .model gurmic_ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-ain [clk en car cmp rst_n] [lg_clk lg_en lg_car lg_cmp lg_rst_n] gurmic_ctrl_in
+ain [clk en car cmp rst_n] [lg_clk lg_en lg_car lg_cmp lg_rst_a] gurmic_ctrl_in
+
+* power-up of the logic: in silicon every flip-flop powers up with rst_n already low, and the
+* asynchronous reset holds it cleared as a level. Icarus clears a flip-flop only on an event
+* (negedge rst_n or a clock edge), and its registers start unknown; with no clock edge before rst_n
+* rises (EN just before a clock edge) they would stay unknown. So the simulator is given one falling
+* edge of rst_n at 1 ns to stand for that level: rst_n seen = rst_n OR (t < 1 ns). Only this wrapper's
+* own node vpor carries it; no net of the circuit is touched.
+vpor vpor 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+apor [vpor] [lg_por] gurmic_ctrl_in
+.model gurmic_ctrl_or d_or rise_delay=1p fall_delay=1p
+aor [lg_rst_a lg_por] lg_rst_n gurmic_ctrl_or
 
 * the logic: clock to output inside Icarus is zero; 100 ps stands for the flip-flops' clk-to-q
 .model gurmic_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/gurmic_ctrl.vvp"] delay=100p

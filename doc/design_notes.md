@@ -89,3 +89,10 @@ bench outside the repository, run once while designing, and not kept.
     after a second analysis, and a vector lives in its own plot; `<` inside `let` is read as a
     redirection; `.param ln` collides with the function ln(). The benches use control-mode `meas`,
     `set` variables and `lt`/`gt`.
+26. With EN 10 ns before a rising clock edge (row `settling_en_before_clock`, slow, 1.08 V) the
+    channel never woke: code 0, cal never rose. Cause: in the co-simulation the logic's registers
+    start unknown, and Icarus clears a flip-flop only on an event; rst_n was low from time 0 and
+    rose before the first clock edge, so no reset ever acted. In silicon the asynchronous reset holds
+    the flip-flops cleared as a level while vddl comes up. Fix: the co-simulation wrapper
+    (`benches/ctrl.inc`) gives the simulator one falling edge of rst_n at 1 ns to stand for that
+    level; the channel then wakes and settles in 20.76 us there.

@@ -11,12 +11,21 @@ IVERILOG   ?= iverilog
 
 all: chan
 
-build: $(BUILD)/gurmic_ctrl.vvp
+KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+build: $(BUILD)/gurmic_ctrl.vvp $(BUILD)/gurmic_ctrl_syn.sp
 
 # The logic as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
 $(BUILD)/gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# The logic synthesised to kit cells and written as SPICE, for the transistor-level power-down bench.
+$(BUILD)/gurmic_ctrl_syn.sp: rtl/gurmic_ctrl.sv flow/synth.ys flow/netlist_spice.py
+	@mkdir -p $(BUILD)
+	sed 's#{LIB}#$(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib#' flow/synth.ys > $(BUILD)/synth.ys
+	TMPDIR=/tmp yosys -q -s $(BUILD)/synth.ys
+	python3 flow/netlist_spice.py $(BUILD)/gurmic_ctrl_syn.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice vddl > $@.tmp
+	mv $@.tmp $@
 
 # The whole channel at tt, from enable: wake-up, trim search, release. Not a sign-off.
 chan: build

@@ -1,11 +1,13 @@
 * pd: power-down supply current, enable low, clock and carrier held low
-* The whole channel as in chan, with the logic co-simulated behind its kit output cells on vddl.
-* The co-simulated logic itself draws no current: until the logic is a routed transistor netlist this
-* figure holds the analog, the always-on cells, the header and the logic's output cells only.
+* The whole channel as in chan, with the logic at transistor level on vddl behind the header: its
+* gate-level netlist of kit cells, synthesised from rtl/gurmic_ctrl.sv by `make build`
+* (flow/synth.ys, flow/netlist_spice.py -> build/gurmic_ctrl_syn.sp; 113 cells, 20 flip-flops).
+* It is the synthesised netlist, not yet the placed and routed one (which adds tap and fill cells
+* and buffers). Every input of the logic is low: en, clk, car, cmp, and rst_n from the analog top.
 .include ../cells/gurmic_afe.sp
 .include bridge.inc
 .include gain_trim.inc
-.include ctrl.inc
+.include ../build/gurmic_ctrl_syn.sp
 
 vdd vdd 0 {vdd}
 ven en0 0 0
@@ -19,7 +21,7 @@ xafe vdd 0 en car inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 d5 d4 d3 d2 d1 d
 + cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy gurmic_afe
 xbr excp excn inp inn 0 gurmic_bridge delta=10f
 xld outp outn 0 gurmic_load
-xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl_cosim
+xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl
 
 .control
 tran 20n 20u

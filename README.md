@@ -71,7 +71,7 @@ slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C).
 | offset_raw (reported) | trim.vos_raw_mv, 40 samples | none | -3.6 to 4.3 | -3.5 to 4.2 | -3.9 to 4.5 | reported |
 | settling, 1.08 and 1.32 V | chan.t_settle_us | <= 25 us | 20.5 | 20.5 | 20.5 | met |
 | supply_current | chan.idd_ua | <= 160 uA at tt | 126.0 | | | met |
-| powerdown_current, 85 C | pd.ipd_na | <= 200 nA | 37 | 7.6 | 200.0 | pending: logic not yet a transistor netlist |
+| powerdown_current, 85 C | pd.ipd_na | <= 200 nA | 27.3 | 6.8 | 129.0 | met, with the synthesised (not yet routed) logic netlist behind the header |
 | function_typical | chan.zq_mohm | 1.8 to 2.2 MOhm at tt | 1.998 | | | met |
 | function | chan.zq_mohm | 1.5 to 2.5 MOhm | 1.998 | 2.271 | 1.736 | met |
 | latch_offset_sigma | latch.vos_mv, 40 samples | sigma <= 3 mV | 1.38 | | | met |

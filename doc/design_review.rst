@@ -61,8 +61,9 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
      - serious
      - Logic on a gated supply vddl behind a stacked lv PMOS header off at en = 0; always-on clamps
        on every logic-to-analog control; small always-on bridge drivers; fill cells only in the flow.
-     - ``pd`` at every process corner at 85 C (runs now with the logic co-simulated; the row stays
-       pending until the routed logic is a transistor netlist). The flow's decap check is not built yet.
+     - ``pd`` at every process corner at 85 C, with the logic synthesised to kit cells at transistor
+       level behind the header (the placed and routed netlist and the flow's decap check are not built
+       yet, pending).
    * - R7
      - The synchroniser releases 0.5 to 1 us after EN; PRE of 8 cycles ended 4.5 to 5 us after EN,
        which the 5 us bias row allows.

@@ -41,7 +41,8 @@ logic's bench, planted faults); `doc/` (design review table, design notes).
 - `signoff`, the sign-off command of this machine. It is the project's sign-off: its last line is
   the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
   failed stands in `signoff/pending`.
-- ngspice 45 with the kit's OSDI models and d_cosim (ivlng), Icarus Verilog 13, GNU make, python3.
+- ngspice 45 with the kit's OSDI models and d_cosim (ivlng), Icarus Verilog 13, Yosys (synthesis of
+  the logic to kit cells for the power-down bench), GNU make, python3.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Commands
@@ -108,7 +109,7 @@ there.
 ## Open items
 
 `signoff/pending` lists every row not met and every part of the specification not built yet: the
-real-number model and its bench, the logic's flow and its routed netlist at transistor level (and
-with it the power-down row), the drawn and extracted TIA core, the planted faults for the model and
+real-number model and its bench, the logic's flow and its routed netlist at transistor level (the
+power-down bench holds the synthesised netlist meanwhile), the drawn and extracted TIA core, the planted faults for the model and
 the layout. Two planted faults are in: a start-up slip in the bias (caught by the `start` bench) and
 a search that waits half a cycle instead of two and a half (caught by the logic's bench).

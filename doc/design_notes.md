@@ -96,3 +96,12 @@ bench outside the repository, run once while designing, and not kept.
     the flip-flops cleared as a level while vddl comes up. Fix: the co-simulation wrapper
     (`benches/ctrl.inc`) gives the simulator one falling edge of rst_n at 1 ns to stand for that
     level; the channel then wakes and settles in 20.76 us there.
+27. In power-down at ff 85 C 1.32 V the always-on glue of 1x kit cells leaked ~80 nA (scratch),
+    against 20 nA budgeted for all always-on cells; the whole channel read 200.0 nA at fast (`pd`).
+    Cause: each inverter with its output low leaks ~4.7 nA through its short PMOS. Fix: the glue as
+    one hand-written cell (cells/gurmic_aon.sp): every off path two or three devices in series, short
+    NMOS and L = 0.5 um PMOS, which leak least in this kit; 7.4 to 8.3 nA (scratch), and `pd` at fast
+    129.0 nA. Its bridge drivers also give faster edges at slow (13 to 15 ns against 22 to 28 ns).
+28. Gate leakage of an on NMOS does not scale with channel area in this kit's card: 4.8 nA for a
+    1 um x 1 um device, 0.3 nA per um of width at L = 0.13 um (scratch, ff 85 C). Fix: NMOS that are on
+    in power-down are kept narrow and short in the always-on cell.

@@ -90,5 +90,8 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
      - serious
      - An always-on reset rst_n = en . vddl_up, made in the analog top from kit cells on vdd, resets
        the logic asynchronously and holds every clamp and rdy until vddl is up.
-     - ``chan`` (the logic is reset by rst_n from the analog top at every wake-up). The repeated
-       wake-up of the routed transistor netlist through the header is not built yet (pending).
+     - ``chan`` (the logic is reset by rst_n from the analog top at every wake-up; the latch's q is
+       cleared by rst_n too), row ``settling_en_before_clock``, and the logic's Icarus bench (rst_n
+       asynchronous). The ``wake`` bench (two wake-ups of the synthesised logic at transistor level
+       through the header, row ``wakeup_reset``) exists but does not run yet (pending); the routed
+       netlist is not built yet.

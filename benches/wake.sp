@@ -1,0 +1,57 @@
+* wake: repeated wake-ups of the logic at transistor level through the header
+* The analog top with the logic as its synthesised netlist of kit cells on vddl (build/gurmic_ctrl_syn.sp,
+* as in pd). EN rises at 1 us, falls at 5 us and rises again at 7 us; the clock runs at 2 MHz from the
+* start. At each EN rise the header charges vddl from zero, so the logic's flip-flops power up in
+* whatever state their devices favour; the always-on reset rst_n must hold them cleared until vddl is
+* up, so that every wake-up starts in PRE (cal rises within 2 us, with d = 32) and none wakes in RUN.
+* Figures:
+*   bad_wakeups   wake-ups (of two) in which, within 3.5 us of EN: cal never rose, or d was not 32
+*                 when cal rose, or rdy or run rose (RUN needs 28 cycles after cal, 14 us)
+*   t_cal1_us, t_cal2_us   EN to cal rising, each wake-up
+.include ../cells/gurmic_afe.sp
+.include bridge.inc
+.include gain_trim.inc
+.include ../build/gurmic_ctrl_syn.sp
+
+vdd vdd 0 {vdd}
+ven en0 0 pwl(0 0 1u 0 1.002u {vdd} 5u {vdd} 5.002u 0 7u 0 7.002u {vdd})
+ren en0 en 1k
+vclk clk0 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+rclk clk0 clk 1k
+vcar car0 0 0
+rcar car0 car 1k
+
+xafe vdd 0 en car inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 d5 d4 d3 d2 d1 d0
++ cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy gurmic_afe
+xbr excp excn inp inn 0 gurmic_bridge delta=0
+xld outp outn 0 gurmic_load
+* estimated wire loads of the logic's inputs (no layout yet)
+cwen en 0 5f
+cwclk clk 0 5f
+cwcar car 0 5f
+cwcmp cmp 0 5f
+cwrst rst_n 0 5f
+xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl
+
+.control
+save v(cal_l) v(run_l) v(rdy_l) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vddl) v(rst_n)
+tran 5n 10.5u 0 10n uic
+let half = 0.5 * v(vdd)
+let code = 32*(v(d5) gt half) + 16*(v(d4) gt half) + 8*(v(d3) gt half) + 4*(v(d2) gt half) + 2*(v(d1) gt half) + (v(d0) gt half)
+let calx = v(cal_l) gt half
+let runx = (v(run_l) gt half) + (v(rdy_l) gt half)
+meas tran cal1 max calx from=1u to=4.5u
+meas tran cal2 max calx from=7u to=10.5u
+meas tran run1 max runx from=1u to=4.5u
+meas tran run2 max runx from=7u to=10.5u
+meas tran tc1 when calx=0.5 rise=1 from=1u
+meas tran tc2 when calx=0.5 rise=1 from=7u
+meas tran code1 find code at=tc1
+meas tran code2 find code at=tc2
+let bad1 = (cal1 lt 0.5) + (run1 gt 0.5) + (abs(code1 - 32) gt 0.5)
+let bad2 = (cal2 lt 0.5) + (run2 gt 0.5) + (abs(code2 - 32) gt 0.5)
+let bad_wakeups = (bad1 gt 0) + (bad2 gt 0)
+let t_cal1_us = (tc1 - 1u) * 1e6
+let t_cal2_us = (tc2 - 7u) * 1e6
+print bad_wakeups t_cal1_us t_cal2_us
+.endc

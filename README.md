@@ -80,6 +80,8 @@ slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C).
 | trim_lsb | dac.lsb_mv | <= 3 mV | 0.44 | 0.38 | 0.57 | met |
 | bias_startup, 1.08 / 1.32 V | start.t_bias_us | <= 5 us | 0.29 / 0.41 | 0.51 / 0.56 | 0.15 / 0.26 | met |
 | headroom (project row), 1.08 / 1.32 V | op.headroom_mv | >= 50 mV | 70 / 110 | 84 / 123 | 54 / 83 | met |
+| settling_en_before_clock (project row) | chan.t_settle_us, EN 10 ns before a clock edge, 1.08 V | <= 25 us | | 20.76 | | met |
+| wakeup_reset (project row) | wake.bad_wakeups | 0 | | | | pending: the bench stops in ngspice (design note 29) |
 | logic_reset | logic.x_outputs | 0 | 0 | | | met (Icarus, RTL) |
 | model_agreement | model.tz_err_pct | -3 to 3 % | | | | pending: model not built |
 | logic_bench, logic_routed, setup and hold slack | logic.failures, flow.* | | | | | pending: model bench and flow not built |

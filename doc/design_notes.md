@@ -105,3 +105,9 @@ bench outside the repository, run once while designing, and not kept.
 28. Gate leakage of an on NMOS does not scale with channel area in this kit's card: 4.8 nA for a
     1 um x 1 um device, 0.3 nA per um of width at L = 0.13 um (scratch, ff 85 C). Fix: NMOS that are on
     in power-down are kept narrow and short in the always-on cell.
+29. The wake bench (repeated wake-ups of the synthesised logic at transistor level through the
+    header) stops in ngspice with "timestep too small", reported at node en, at the first rising clock
+    edge after vddl is up (tt). Without the logic, or with the clock held low, the same deck runs to
+    the end; gear or trap integration, 1 ns steps, 50 fF on en, a 100 Ohm en driver and input buffers
+    in front of the logic changed nothing. Cause not found yet; the row `wakeup_reset` stands in
+    `signoff/pending` as a listed miss.

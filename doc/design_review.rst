@@ -23,8 +23,9 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
      - serious
      - In PRE and SEARCH each input is tied to V_CM through R_p ~100 kOhm (DC gain 11, overshoot ~2.6
        steps, latch offset /11); three cycles a bit; SEARCH 18 cycles.
-     - ``chan`` (found code, ``vos_cal_mv`` over 16 mismatch samples at every corner). The planted
-       one-cycle-wait fault and the model's step response are not built yet (pending).
+     - ``chan`` (found code, ``search_err_codes``, ``vos_cal_mv`` over 16 mismatch samples at every
+       corner); planted fault ``search_short_wait`` (half a cycle instead of two and a half, caught
+       by the logic's bench). The model's step response is not built yet (pending).
    * - R2
      - The phase-margin budget had no room: C_F chosen for Q = 1 and non-dominant poles at 4.9 MHz give
        16 deg; realistic poles give 44 to 47 deg, R_F's own capacitance takes 3 to 4 deg more.

@@ -55,8 +55,9 @@ logic's bench, planted faults); `doc/` (design review table, design notes).
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), from one `signoff run
-signoff/gurmic.toml` on this tree (build/signoff/gurmic/spec/values.csv), with each corner's
+All figures below are from the schematic (no block is drawn yet), from the `signoff run
+signoff/gurmic.toml` that `.ci/run` made in a clean clone on 2026-12-22 (its
+build/signoff/gurmic/spec/values.csv; verdict SIGNOFF OPEN), with each corner's
 gain-trim code from `benches/gain_trim.inc` (tt 9, slow 14, fast 0). Corners: tt (tt, 1.2 V, 27 C),
 slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C).
 
@@ -68,13 +69,13 @@ slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C).
 | cm_phase_margin | loop.pm_cm_deg | >= 45 deg | 78.4 | 80.7 | 77.4 | met |
 | cal_phase_margin | loop.pm_cal_deg | >= 45 deg | 73.2 | 71.6 | 76.9 | met |
 | noise (stretch 150) | noise.in_fa | <= 250 fA/rtHz | 95.4 | 82.8 | 111.3 | met, stretch met (.noise estimate) |
-| offset_calibrated | chan.vos_cal_mv, 16 samples | -15 to 15 mV | -0.004 to 0.68 | -0.10 to 0.60 | -0.09 to 0.79 | met |
+| offset_calibrated | chan.vos_cal_mv, 16 samples | -15 to 15 mV | -0.04 to 0.68 | -0.10 to 0.60 | -0.09 to 0.46 | met |
 | offset_raw (reported) | trim.vos_raw_mv, 40 samples | none | -3.6 to 4.3 | -3.5 to 4.2 | -3.9 to 4.5 | reported |
 | settling, 1.08 and 1.32 V | chan.t_settle_us | <= 25 us | 20.5 | 20.5 | 20.5 | met |
 | supply_current | chan.idd_ua | <= 160 uA at tt | 126.0 | | | met |
 | powerdown_current, 85 C | pd.ipd_na | <= 200 nA | 27.3 | 6.8 | 129.0 | met, with the synthesised (not yet routed) logic netlist behind the header |
-| function_typical | chan.zq_mohm | 1.8 to 2.2 MOhm at tt | 1.998 | | | met |
-| function | chan.zq_mohm | 1.5 to 2.5 MOhm | 1.998 | 2.271 | 1.736 | met |
+| function_typical | chan.zq_mohm | 1.8 to 2.2 MOhm at tt | 1.999 | | | met |
+| function | chan.zq_mohm | 1.5 to 2.5 MOhm | 1.999 | 2.271 | 1.736 | met |
 | latch_offset_sigma | latch.vos_mv, 40 samples | sigma <= 3 mV | 1.38 | | | met |
 | trim_range | trim.vos_over_range, 40 samples | sigma <= 0.25 | 0.111 | 0.123 | 0.096 | met |
 | trim_lsb | dac.lsb_mv | <= 3 mV | 0.44 | 0.38 | 0.57 | met |
@@ -87,9 +88,19 @@ slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C).
 | logic_bench, logic_routed, setup and hold slack | logic.failures, flow.* | | | | | pending: model bench and flow not built |
 
 What else the chan runs print (tt, same run): the found code (31 without mismatch), the input
-common-mode error at the end of PRE (-3.7 mV), and `search_err_codes`, the found code less the code
-where a straight line through the six outputs that the latch saw crosses zero (-0.49 without
+common-mode error at the end of PRE (-3.69 mV), and `search_err_codes`, the found code less the code
+where a straight line through the six outputs that the latch saw crosses zero (-0.494 without
 mismatch; within one code means the search landed within one code of the best).
+
+The offset after calibration leans positive: the search keeps a bit while the output is still
+positive, so it ends on the largest code that leaves a positive residual, between 0 and one step
+(0.38 to 0.57 mV at the output).
+
+## CI time
+
+`.ci/run` in a clean clone on this machine's 8 cores: 722 s wall in all, of which the sign-off's
+spec check took 702 s (58 chan runs, 120 trim runs, 40 latch runs and the rest, 8 at a time). The
+slowest single run is one chan wake-up at 72 s; the next are wake (52 s, which stops early: design note 29) and pd (42 s).
 
 ## Current table (tt, 1.2 V, schematic)
 
@@ -102,10 +113,10 @@ for the bias, `op` for the core), the total from `chan.idd_ua` (clock stopped, c
 | TIA core: S1 41.9, S2 9.6, S3 40.3, CMFB 10.0, V_CM generator 4.6 | 106.5 uA |
 | trim DAC (63 units of 0.114 uA) | 7.2 uA |
 | latch, logic, always-on cells | dynamic only (about 1 uA with the carrier running) |
-| whole channel, `chan.idd_ua` | 126.0 uA (limit 160) |
+| whole channel, `chan.idd_ua` (CI run) | 126.0 uA (limit 160) |
 
 At fast the bias currents, which are PTAT over an rhigh resistor at its bcs corner, are 1.9 times
-the typical ones, and the channel draws 245 uA (chan at fast, 1.32 V); no row limits the current
+the typical ones, and the channel draws 245 uA (chan at fast, 1.32 V, same CI run); no row limits the current
 there.
 
 ## Open items
@@ -113,5 +124,6 @@ there.
 `signoff/pending` lists every row not met and every part of the specification not built yet: the
 real-number model and its bench, the logic's flow and its routed netlist at transistor level (the
 power-down bench holds the synthesised netlist meanwhile), the drawn and extracted TIA core, the planted faults for the model and
-the layout. Two planted faults are in: a start-up slip in the bias (caught by the `start` bench) and
+the layout, and the wake-up bench of the logic at transistor level, which exists but stops in ngspice
+(`doc/design_notes.md`, note 29). Two planted faults are in: a start-up slip in the bias (caught by the `start` bench) and
 a search that waits half a cycle instead of two and a half (caught by the logic's bench).

@@ -29,7 +29,7 @@ $(BUILD)/gurmic_ctrl_syn.sp: rtl/gurmic_ctrl.sv flow/synth.ys flow/netlist_spice
 
 # The whole channel at tt, from enable: wake-up, trim search, release. Not a sign-off.
 chan: build
-	signoff sim signoff/gurmic.toml chan --corner tt
+	signoff sim signoff/gurmic.toml chan --corner tt --samples 0
 
 # The project's own tests: the measurement scripts against known answers.
 unit:

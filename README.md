@@ -48,7 +48,7 @@ logic's bench, planted faults); `doc/` (design review table, design notes).
 ## Commands
 
 - `make` builds the logic for co-simulation and runs the whole channel at the typical corner
-  (`signoff sim signoff/gurmic.toml chan --corner tt`), printing its figures. Not a sign-off.
+  (`signoff sim signoff/gurmic.toml chan --corner tt --samples 0`), printing its figures. Not a sign-off.
 - `make test` is the test command (CI runs it through `.ci/run`): it builds the logic from source,
   runs the project's own tests (the chan measurement against known answers, and the logic's
   self-checking Icarus bench), then `signoff run` whole on each configuration in `signoff/`.

@@ -34,7 +34,7 @@ cwrst rst_n 0 5f
 xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl
 
 .control
-save v(cal_l) v(run_l) v(rdy_l) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vddl) v(rst_n)
+save v(vdd) v(cal_l) v(run_l) v(rdy_l) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vddl) v(rst_n)
 tran 5n 10.5u 0 10n uic
 let half = 0.5 * v(vdd)
 let code = 32*(v(d5) gt half) + 16*(v(d4) gt half) + 8*(v(d3) gt half) + 4*(v(d2) gt half) + 2*(v(d1) gt half) + (v(d0) gt half)

@@ -31,7 +31,8 @@ vexp excp 0 0
 vexn excn 0 {vdd}
 
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
-xtia vdd 0 en inp inn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref gurmic_tia
+xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
++ ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 xlatch vdd 0 outp outn 0 vdd q qb gurmic_latch
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -1,10 +1,10 @@
 * Gurmic loop bench: loop gains of the TIA core, each loop broken without changing its DC state
 * Method: Middlebrook's double injection at the break (a 0 V source in series with AC voltage, then
 * an AC current into the return node, two AC runs), T = (Tv*Ti - 1)/(Tv + Ti + 2); exact for a
-* single loop whatever the impedances on either side. The core is instantiated as its amplifier
-* (gurmic_tia_amp) and its two feedback networks (gurmic_tia_fb), the same subcircuits that
-* gurmic_tia joins, so that the breaks sit where the loops pass between them:
-*  - differential loop: both R_F/C_F paths at their output ends, injected differentially;
+* single loop whatever the impedances on either side. The breaks sit at the core's port pairs,
+* which the analog top joins, so the loops measured are the drawn and extracted core's:
+*  - differential loop: both R_F/C_F paths at their output ends (fbp, fbn against outp, outn),
+*    injected differentially;
 *  - CMFB loop: between the error amplifier's diode (vcmfb) and the S3 load gates (vgl).
 * Real bias, trim DAC (code 32) and latch (clock low), the bridge (delta = 0, excp held at 0, excn at
 * vdd), the next stage, and the corner's gain-trim code.
@@ -22,9 +22,8 @@ ven en 0 {vdd}
 vcal cal 0 0
 vd5 d5 0 {vdd}
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
-xamp vdd 0 en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcmfb vgl gurmic_tia_amp
-xfba inp fn vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
-xfbb inn fp vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
+xtia vdd 0 en inp inn outp outn fp fn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
++ ib_ref vcm vcmfb vgl gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 * differential break: V(fn) - V(outn) = vta, V(fp) - V(outp) = vtb; ita/itb inject into the outputs
 vta fn outn dc 0 ac 0.5

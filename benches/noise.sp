@@ -3,8 +3,8 @@
 * (delta = 0, excp held at 0, excn at vdd through 2 kOhm), the next stage, the corner's gain-trim code.
 * in_fa = output noise of V(outp, outn) at 200 kHz over the transimpedance at 200 kHz, in fA/rtHz.
 * Also printed: ngspice's own input-referred figure (same quantity, from inoise_spectrum), and the
-* expected thermal share of the two R_F (rf_share_fa, from kT and R_F) against the simulated share of
-* their 24 rhigh instances (rf_sim_fa): equal when rhigh makes its noise; and the S1 pair and loads.
+* expected thermal share of the two R_F (rf_share_fa, from kT and R_F) and the rest. The share that
+* each device makes is read by device name in noise_parts.sp, on the schematic.
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
@@ -17,8 +17,8 @@ ven en 0 {vdd}
 vcal cal 0 0
 vd5 d5 0 {vdd}
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
-xtia vdd 0 en inp inn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref
-+ gurmic_tia
+xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
++ ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 xload outp outn 0 gurmic_load
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
@@ -50,38 +50,5 @@ let rf_share_fa = sqrt(kt4/(2*rf))*1e15
 print rf_share_fa
 let rest_fa = sqrt(in_fa^2 - rf_share_fa^2)
 print rest_fa
-* the simulated share of the 24 R_F instances (rhigh must make noise in .noise)
-let rfsq = 0
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf1.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf2.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf3.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf4.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf5.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf6.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf7.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrf8.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrs0.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrs1.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrs2.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfba.xrs3.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf1.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf2.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf3.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf4.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf5.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf6.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf7.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrf8.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrs0.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrs1.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrs2.nr1^2
-let rfsq = rfsq + onoise_n.xtia.xfbb.xrs3.nr1^2
-let rf_sim_fa = sqrt(rfsq)/ac1.z200k*1e15
-print rf_sim_fa
-* S1 pair (each device's total, flicker included) and S1 loads, simulated
-let s1_fa = sqrt(onoise_n.xtia.xamp.xm1a.nsg13_lv_nmos^2 + onoise_n.xtia.xamp.xm1b.nsg13_lv_nmos^2)/ac1.z200k*1e15
-let s1_load_fa = sqrt(onoise_n.xtia.xamp.xr1a.nr1^2 + onoise_n.xtia.xamp.xr1b.nr1^2)/ac1.z200k*1e15
-print s1_fa
-print s1_load_fa
 .endc
 .end

@@ -24,8 +24,11 @@ ven en 0 {vdd}
 vcal cal 0 0
 vd5 d5 0 {vdd}
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
-xtia vddt 0 en inp inn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref
-+ gurmic_tia
+* the core as its schematic subcircuits (amplifier and two feedback networks), whose devices this
+* bench reads by name: these figures are always the schematic's
+xamp vddt 0 en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcm vcmfb vcmfb gurmic_tia_amp
+xfba inp outn vddt 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
+xfbb inn outp vddt 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
 * the DAC's current through the S1 loads, measured by two 0 V probes
 vml1p l1p l1pd 0
 vml1n l1n l1nd 0
@@ -43,21 +46,21 @@ idc inn inp dc 0
 * margins of each are kept in its plot as mg_<device> and combined at the end
 * ---- at rest
 op
-let vcm_mv = v(xtia.xamp.vcm)*1000
+let vcm_mv = v(vcm)*1000
 let voc_mv = (v(outp) + v(outn))/2*1000
-let i_s1_ua = @n.xtia.xamp.xm1t.nsg13_lv_nmos[ids]*1e6
-let i_s2_ua = @n.xtia.xamp.xm2t.nsg13_lv_nmos[ids]*1e6
-let i_s3_ua = @n.xtia.xamp.xm3t.nsg13_lv_nmos[ids]*1e6
-let i_cm_ua = @n.xtia.xamp.xmct.nsg13_lv_nmos[ids]*1e6
-let i_rep_ua = (@n.xtia.xamp.xmrs1.nsg13_lv_nmos[ids] + @n.xtia.xamp.xmrs2.nsg13_lv_nmos[ids])*1e6
+let i_s1_ua = @n.xamp.xm1t.nsg13_lv_nmos[ids]*1e6
+let i_s2_ua = @n.xamp.xm2t.nsg13_lv_nmos[ids]*1e6
+let i_s3_ua = @n.xamp.xm3t.nsg13_lv_nmos[ids]*1e6
+let i_cm_ua = @n.xamp.xmct.nsg13_lv_nmos[ids]*1e6
+let i_rep_ua = (@n.xamp.xmrs1.nsg13_lv_nmos[ids] + @n.xamp.xmrs2.nsg13_lv_nmos[ids])*1e6
 let i_dac_ua = (vml1p#branch + vml1n#branch)*1e6
 let i_core_ua = -vddt#branch*1e6 - i_dac_ua
 let vod0 = v(outp) - v(outn)
 foreach d xm1a xm1b xm1t xm2a xm2b xm2t xm3a xm3b xm3t xmc1 xmc2 xmct
-  let mg_{$d} = (abs(@n.xtia.xamp.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xtia.xamp.{$d}.nsg13_lv_nmos[vdss]))*1000
+  let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_nmos[vdss]))*1000
 end
 foreach d xmpa xmpb
-  let mg_{$d} = (abs(@n.xtia.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xtia.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
+  let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
 end
 * ---- the current for 0.36 V differential, from the DC transimpedance at 0.18 uA
 alter idc dc=0.18u
@@ -70,20 +73,20 @@ op
 let vod_pos_mv = (v(outp) - v(outn))*1000
 let ineg = -op2.ipk
 foreach d xm1a xm1b xm1t xm2a xm2b xm2t xm3a xm3b xm3t xmc1 xmc2 xmct
-  let mg_{$d} = (abs(@n.xtia.xamp.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xtia.xamp.{$d}.nsg13_lv_nmos[vdss]))*1000
+  let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_nmos[vdss]))*1000
 end
 foreach d xmpa xmpb
-  let mg_{$d} = (abs(@n.xtia.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xtia.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
+  let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
 end
 * ---- outputs at -0.18 V a side
 alter idc dc=$&ineg
 op
 let vod_neg_mv = (v(outp) - v(outn))*1000
 foreach d xm1a xm1b xm1t xm2a xm2b xm2t xm3a xm3b xm3t xmc1 xmc2 xmct
-  let mg_{$d} = (abs(@n.xtia.xamp.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xtia.xamp.{$d}.nsg13_lv_nmos[vdss]))*1000
+  let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_nmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_nmos[vdss]))*1000
 end
 foreach d xmpa xmpb
-  let mg_{$d} = (abs(@n.xtia.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xtia.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
+  let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
 end
 * ---- smallest margin of each device over the three states, and over all
 let headroom_mv = 1e4

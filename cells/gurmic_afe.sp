@@ -26,7 +26,9 @@
 
 * ---- blocks
 xbias vdd vss en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
-xtia vdd vss en inp inn outp outn cal g3 g2 g1 g0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref gurmic_tia
+* the core's loop break points (fbp, fbn, vgl) are joined here
+xtia vdd vss en inp inn outp outn outp outn cal g3 g2 g1 g0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref
++ vcm vcmfb vcmfb gurmic_tia
 xdac vdd vss ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 xlatch vdd vss outp outn lclk rst_n cmp cmpb gurmic_latch
 xpgate vdd vss en vddl gurmic_pgate

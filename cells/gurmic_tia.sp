@@ -32,7 +32,12 @@
 * 1.92 um at W = 2 um; each instance adds a head resistance of 80e-6/w Ohm at each end.
 *
 * Ports (fixed interface):
-*   vdd vss en inp inn outp outn cal g3 g2 g1 g0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref
+*   vdd vss en inp inn outp outn fbp fbn cal g3 g2 g1 g0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref
+*   vcm vcmfb vgl
+* Loop break points are port pairs that the analog top joins: fbp (output end of the R_F/C_F network
+* into inn) to outp, fbn (into inp) to outn, and vgl (S3 load gates) to vcmfb (CMFB diode). So the
+* loop bench breaks each loop outside the drawn cell and measures the extracted loops. vcm is the
+* common-mode reference, brought out for the benches.
 
 .subckt gurmic_tia_fb in out vdd vss g3 g2 g1 g0
 * One side's feedback network: R_F from the amplifier output (out) to its input (in), C_F across it.
@@ -74,9 +79,8 @@ xcf out in cap_cmim w=10u l=10u $ C_F 0.15 pF: 1.6 MHz bandwidth, 60 deg loop ma
 
 .ends gurmic_tia_fb
 
-.subckt gurmic_tia_amp vdd vss en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcmfb vgl
-* The amplifier without its feedback networks. vcmfb (CMFB diode) and vgl (S3 load gates) are one net
-* in gurmic_tia; they are two ports so that the loop bench can break the CMFB loop between them.
+.subckt gurmic_tia_amp vdd vss en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcm vcmfb vgl
+* The amplifier without its feedback networks.
 
 * ---- control inverters (full-swing logic in; the complements are made here) -----------------
 * inverters: short-channel NMOS (high threshold) and L = 0.5 um PMOS, the least leakage in power-down
@@ -172,8 +176,8 @@ xmrep vddr nr ns vss sg13_lv_nmos w=1u l=0.5u ng=1 $ one finger of an S3 device
 xmrs2 ns ib_ref vss vss sg13_lv_nmos w=6u l=1u ng=3 $ 3 uA: 2 uA replica + 1 uA divider
 * divider VDD .. ns: V_CM = ns + k (VDD - ns), k = 0.54: S3's V_DS against the PMOS loads' V_SD,
 * set so that S1, S2, S3 and the loads keep >= 50 mV at ff 85 C 1.08 V (op bench); 800 kOhm, ~1 uA
-xrda vddr vcm vss rhigh w=0.5u l=113.85u b=0 $ upper part of the divider, 369 kOhm
-xrdb vcm ns vss rhigh w=0.5u l=133.0u b=0 $ lower part of the divider, 431 kOhm
+xrda vddr vcm vss rhigh w=0.5u l=111.0u b=0 $ upper part of the divider, 360 kOhm
+xrdb vcm ns vss rhigh w=0.5u l=135.84u b=0 $ lower part of the divider, 440 kOhm
 xcvcm vcm vss cap_cmim w=14u l=14u $ ~0.3 pF: filters the 200 kOhm V_CM node
 
 * ---- calibration: R_p = 100 kOhm from each input to V_CM, switch at the V_CM end ----------------
@@ -186,8 +190,9 @@ xcpb cpb calb vcm vdd sg13_lv_pmos w=2u l=0.5u $ cal switch, p side
 
 .ends gurmic_tia_amp
 
-.subckt gurmic_tia vdd vss en inp inn outp outn cal g3 g2 g1 g0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref
-xamp vdd vss en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcmfb vcmfb gurmic_tia_amp
-xfba inp outn vdd vss g3 g2 g1 g0 gurmic_tia_fb $ R_F, C_F from outn to inp
-xfbb inn outp vdd vss g3 g2 g1 g0 gurmic_tia_fb $ R_F, C_F from outp to inn
+.subckt gurmic_tia vdd vss en inp inn outp outn fbp fbn cal g3 g2 g1 g0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
++ ib_ref vcm vcmfb vgl
+xamp vdd vss en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcm vcmfb vgl gurmic_tia_amp
+xfba inp fbn vdd vss g3 g2 g1 g0 gurmic_tia_fb $ R_F, C_F from fbn (outn) to inp
+xfbb inn fbp vdd vss g3 g2 g1 g0 gurmic_tia_fb $ R_F, C_F from fbp (outp) to inn
 .ends gurmic_tia

@@ -9,12 +9,21 @@ Definitions (the carrier's rising edges, at half the supply on car, cut the run 
                2*delta*dV into inp and out of inn with the sign that the demodulator gives back, so
                zq = A_k / (4*delta*dV); dV is the swing of excp in that period, between its mean
                levels over the last 0.5 us of the high and of the low half (after its edges' ringing).
-  t_settle_us  from en crossing half the supply to the end of the first period k from which every
-               period's A_j lies within 1% of the last period's.
+  P_j          pulse area of carrier edge j: the integral of V(outp) - V(outn) - vos_cal over the half
+               period from that edge to the next, times +1 after a rising and -1 after a falling
+               edge of car.
+  t_settle_us  from en crossing half the supply to the time at which the output has settled within
+               1%: the first edge j from which every pulse P_i lies within 1% of the last pulse of its
+               own direction, plus the time after edge j from which the running integral of that
+               pulse stays within 1% of its whole area.
   vos_cal_mv   mean of V(outp) - V(outn) over the last whole period.
   idd_ua       mean supply current over the last two whole periods; no clock edge may lie in them.
   code         the trim code d5..d0 at the end of the run.
   vcm_err_mv   input common mode less V_CM at the end of PRE: 10 clock cycles after cal rises.
+  cm_exc_mv    the input common mode's largest excursion from V_CM (signed) over RUN, from the
+               first rising edge of excp to the end.
+  drv_skew_ns  the bridge drivers' worst skew (signed): at each crossing of half the supply by excp,
+               its time less that of the opposite crossing by excn nearest to it.
   search_err_codes  the found code less the best code, where the best code is where a straight line,
                fitted to the six outputs that the latch saw (V(outp) - V(outn) 1 ns before each rising
                lclk edge) against the trial code then applied, crosses zero. Within +-1 means that
@@ -30,7 +39,7 @@ PRE_CYCLES = 10
 CLOCK_PERIOD = 0.5e-6
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(car)", "v(excp)", "v(en)", "v(clk)",
            "v(xafe.cal)", "v(xafe.d5)", "v(xafe.d4)", "v(xafe.d3)", "v(xafe.d2)", "v(xafe.d1)",
-           "v(xafe.d0)", "v(xafe.lclk)", "vcm", "i(vdd)"]
+           "v(xafe.d0)", "v(xafe.lclk)", "vcm", "i(vdd)", "v(excn)"]
 
 
 class Garbled(Exception):
@@ -137,18 +146,14 @@ def figures(table, delta, vdd):
     t_en = crossings(t, table["v(en)"], half, True)
     if not t_en:
         raise Garbled("en never rises")
-    settled = None
-    if abs(out["zq_mohm"]) > 0.1:
-        for k in range(len(areas)):
-            if all(abs(a - last) <= 0.01 * abs(last) for a in areas[k:]):
-                settled = k
-                break
-    if settled is None or settled == len(areas) - 1:
-        out["t_settle_us"] = math.nan  # never released, or not seen to settle before the last period
-    else:
-        out["t_settle_us"] = (periods[settled][1] - t_en[0]) * 1e6
     start, stop = periods[-1]
-    out["vos_cal_mv"] = integral(t, vd, start, stop) / (stop - start) * 1e3
+    vos = integral(t, vd, start, stop) / (stop - start)
+    out["vos_cal_mv"] = vos * 1e3
+    out["t_settle_us"] = math.nan  # never released, or not seen to settle before the last period
+    if abs(out["zq_mohm"]) > 0.1:
+        settled = settle_time(t, [v - vos for v in vd], rises, falls, stop)
+        if settled is not None:
+            out["t_settle_us"] = (settled - t_en[0]) * 1e6
     start = periods[-2][0]
     if [c for c in crossings(t, table["v(clk)"], half, True) if start <= c <= stop]:
         raise Garbled("the clock still runs in the last two carrier periods")
@@ -171,9 +176,65 @@ def figures(table, delta, vdd):
         end_pre = cal_up[0] + PRE_CYCLES * CLOCK_PERIOD
         cm = 0.5 * (value_at(t, table["v(inp)"], end_pre) + value_at(t, table["v(inn)"], end_pre))
         out["vcm_err_mv"] = (cm - value_at(t, table["vcm"], end_pre)) * 1e3
+    released = crossings(t, table["v(excp)"], half, True)
+    if released:
+        cm = [(p + n) / 2 - c for p, n, c in zip(table["v(inp)"], table["v(inn)"], table["vcm"])]
+        after = [value for time, value in zip(t, cm) if time >= released[0]]
+        out["cm_exc_mv"] = max(after, key=abs) * 1e3
+        skew = drive_skew(t, table["v(excp)"], table["v(excn)"], half)
+        if skew is not None:
+            out["drv_skew_ns"] = skew * 1e9
     for k, (a, (s, e)) in enumerate(zip(areas, periods)):
         out[f"zq_period{k}_mohm"] = a / (4 * delta * swing) / 1e6
     return out
+
+
+def settle_time(t, vd, rises, falls, stop):
+    """Settling time of an offset-free output vd, edge by edge (see t_settle_us); None if it does not
+    settle before the last whole period."""
+    edges = sorted([(e, 1.0) for e in rises] + [(e, -1.0) for e in falls])
+    edges = [(e, sign) for e, sign in edges if e < stop]
+    windows = list(zip(edges, [e for e, _ in edges[1:]] + [stop]))
+    pulses = [sign * integral(t, vd, start, end) for (start, sign), end in windows]
+    final = {sign: pulse for ((_, sign), _), pulse in zip(windows, pulses)}
+    first = None
+    for j in range(len(pulses)):
+        if all(abs(p - final[w[0][1]]) <= 0.01 * abs(final[w[0][1]]) for p, w in zip(pulses[j:], windows[j:])):
+            first = j
+            break
+    if first is None or first >= len(pulses) - 2:
+        return None
+    (start, sign), end = windows[first]
+    limit = 0.01 * abs(final[sign])
+    running, last_out = 0.0, start
+    for i in range(1, len(t)):
+        a, b = max(t[i - 1], start), min(t[i], end)
+        if b <= a:
+            continue
+        share_a = (a - t[i - 1]) / (t[i] - t[i - 1])
+        share_b = (b - t[i - 1]) / (t[i] - t[i - 1])
+        va = vd[i - 1] + share_a * (vd[i] - vd[i - 1])
+        vb = vd[i - 1] + share_b * (vd[i] - vd[i - 1])
+        running += sign * 0.5 * (va + vb) * (b - a)
+        if abs(running - pulses[first]) > limit:
+            last_out = b
+    return last_out
+
+
+def drive_skew(t, excp, excn, half):
+    """Worst signed skew of excp against excn over every excp edge; None if excn has no edge near one."""
+    worst = None
+    for rising in (True, False):
+        opposite = crossings(t, excn, half, not rising)
+        for edge in crossings(t, excp, half, rising):
+            if not opposite:
+                return None
+            near = min(opposite, key=lambda other: abs(other - edge))
+            if abs(near - edge) > 1e-6:
+                return None
+            if worst is None or abs(edge - near) > abs(worst):
+                worst = edge - near
+    return worst
 
 
 def delta_from_log(path):

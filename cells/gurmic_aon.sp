@@ -4,9 +4,10 @@
 *    delays after that threshold; rstb = !rst_n.
 *  - clamps: x = x_l . rst_n for cal lclk run rdy d4..d0, d5 = d5_l + !rst_n; so while en = 0 or
 *    vddl is low the analog sees cal = lclk = run = rdy = 0 and d = 32.
-*  - bridge drivers: excn = !(run . car), excp = !excn (excp = 0, excn = 1 outside RUN).
+*  - bridge drivers: excp = run . car, excn = !(run . car), crossing together (excp = 0, excn = 1
+*    outside RUN).
 * Power-down (en = 0) state of every node, and what leaks there:
-*    rsa 1  rsb 0  rsc 1  rst_n 0  rstb 1  xn 1  x 0  d5x 0  d5 1  excn 1  excp 0
+*    rsa 1  rsb 0  rsc 1  rst_n 0  rstb 1  xn 1  x 0  d5x 0  d5 1  ea 1  eb 0  ec 1  excn 1  excp 0
 *  Every gate's off network is a stack of two or three off devices (the vddl-side input, which may
 *  float anywhere, is never counted as off), except the big excp PMOS, which is one L = 0.5 um device.
 *  Every gate that sees a vddl-side input (vddl, x_l) has in series with it a device that en or
@@ -23,10 +24,14 @@
 * Measured (scratch benches, 50 fF on each control, 2 kOhm + 2 pF on excp and excn):
 *  - power-down, ff 85 C 1.32 V: 7.4 to 8.3 nA for the cell with vddl and every x_l at 0, vdd/2 or
 *    vdd and car low or high (the kit-cell glue it replaces: 78 to 84 nA); 1.6 nA at tt 85 C 1.2 V,
-*    0.35 nA at ss 85 C 1.08 V. Of the 7.4 nA, the bridge drivers take ~5 nA.
+*    0.35 nA at ss 85 C 1.08 V. Of the 7.4 nA, the first bridge drivers took ~5 nA; the matched
+*    drivers below add 8.9 nA (16.3 nA for the cell, all inputs low).
 *  - slow (ss, -20 C, 1.08 V): x_l to x 4.4 ns (rise, 8.0 ns 10-90%) and 0.6 ns (fall); d5 0.9 and
-*    1.7 ns; run 5.1 ns; bridge edges 10-90% at the 2 pF node 15.0 ns rise, 13.8 ns fall (excp) and
-*    13.3 / 11.7 ns (excn); car to excp 3.6 / 5.5 ns, car to excn 0.4 / 0.6 ns.
+*    1.7 ns; run 5.1 ns.
+*  - bridge drivers: skew between excp and excn at vdd/2 within 0.14 ns at slow, tt and fast (the
+*    first drivers: 4.3 ns at slow); common mode of the two bridge nodes within -28 to +47 mV at the
+*    edges (the first drivers: -111 to +33 mV); edges 10-90% at the 2 pF node 11.8 ns rise and
+*    11.4 ns fall at slow.
 *  - vddl threshold of rst_n (DC, en = 1): 0.46 to 0.53 of vdd over tt ss ff sf fs; rst_n follows
 *    vddl's crossing of vdd/2 by 2.7 ns (tt) to 6.3 ns (slow) on a 200 ns ramp; falls 1.1 ns after en.
 * Ports: en, car full-swing on vdd; vddl, d5_l..d0_l, cal_l, lclk_l, run_l, rdy_l from the vddl
@@ -151,15 +156,39 @@ XD5P4 d5  d51   vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ output pull-up, on in powe
 XD5N3 d5  d51   d54 vss sg13_lv_nmos w=0.3u l=0.13u $ output pull-down, off pair in power-down
 XD5N4 d54 d51   vss vss sg13_lv_nmos w=0.3u l=0.13u $ second of the pair
 
-* ---- bridge drivers into 2 kOhm + 2 pF each. excn = !(car . run): car over two run NMOS (two off
-* devices whatever car does); excp = !excn. Sized for 10-90% edges of <= 16 ns at the 2 pF node at
-* slow (20 ns allowed; the 2 kOhm alone gives 8.8 ns): wider drivers cost leakage (scratch, ff 85 C:
-* 8.5 nA for the whole cell with 4/5/10/2 um here, 7.3 nA with these, 6.5 nA with 2.5/3/7/1.2 um).
-XEXP1 excn car  vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=1 $ excn rise on car: on in power-down (car low), gate leak only
-XEXP2 excn run  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ excn rise on run: only the one-time exit from RUN, small
-XEXN1 excn car  ex1 vss sg13_lv_nmos w=4u   l=0.13u ng=1 $ excn fall, car input (top); stack of three: 3x the width of one
-XEXN2 ex1  run  ex2 vss sg13_lv_nmos w=4u   l=0.13u ng=1 $ run, off in power-down
-XEXN3 ex2  run  vss vss sg13_lv_nmos w=4u   l=0.13u ng=1 $ run again: two off devices even with car high
-XEPP1 excp excn vdd vdd sg13_lv_pmos w=8u   l=0.5u  ng=2 $ excp rise: the one single off device in power-down (2.0 nA), 4 um fingers
-XEPN1 excp excn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ excp fall: on in power-down, kept narrow (gate tunnelling)
+* ---- bridge drivers into 2 kOhm + 2 pF each
+* excp and excn must move together: a skew, or a pull-up weaker than the opposite pull-down, pulls
+* both bridge arms the same way and kicks the input common mode (the first drivers, 4 ns of skew
+* and a 3:1 strength ratio, moved it by ~0.15 V). So the two outputs come from equal final
+* inverters (pull-up and pull-down alike, ~0.7 kOhm), driven from the one node ea = !(car . run):
+* excn through an inverter, excp through an always-on transmission gate whose delay matches that
+* inverter's, with a cross-coupled pair that pulls both gate inputs through their crossing together.
+* Pre-driver ea: car over two run NMOS (two off devices whatever car does in power-down).
+XEAP1 ea   car  vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ on in power-down (car low): gate leak only
+XEAP2 ea   run  vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ only the one-time exit from RUN
+XEAN1 ea   car  ea1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ car input, top of the stack
+XEAN2 ea1  run  ea2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ run, off in power-down
+XEAN3 ea2  run  vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ run again
+
+* excn side: eb = !ea
+XEBP1 eb   ea   vdd vdd sg13_lv_pmos w=6u   l=0.5u  ng=2 $ off in power-down; fast rise into the final gates
+XEBN1 eb   ea   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ on in power-down, small gate
+
+* excp side: ec = ea through an always-on transmission gate
+XETN1 ea   vdd  ec  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ delay matched to XEBP1/XEBN1
+XETP1 ea   vss  ec  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ second half of the gate
+
+* cross-coupled pair between eb and ec: aligns their crossing (2 u / 0.6 u latched the pair)
+XEKP1 eb   ec   vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 $ eb = !ec
+XEKN1 eb   ec   vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ eb = !ec
+XEKP2 ec   eb   vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1 $ ec = !eb
+XEKN2 ec   eb   vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ ec = !eb
+
+* final inverters, equal: 12 um / 0.5 um PMOS against two 3 um NMOS in series
+XENP1 excn eb   vdd vdd sg13_lv_pmos w=12u  l=0.5u  ng=4 $ excn rise: on in power-down, gate leak only
+XENN1 excn eb   en1 vss sg13_lv_nmos w=3u   l=0.13u ng=1 $ excn fall, stacked: off in power-down
+XENN2 en1  eb   vss vss sg13_lv_nmos w=3u   l=0.13u ng=1 $ second of the stack
+XEPP1 excp ec   vdd vdd sg13_lv_pmos w=12u  l=0.5u  ng=4 $ excp rise: off in power-down (3.4 nA at ff 85 C)
+XEPN1 excp ec   ep1 vss sg13_lv_nmos w=3u   l=0.13u ng=1 $ excp fall: on in power-down, gate tunnelling
+XEPN2 ep1  ec   vss vss sg13_lv_nmos w=3u   l=0.13u ng=1 $ second of the stack
 .ends gurmic_aon

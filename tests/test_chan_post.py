@@ -11,6 +11,7 @@ import chan_post  # noqa: E402
 
 VDD, DELTA, TAU = 1.2, 10e-15, 0.15e-6
 PERIOD, T_EN, T_RELEASE = 5e-6, 0.5e-6, 16e-6
+LAG = 5e-9
 
 
 LSB = 0.5e-3
@@ -27,10 +28,17 @@ def search(vos_codes):
     return trials, code
 
 
+def excp_high(t, stop):
+    return t >= T_RELEASE and t >= 1e-6 and ((t - 1e-6) % PERIOD) < PERIOD / 2
+
+
 def waveform(z=2e6, offset=1e-3, grow=None, idd=120e-6, clock_stop=20.1e-6, stop=46e-6, step=1e-9, vos_codes=5.3,
-             overshoot=0.0):
+             overshoot=0.0, skew=(0.0, 0.0), kicks=(), tau=TAU):
     """A channel's output: each released carrier edge gives a pulse of area +-2*delta*VDD*z.
-    Before release a search runs on an input offset of vos_codes trim steps (0.5 mV a step)."""
+    Each pulse starts LAG after its carrier edge, as the drivers delay it, and decays with tau.
+    Before release a search runs on an input offset of vos_codes trim steps (0.5 mV a step).
+    excn crosses skew[0] later than excp rises and skew[1] later than it falls; kicks are
+    (time, volts) steps of 10 ns in the input common mode."""
     table = {name: [] for name in chan_post.COLUMNS}
     trials, final = search(vos_codes)
     edges = []
@@ -56,13 +64,18 @@ def waveform(z=2e6, offset=1e-3, grow=None, idd=120e-6, clock_stop=20.1e-6, stop
             code = tried[-1]
         vd = offset if t >= 12e-6 else 11 * LSB * (vos_codes - (code - 32))
         for t_edge, sign in edges:
-            if t >= t_edge:
-                gain = 1.0 if grow is None else grow(t_edge)
-                vd += sign * gain * 2 * DELTA * VDD * z / TAU * math.exp(-(t - t_edge) / TAU)
+            if t >= t_edge + LAG:
+                gain = 1.0 if grow is None else grow(t_edge, sign)
+                vd += sign * gain * 2 * DELTA * VDD * z / tau * math.exp(-(t - t_edge - LAG) / tau)
         vcm = 0.6
+        kick = sum(volts for when, volts in kicks if when <= t < when + 10e-9)
+        nearest = min(edges, key=lambda edge: abs(edge[0] - t)) if edges else (0.0, 1)
+        shift = skew[0] if nearest[1] > 0 else skew[1]
+        high_n = not excp_high(t - shift, stop)
         row = {
-            "time": t, "v(outp)": vcm + vd / 2, "v(outn)": vcm - vd / 2, "v(inp)": vcm + 0.002, "v(inn)": vcm,
-            "v(car)": VDD if car_high else 0.0, "v(excp)": VDD if (car_high and t >= T_RELEASE) else 0.0,
+            "time": t, "v(outp)": vcm + vd / 2, "v(outn)": vcm - vd / 2, "v(inp)": vcm + 0.002 + kick,
+            "v(inn)": vcm + kick, "v(excn)": VDD if high_n else 0.0,
+            "v(car)": VDD if car_high else 0.0, "v(excp)": VDD if excp_high(t, stop) else 0.0,
             "v(en)": VDD if t >= T_EN else 0.0,
             "v(clk)": VDD if (t < clock_stop and (t % 0.5e-6) >= 0.25e-6) else 0.0,
             "v(xafe.cal)": VDD if 1.5e-6 <= t < 15.5e-6 else 0.0, "vcm": vcm, "i(vdd)": -idd,
@@ -100,12 +113,49 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(chan_post.figures(waveform(offset=-4e-3), DELTA, VDD)["vos_cal_mv"], -4.0, delta=0.05)
 
     def test_settling_edge(self):
-        # Pulses reach their final size only from the edge at 26 us: the first settled period is the
-        # one from 26 to 31 us, so t_settle is 31 - 0.5 = 30.5 us; a 0.5% error later is within 1%.
-        grown = chan_post.figures(waveform(grow=lambda t: 0.9 if t < 26e-6 else (1.005 if t < 31e-6 else 1.0)), DELTA, VDD)
-        self.assertAlmostEqual(grown["t_settle_us"], 30.5, delta=0.05)
+        # Pulses reach their final size only from the edge at 26 us, and 0.5% too large there is
+        # within 1%. That pulse, 1.005*exp(-t/tau), is within 1% of its area tau*ln(100.5) after it
+        # starts (5 ns after the edge), so t_settle = 26 + 0.005 + 0.692 - 0.5 us.
+        grown = chan_post.figures(waveform(grow=lambda t, sign: 0.9 if t < 25.5e-6 else (1.005 if t < 30.5e-6 else 1.0)),
+                                  DELTA, VDD)
+        self.assertAlmostEqual(grown["t_settle_us"], 25.505 + TAU * math.log(100.5) * 1e6, delta=0.005)
         at_once = chan_post.figures(waveform(), DELTA, VDD)
-        self.assertAlmostEqual(at_once["t_settle_us"], 20.5, delta=0.05)
+        self.assertAlmostEqual(at_once["t_settle_us"], 15.505 + TAU * math.log(100) * 1e6, delta=0.005)
+
+    def test_settling_judges_each_edge(self):
+        # Falling-edge pulses 2% short until 33 us: the rising edge at 31 us is the first from which
+        # every pulse is within 1% of its own direction's last one. The same error on the rising
+        # edges until 30 us makes the falling edge at 28.5 us the first.
+        falls = chan_post.figures(waveform(grow=lambda t, sign: 0.98 if sign < 0 and t < 33e-6 else 1.0), DELTA, VDD)
+        rises = chan_post.figures(waveform(grow=lambda t, sign: 0.98 if sign > 0 and t < 30e-6 else 1.0), DELTA, VDD)
+        settle = TAU * math.log(100) * 1e6
+        self.assertAlmostEqual(falls["t_settle_us"], 30.505 + settle, delta=0.005)
+        self.assertAlmostEqual(rises["t_settle_us"], 28.005 + settle, delta=0.005)
+
+    def test_settling_slow_pulse(self):
+        # A pulse twice as slow needs twice as long to deliver 99% of its area. Its tail beyond the
+        # half period (2.4e-4 of it) is not in the area that the 1% is taken of.
+        slow = chan_post.figures(waveform(tau=2 * TAU), DELTA, VDD)
+        cut = math.exp(-(PERIOD / 2 - LAG) / (2 * TAU))
+        settle = 2 * TAU * math.log(1 / (0.01 * (1 - cut) + cut)) * 1e6
+        self.assertAlmostEqual(slow["t_settle_us"], 15.505 + settle, delta=0.002)
+
+    def test_driver_skew_worst_either_order(self):
+        late_fall = chan_post.figures(waveform(skew=(2e-9, -3e-9)), DELTA, VDD)
+        self.assertAlmostEqual(late_fall["drv_skew_ns"], 3.0, delta=0.05)
+        late_rise = chan_post.figures(waveform(skew=(-3e-9, 2e-9)), DELTA, VDD)
+        self.assertAlmostEqual(late_rise["drv_skew_ns"], 3.0, delta=0.05)
+        early = chan_post.figures(waveform(skew=(4e-9, 1e-9)), DELTA, VDD)
+        self.assertAlmostEqual(early["drv_skew_ns"], -4.0, delta=0.05)
+        matched = chan_post.figures(waveform(), DELTA, VDD)
+        self.assertAlmostEqual(matched["drv_skew_ns"], 0.0, delta=0.01)
+
+    def test_common_mode_excursion_worst_either_sign(self):
+        # The static input common mode is 1 mV above V_CM; kicks before release do not count.
+        down = chan_post.figures(waveform(kicks=((5e-6, -0.3), (17e-6, 0.05), (22e-6, -0.08))), DELTA, VDD)
+        self.assertAlmostEqual(down["cm_exc_mv"], -79.0, delta=0.01)
+        up = chan_post.figures(waveform(kicks=((5e-6, -0.3), (17e-6, 0.08), (22e-6, -0.05))), DELTA, VDD)
+        self.assertAlmostEqual(up["cm_exc_mv"], 81.0, delta=0.01)
 
     def test_search_error_both_signs(self):
         low = chan_post.figures(waveform(vos_codes=-9.8), DELTA, VDD)

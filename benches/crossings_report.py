@@ -47,10 +47,12 @@ def load_config(path, root="."):
 
 def judged(row):
     """A row that holds at the extremes holds at their crossings; a typical-only row is printed."""
-    if row.get("stretch"):
-        return False
     corners = row.get("corners")
     return corners is None or bool(EXTREMES & set(corners))
+
+
+def has_limit(row):
+    return row.get("min") is not None or row.get("max") is not None
 
 
 def margin(row, value):
@@ -146,14 +148,17 @@ def collect(config, runs):
             if not mine:
                 missing.append((corner, summary_line(runs, corner, bench)))
             values += [(value, where, netlist) for where, value, netlist in mine]
+        within = all(margin(row, value) >= 0 for value, _, _ in values)
         if missing:
             status = "not measured"
         elif not judged(row):
+            status = "reported, typical only"
+        elif not has_limit(row):
             status = "reported"
-        elif all(margin(row, value) >= 0 for value, _, _ in values):
-            status = "met"
+        elif row.get("stretch"):
+            status = "met, stretch" if within else "missed, stretch"
         else:
-            status = "missed"
+            status = "met" if within else "missed"
         results.append({"row": row, "values": values, "missing": missing, "status": status})
     return plan, corners, results
 
@@ -163,7 +168,7 @@ def worst(result):
     row, values = result["row"], result["values"]
     if not values:
         return None
-    if row.get("min") is None and row.get("max") is None:
+    if not has_limit(row):
         return max(values, key=lambda entry: abs(entry[0]))
     return min(values, key=lambda entry: margin(row, entry[0]))
 
@@ -183,7 +188,15 @@ def write(config_path, config, runs, plan, corners, results, out):
     order = list(dict.fromkeys(corner for corner, _ in plan))
     benches_at = {corner: [bench for planned, bench in plan if planned == corner] for corner in order}
     counts = {word: sum(result["status"] == word for result in results)
-              for word in ("met", "missed", "not measured", "reported")}
+              for word in ("met", "missed", "not measured")}
+    counts["printed"] = len(results) - sum(counts.values())
+    swept = sorted({row["figure"].split(".")[0] for row in config.get("spec", []) if row.get("at")}
+                   & {bench for _, bench in plan})
+    left_out = [row["name"] for row in config.get("spec", [])
+                if row.get("samples") and row["figure"].split(".")[0] in {bench for _, bench in plan}]
+    fixed_temperature = [bench for bench in swept
+                         if any(row["figure"].startswith(bench + ".") and "temp" in row.get("at", {})
+                                for row in config.get("spec", []))]
 
     say = out.write
     say("# Gurmic corner crossings\n\n")
@@ -193,9 +206,13 @@ def write(config_path, config, runs, plan, corners, results, out):
     say("## 1. Run\n\n")
     say(f"`make crossings` ran on {started}. Each bench was run once at each crossing by "
         f"`{COMMAND.format(config=config_path)}`, one corner at a time, without mismatch samples. "
-        f"The netlists were the {' and '.join(netlists) or 'none'} ones. A bench whose row sweeps the "
-        f"supply or fixes the temperature (op, start, chan, pd) ran at the row's conditions in the "
-        f"crossing's process and passive corners.\n\n")
+        f"The netlists were the {' and '.join(netlists) or 'none'} ones. A bench whose row sets its own "
+        f"supply or temperature ({', '.join(swept)}) ran at the row's conditions in the crossing's "
+        f"process and passive corners.")
+    if fixed_temperature:
+        say(f" Since {' and '.join(fixed_temperature)} is held at 85 C by its row, it ran only at the hot "
+            f"crossings, at 1.08 and at 1.32 V.")
+    say("\n\n")
     say("The crossings and the benches run at each are listed below.\n\n")
     say("| corner | MOS | rhigh, MIM, HBT | vdd (V) | temp (C) | benches |\n")
     say("|---|---|---|---|---|---|\n")
@@ -208,10 +225,14 @@ def write(config_path, config, runs, plan, corners, results, out):
 
     say("## 2. Results by row\n\n")
     say(f"Of {len(results)} rows, {counts['met']} were met, {counts['missed']} missed and "
-        f"{counts['not measured']} not measured; {counts['reported']} are printed without judgement, "
-        f"being stretch rows or rows that the specification holds at the typical corner only. "
-        f"Rows with mismatch samples are not run here. The worst case of each row is the value "
-        f"nearest its limit, or for a row without a limit the one farthest from zero.\n\n")
+        f"{counts['not measured']} not measured. The other {counts['printed']} are printed and gate "
+        f"nothing: stretch rows, figures without a limit, and rows that hold at the typical corner "
+        f"only. A row that holds at the slow or fast corner is judged at every crossing. The worst "
+        f"case of each row is the value nearest its limit, or for a row without a limit the one "
+        f"farthest from zero.")
+    if left_out:
+        say(f" The rows over mismatch samples ({', '.join(left_out)}) are not run here.")
+    say("\n\n")
     say("The table gives each row's limit and its worst case over every crossing.\n\n")
     say("| row | figure | limit | unit | worst | where | least | greatest | status |\n")
     say("|---|---|---|---|---|---|---|---|---|\n")
@@ -236,7 +257,7 @@ def write(config_path, config, runs, plan, corners, results, out):
             words = []
             for value, where in here:
                 text = number(value)
-                if judged(row) and margin(row, value) < 0:
+                if judged(row) and not row.get("stretch") and margin(row, value) < 0:
                     text = f"**{text}**"
                 extra = " ".join(where.split()[1:])
                 words.append(f"{text} ({extra})" if extra else text)
@@ -248,6 +269,8 @@ def write(config_path, config, runs, plan, corners, results, out):
     say("## 4. Misses\n\n")
     if not problems:
         say("Every judged row was met at every crossing.\n")
+    else:
+        say("Each miss is listed below. Causes and mends are in the design notes, section Crossings.\n\n")
     for result in problems:
         row = result["row"]
         for value, where, _ in result["values"]:

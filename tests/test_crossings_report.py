@@ -34,6 +34,12 @@ max = 160
 corners = ["tt"]
 
 [[spec]]
+name = "noise_stretch"
+figure = "noise.in_fa"
+max = 2.2
+stretch = true
+
+[[spec]]
 name = "sigma"
 figure = "ac.tz_mohm"
 samples = 16
@@ -129,6 +135,13 @@ class Report(unittest.TestCase):
         self.assertIn("reported", row_line(results, "current"))
         self.assertIn("| 26 | cold |", row_line(results, "settle"))
         self.assertIn("missed", row_line(results, "settle"))
+
+    def test_stretch_miss_gates_nothing(self):
+        values = {("hot", "noise"): ["noise_stretch,hot,160"], ("cold", "noise"): ["noise_stretch,cold,90"]}
+        code, text, _ = Runs(self, values).report()
+        self.assertEqual(code, 0)
+        self.assertIn("| 160 | hot | 90 | 160 | missed, stretch |", row_line(text.split("## 2.")[1], "noise_stretch"))
+        self.assertNotIn("**", text)
 
     def test_sample_rows_are_left_out(self):
         values = {("hot", "ac"): ["gain,hot,2"], ("cold", "ac"): ["gain,cold,2"]}

@@ -9,7 +9,8 @@
 * Real bias, trim DAC (code 32) and latch (clock low), the bridge (delta = 0, excp held at 0, excn at
 * vdd), the next stage, and the corner's gain-trim code.
 * Figures: pm_dm_deg and fc_dm_mhz (running state, cal = 0), pm_cm_deg and fc_cm_mhz, pm_cal_deg and
-* fc_cal_mhz (differential loop with cal = 1, inputs tied to V_CM through R_p).
+* fc_cal_mhz (differential loop with cal = 1, inputs tied to V_CM through R_p), cal_op_err_mv (the
+* calibration-state op against the end of a 30 us transient from power-up, largest node difference).
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
@@ -18,7 +19,7 @@
 .include gain_trim.inc
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 vcal cal 0 0
 vd5 d5 0 {vdd}
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
@@ -38,6 +39,15 @@ xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0
+
+* nodesets: the bias and stage-1 levels of the running state
+* Without them the calibration-state operating point is found only by ngspice's transient fallback
+* at slow (gmin and source stepping fail from zero). The op is checked below against a transient.
+.nodeset v(xbias.pb)={vdd-0.55} v(xbias.nb)=0.25 v(xbias.na)=0.25 v(xbias.nc)=0.59 v(xbias.n2)=0.33
+.nodeset v(xbias.ns)=0.05 v(xbias.sr)=0.075 v(xbias.y)={vdd-0.05} v(xbias.xm)={vdd} v(xbias.x)=0
+.nodeset v(xbias.enb)=0 v(xbias.s1)=0 v(xbias.s2)=0 v(xbias.xs)=0
+.nodeset v(ib_s1)=0.33 v(ib_s2)=0.33 v(ib_s3)=0.33 v(ib_cm)=0.33 v(ib_ref)=0.33 v(ib_dac)=0.8
+.nodeset v(l1p)={vdd-0.245} v(l1n)={vdd-0.245}
 
 .control
 * ---- differential loop, running state
@@ -88,6 +98,22 @@ alter itc acmag=0
 let vv = op1.v(vdd)
 alter vcal dc=$&vv
 op
+let x = v(outp)
+set opv_outp = $&x
+let x = v(outn)
+set opv_outn = $&x
+let x = v(inp)
+set opv_inp = $&x
+let x = v(inn)
+set opv_inn = $&x
+let x = v(vcm)
+set opv_vcm = $&x
+let x = v(vcmfb)
+set opv_vcmfb = $&x
+let x = v(l1p)
+set opv_l1p = $&x
+let x = v(l1n)
+set opv_l1n = $&x
 alter vta acmag=0.5
 alter vtb acmag=-0.5
 ac dec 50 1k 1g
@@ -110,5 +136,33 @@ let pm_cal_deg = 180 + ph_cal
 let fc_cal_mhz = fc_cal/1e6
 print pm_cal_deg
 print fc_cal_mhz
+* ---- calibration-state op against a transient from power-up (en rising at 10 ns), 30 us
+tran 20n 30u 0 50n uic
+let cal_op_err_mv = 0
+meas tran fin_outp avg v(outp) from=29u to=30u
+let d = abs(fin_outp - $opv_outp)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+meas tran fin_outn avg v(outn) from=29u to=30u
+let d = abs(fin_outn - $opv_outn)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+meas tran fin_inp avg v(inp) from=29u to=30u
+let d = abs(fin_inp - $opv_inp)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+meas tran fin_inn avg v(inn) from=29u to=30u
+let d = abs(fin_inn - $opv_inn)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+meas tran fin_vcm avg v(vcm) from=29u to=30u
+let d = abs(fin_vcm - $opv_vcm)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+meas tran fin_vcmfb avg v(vcmfb) from=29u to=30u
+let d = abs(fin_vcmfb - $opv_vcmfb)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+meas tran fin_l1p avg v(l1p) from=29u to=30u
+let d = abs(fin_l1p - $opv_l1p)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+meas tran fin_l1n avg v(l1n) from=29u to=30u
+let d = abs(fin_l1n - $opv_l1n)*1000
+let cal_op_err_mv = d*(d gt cal_op_err_mv) + cal_op_err_mv*(d le cal_op_err_mv)
+print cal_op_err_mv
 .endc
 .end

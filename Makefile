@@ -6,13 +6,32 @@ BUILD      := build
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS       ?= $(shell nproc)
 IVERILOG   ?= iverilog
+PYTHON_EXE ?= python3
 
-.PHONY: all build chan unit logic signoff test clean
+.PHONY: all build layout plot chan unit logic signoff test clean
 
 all: chan
 
 KIT_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-build: $(BUILD)/gurmic_ctrl.vvp $(BUILD)/gurmic_ctrl_syn.sp
+build: $(BUILD)/gurmic_ctrl.vvp $(BUILD)/gurmic_ctrl_syn.sp layout
+
+# The drawn TIA core: Magic places the kit's generators, then the GDS gets the rhigh layers
+# that Magic leaves out.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/gurmic_tia.gds
+
+$(BUILD)/layout/gurmic_tia.gds: layout/gurmic_tia.tcl layout/mend_gds.py
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gurmic_tia.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $(BUILD)/layout/gurmic_tia_raw.gds || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/mend_gds.py $(BUILD)/layout/gurmic_tia_raw.gds $@
+
+# The committed picture of the drawn core.
+plot: doc/gurmic_tia_layout.png
+
+doc/gurmic_tia_layout.png: $(BUILD)/layout/gurmic_tia.gds layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@ -rd width=900
 
 # The logic as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
 $(BUILD)/gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv

@@ -423,7 +423,6 @@ foreach net {ib_s3 ib_s2 ib_cm ib_s1 ib_ref enb t2 tc tcs nr ns} k {0 1 2 3 4 5 
     set mx($net) [expr {$mr0 + 0.6 * $k}]
 }
 set my0 1.0
-set mt2 $mx(t2)
 set mpitch 7.4
 proc my {r dy} {expr {$::my0 + $r * $::mpitch + $dy}}
 
@@ -515,18 +514,20 @@ proc pring {x1 y1 x2 y2} {
     ptie [expr {$x2 - 0.36}] $y1 $x2 $y2
 }
 
-# Strips and gates of one device to their levels; nets maps a net to its level.
+# Strips and gates of one device to their levels; levels maps a net (g:net for gates) to a height.
 proc wire_mos {name strips gates levels} {
     set spans {}
-    foreach net $strips i [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} 0 [expr {[llength $strips] - 1}]] {
-        if {$net eq "-"} continue
+    set i 0
+    foreach net $strips {
         sd $name $i [dict get $levels $net]
         dict lappend spans $net [sx $name $i]
+        incr i
     }
-    foreach net $gates j [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} 0 [expr {[llength $gates] - 1}]] {
-        if {$net eq "-"} continue
+    set j 0
+    foreach net $gates {
         gt $name $j [dict get $levels g:$net]
         dict lappend spans g:$net [gx $name $j]
+        incr j
     }
     return $spans
 }
@@ -586,7 +587,7 @@ pin vss $mx(vss) [expr {[lindex $q_ring 1] + 0.18}] metal3
 set p_y 63.5
 mos xm3 nmos 46.0 $p_y $s3_w $s3_l 10
 mos xm2 nmos 56.2 $p_y $s2_w $s2_l 4
-set mx(outn) 43.4; set mx(outp) 44.0; set mx(x2p) 55.4; set mx(x2n) 56.0; set mx(t2) 60.2
+set mx(outn) 43.4; set mx(outp) 44.0; set mx(x2p) 55.4; set mx(x2n) 56.0; set mx(t2s) 60.2
 set gtop [expr {$p_y + $s2_w + 0.55}]
 set levels [dict create t3 [expr {$p_y - 0.55}] outn [expr {$p_y - 1.15}] outp [expr {$p_y - 1.75}] \
     t2 [expr {$p_y - 0.55}] x2p [expr {$p_y - 1.15}] x2n [expr {$p_y - 1.75}] \
@@ -594,7 +595,7 @@ set levels [dict create t3 [expr {$p_y - 0.55}] outn [expr {$p_y - 1.15}] outp [
 lines [wire_mos xm3 {outn t3 outp t3 outn t3 outp t3 outn t3 outp} {x2p x2n x2n x2p x2p x2n x2n x2p x2p x2n} $levels] \
     $levels [dict create t3 $mx(t3) outn $mx(outn) outp $mx(outp) x2p $mx(x2p) x2n $mx(x2n)]
 lines [wire_mos xm2 {x2p t2 x2n t2 x2p} {l1n l1p l1p l1n} $levels] \
-    $levels [dict create t2 $mx(t2) x2p $mx(x2p) x2n $mx(x2n) l1n $mx(l1n) l1p $mx(l1p)]
+    $levels [dict create t2 $mx(t2s) x2p $mx(x2p) x2n $mx(x2n) l1n $mx(l1n) l1p $mx(l1p)]
 set p_ring [list 45.2 [expr {$p_y - 2.5}] 60.76 [expr {$gtop + 1.85}]]
 pring {*}$p_ring
 
@@ -734,7 +735,6 @@ foreach {key xs} [wire_mos xmhdr {vddr vdd vddr vdd vddr} {enb enb enb enb} $lev
     if {[dict exists $spans $key]} {dict set spans $key [concat [dict get $spans $key] $xs]} else {dict set spans $key $xs}
 }
 lines $spans $levels [dict create vdd $mx(vdd) outn $mx(outn) outp $mx(outp) vcmfb $mx(vcmfb) vddr $mx(hvddr)]
-foreach key {g:vdd g:vgl g:vcmfb g:enb} {set y [dict get $levels $key]}
 via 2 $mx(vcmfb) [dict get $levels g:vcmfb]
 hw metal2 [dict get $levels g:vcmfb] [gx xmpl 9] $mx(vcmfb)
 hw metal2 [dict get $levels g:vdd] $mx(vdd) [gx xmpl 0]
@@ -810,14 +810,14 @@ foreach net {en cal calb cpa cpb vcm vcmfb vddr vss vdd} k {0 1 2 3 4 5 6 7 8 9}
 foreach net {enb tcs nr ns} {set cv($net) $mx($net)}
 
 # rows: {nmos {name w l strips gate} pmos {...}} and the row's base
-set control {
-    2.0  {xmien_n 0.3 0.13 {enb vss} en}     {xmien_p 1.0 0.5 {enb vdd} en}
-    7.0  {xmica_n 0.3 0.13 {calb vss} cal}   {xmica_p 1.0 0.5 {calb vdd} cal}
-    12.0 {xcna 1.0 0.5 {cpa vcm} cal}        {xcpa 2.0 0.5 {cpa vcm} calb}
-    18.4 {xcnb 1.0 0.5 {cpb vcm} cal}        {xcpb 2.0 0.5 {cpb vcm} calb}
-    24.8 {xmcf 4.0 0.13 {tcs vss} en}        {xmpde 1.0 0.13 {vcmfb vdd} en}
-    32.0 {xmrep 1.0 0.5 {vddr ns} nr}        {}
-}
+set control [subst {
+    2.0  {xmien_n $invn_w $invn_l {enb vss} en}    {xmien_p $invp_w $invp_l {enb vdd} en}
+    7.0  {xmica_n $invn_w $invn_l {calb vss} cal}  {xmica_p $invp_w $invp_l {calb vdd} cal}
+    12.0 {xcna $caln_w $cal_l {cpa vcm} cal}       {xcpa $calp_w $cal_l {cpa vcm} calb}
+    18.4 {xcnb $caln_w $cal_l {cpb vcm} cal}       {xcpb $calp_w $cal_l {cpb vcm} calb}
+    24.8 {xmcf $cf_w $cf_l {tcs vss} en}           {xmpde $pd_w $pd_l {vcmfb vdd} en}
+    32.0 {xmrep $rep_w $rep_l {vddr ns} nr}        {}
+}]
 # drain level of each net (0.2, 0.8 or 1.4 above the row's base), fixed so that lines that
 # overlap in x never share a level
 set clevel {enb 1.4 calb 1.4 cpa 1.4 cpb 1.4 tcs 1.4 ns 1.4 vcmfb 1.4 vss 0.8 vcm 0.8 vddr 0.8 vdd 0.2}
@@ -993,7 +993,7 @@ stack $mx(cvdd) [expr {$c_y - 0.55}] 3 4; h4 [expr {$c_y - 0.55}] $mx(cvdd) $cv(
 # tails and mirror outputs
 vspan t1 $mx(t1)
 vspan t3 $mx(t3)
-v3 $mt2 2.4 31.0; turn $mt2 31.0; h4 31.0 $mx(t2) $mt2; turn $mx(t2) 31.0; v3 $mx(t2) 31.0 62.95
+v3 $mx(t2) 2.4 31.0; turn $mx(t2) 31.0; h4 31.0 $mx(t2s) $mx(t2); turn $mx(t2s) 31.0; vspan t2 $mx(t2s) 31.0
 v3 $mx(tc) 9.8 [expr {$c_y - 1.15}]
 v3 $mx(tcs) 9.2 26.2
 foreach net {ib_s3 ib_s2 ib_cm ib_s1 ib_ref} {

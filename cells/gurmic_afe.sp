@@ -37,14 +37,8 @@ xpgate vdd vss en vddl gurmic_pgate
 xaon vdd vss en vddl car d5_l d4_l d3_l d2_l d1_l d0_l cal_l lclk_l run_l rdy_l
 + rst_n d5 d4 d3 d2 d1 d0 cal lclk run rdy excp excn gurmic_aon
 
-* ---- estimated wire loads of the schematic (no layout yet): 20 fF on each long analog net,
-* 5 fF on each control net.
-cw1 inp vss 20f
-cw2 inn vss 20f
-cw3 outp vss 20f
-cw4 outn vss 20f
-cw5 l1p vss 10f
-cw6 l1n vss 10f
+* ---- estimated wire loads of the top's control nets (the top is not drawn): 5 fF each. The
+* analog nets (inp inn outp outn l1p l1n) carry the drawn core's extracted wiring instead.
 cw7 cal vss 5f
 cw8 lclk vss 5f
 cw9 cmp vss 5f

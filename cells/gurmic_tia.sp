@@ -124,8 +124,8 @@ xr1b vddr l1p vss rhigh w=2u l=18.56u b=0 $ S1 load, inn side
 
 * ---- S2: gain ~5 --------------------------------------------------------------------------------
 xm2t t2 ib_s2 vss vss sg13_lv_nmos w=16u l=1u ng=8 $ 10 uA tail: 8 fingers, each 1.25 uA at V_DS ~0.5 V
-xm2a x2p l1n t2 vss sg13_lv_nmos w=4u l=0.5u ng=1 $ 1.25 uA/um: V_GS2 - V_DSsat kept up for headroom
-xm2b x2n l1p t2 vss sg13_lv_nmos w=4u l=0.5u ng=1 $ matched to xm2a
+xm2a x2p l1n t2 vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 1.25 uA/um: V_GS2 - V_DSsat kept up for headroom; two 2 um fingers, ABBA
+xm2b x2n l1p t2 vss sg13_lv_nmos w=4u l=0.5u ng=2 $ matched to xm2a
 * 81 kOhm = 59.4 squares + heads at 5 uA -> d2 ~0.405 V (d2 - d1 ~0.09 V keeps S2 in saturation);
 * S2 at 5 uA a side: gm2 0.1 mS, so C_M is 1.55 pF for f_T = A1*gm2/(2 pi C_M) ~50 MHz
 xr2a vddr x2p vss rhigh w=1u l=54.69u b=0 $ S2 load
@@ -143,8 +143,15 @@ xmpb outp vgl vdd vdd sg13_lv_pmos w=80u l=1u ng=8 $ S3 load
 * Miller compensation: S2 integrates into C_M; R_z ~1/gm3 (3.6 kOhm) cancels the RHP zero
 xrza x2p za vss rhigh w=1u l=2.1u b=0 $ nulling resistor ~3.3 kOhm
 xrzb x2n zb vss rhigh w=1u l=2.1u b=0 $ nulling resistor ~3.3 kOhm
-xcma za outn cap_cmim w=32u l=32u $ C_M ~1.55 pF
-xcmb zb outp cap_cmim w=32u l=32u $ C_M ~1.55 pF
+* C_M ~1.55 pF a side as four 16 um units (the generator draws at most 30 um a side)
+xcma1 za outn cap_cmim w=16u l=16u $ C_M unit
+xcma2 za outn cap_cmim w=16u l=16u $ C_M unit
+xcma3 za outn cap_cmim w=16u l=16u $ C_M unit
+xcma4 za outn cap_cmim w=16u l=16u $ C_M unit
+xcmb1 zb outp cap_cmim w=16u l=16u $ C_M unit
+xcmb2 zb outp cap_cmim w=16u l=16u $ C_M unit
+xcmb3 zb outp cap_cmim w=16u l=16u $ C_M unit
+xcmb4 zb outp cap_cmim w=16u l=16u $ C_M unit
 
 * ---- CMFB --------------------------------------------------------------------------------------
 * sense: 1 MOhm a side hardly loads the output (~50 kOhm); C_s bypasses it past the pair's gate pole
@@ -158,8 +165,8 @@ xmct tc ib_cm tcs vss sg13_lv_nmos w=18u l=1u ng=9 $ 10 uA tail: 9 fingers, each
 * at ss -20 C 1.08 V and latched the outputs low)
 xmcf tcs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ CMFB tail footer, on at en = 1
 * pair: 5 uA each at 1.25 uA/um; output CM up -> xmc1 takes more -> diode less -> loads less
-xmc1 vdd scm tc vss sg13_lv_nmos w=4u l=1u ng=1 $ senses the output common mode (drain on vdd: the footer cuts it)
-xmc2 vcmfb vcm tc vss sg13_lv_nmos w=4u l=1u ng=1 $ reference side, matched to xmc1
+xmc1 vdd scm tc vss sg13_lv_nmos w=4u l=1u ng=2 $ senses the output common mode (drain on vdd: the footer cuts it)
+xmc2 vcmfb vcm tc vss sg13_lv_nmos w=4u l=1u ng=2 $ reference side, matched to xmc1
 xmpd vcmfb vcmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ diode, 1:4 to the S3 loads
 
 * ---- V_CM ----------------------------------------------------------------------------------------

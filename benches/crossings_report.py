@@ -184,7 +184,7 @@ def write(config_path, config, runs, plan, corners, results, out):
         started = stream.read().strip()
     if not started:
         raise Garbled("started.txt is empty")
-    netlists = sorted({netlist for result in results for _, _, netlist in result["values"]})
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     order = list(dict.fromkeys(corner for corner, _ in plan))
     benches_at = {corner: [bench for planned, bench in plan if planned == corner] for corner in order}
     counts = {word: sum(result["status"] == word for result in results)
@@ -206,7 +206,8 @@ def write(config_path, config, runs, plan, corners, results, out):
     say("## 1. Run\n\n")
     say(f"`make crossings` ran on {started}. Each bench was run once at each crossing by "
         f"`{COMMAND.format(config=config_path)}`, one corner at a time, without mismatch samples. "
-        f"The netlists were the {' and '.join(netlists) or 'none'} ones. A bench whose row sets its own "
+        f"{'The drawn cells (' + ', '.join(drawn) + ') were simulated from their extracted layouts and the others from their schematics' if drawn else 'Every cell was simulated from its schematic'}. "
+        f"A bench whose row sets its own "
         f"supply or temperature ({', '.join(swept)}) ran at the row's conditions in the crossing's "
         f"process and passive corners.")
     if fixed_temperature:

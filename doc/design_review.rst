@@ -32,8 +32,8 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
      - serious
      - C_F ~0.15 pF, f_T ~45 MHz, every non-dominant singularity >= 12x the crossover, R_F at
        W = 0.5 um in >= 8 series instances; schematic targets 55/50 deg (tt/slow).
-     - ``loop.pm_dm_deg`` and ``ac.bw_mhz`` at tt, slow and fast, with each corner's gain-trim code
-       (schematic now; extracted core later).
+     - ``loop.pm_dm_deg`` and ``ac.bw_mhz`` at tt, slow and fast on the extracted core, with each
+       corner's gain-trim code; the loop bench breaks the loops at the drawn core's port pairs.
    * - R3
      - With a ground-referred V_CM, S3's V_DS is ~0.05 V at fast 1.32 V and negative at the -0.18 V
        output peak; S2's V_DS ~0.1 V.
@@ -70,8 +70,8 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
        which the 5 us bias row allows.
      - moderate
      - Bias start-up budget <= 2.5 us at every corner; PRE 10 cycles.
-     - ``start.t_bias_us`` at every corner and both supplies; ``chan`` at slow. The run with EN 10 ns
-       before a clock edge is not built yet (pending).
+     - ``start.t_bias_us`` at every corner and both supplies; ``chan`` at slow; project row
+       ``settling_en_before_clock`` (slow, 1.08 V, EN 10 ns before a clock edge).
    * - R8
      - The current table summed to 153 uA in one place and 133 uA in another.
      - moderate
@@ -96,3 +96,57 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
        asynchronous). The ``wake`` bench (two wake-ups of the synthesised logic at transistor level
        through the header, row ``wakeup_reset``) exists but does not run yet (pending); the routed
        netlist is not built yet.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read and rerun: every cell and bench, six corner crossings, sixteen
+mismatch samples on unused seeds, and root-cause runs of the two listed failures. No met row was
+found false; the cases below weakened what the rows prove or blocked a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - No row fails if the trim search breaks: in RUN the offset reaches the output with a DC gain
+       of 1 and 120 raw-offset samples span -3.9 to 4.5 mV, inside the 15 mV row, so a search that
+       never runs still meets ``offset_calibrated``.
+     - serious
+     - Project rows ``search`` (16 samples at tt, slow and fast) and ``search_typical`` (tt, one run)
+       on ``chan.search_err_codes``, bounded at -2.8 to +1.8 codes by the keep rule (-1 to 0), the
+       latch offset over the calibration step (3 sigma, 1.0 code at slow), the DAC's INL (0.7 code)
+       and settling (0.1 code).
+     - ``signoff run signoff/gurmic.toml``: -1.79 to +0.37 codes over 48 samples and the nominal
+       runs; planted fault ``latch_inputs_swapped`` (latch inputs swapped in the analog top) moves
+       ``search_typical`` to +31.5 codes with the offset still at -13.9 mV, caught.
+   * - D2
+     - A common-mode kick at every carrier edge: excn moved 3 to 5 ns before excp, and its
+       pull-down was three times stronger than excp's pull-up; the input common mode swung -137 to
+       +88 mV about V_CM at tt and -182 to +169 mV at slow.
+     - moderate
+     - Equal final inverters driven from one node, through an inverter and through a transmission
+       gate of matched delay, with a cross-coupled pair between their inputs (design note 30).
+     - ``chan.drv_skew_ns`` (-0.11 to +0.18 ns over every chan run) and ``chan.cm_exc_mv`` (-52 to
+       +29 mV, static input common mode included) at every corner and sample.
+   * - D3
+     - The settling figure could only be a carrier-period end (20.5, 25.5 us), so one period of
+       delay failed the row although the output may settle sooner, and the margin was invisible.
+     - moderate
+     - Each edge's pulse judged against the last pulse of its own direction within 1%, and the time
+       taken where the first settled pulse has delivered 99% of its area.
+     - ``chan.t_settle_us`` (16.5 to 18.9 us over every chan run); known answers in
+       ``tests/test_chan_post.py`` (late pulses of one direction, each direction, a slower pulse).
+   * - D4
+     - The loop bench's calibration-state operating point converged only through ngspice's
+       transient fallback at slow, so pm_cal could be linearised at an unsettled point.
+     - moderate
+     - Nodesets from the running state on the bias cell and the stage-1 loads; the operating point
+       then converges directly at every corner and crossing (design note 32).
+     - Project row ``cal_op_settled``: the op against the end of a 30 us transient from power-up,
+       6 uV at slow, on the extracted core (loops broken at its port pairs).

@@ -111,3 +111,58 @@ bench outside the repository, run once while designing, and not kept.
     the end; gear or trap integration, 1 ns steps, 50 fF on en, a 100 Ohm en driver and input buffers
     in front of the logic changed nothing. Cause not found yet; the row `wakeup_reset` stands in
     `signoff/pending` as a listed miss.
+
+## Repairs after the first cut
+
+30. The input common mode moved by -137 to +88 mV at every carrier edge at tt (chan, first cut). Cause:
+    excp came from excn through one more inverter, 3 to 5 ns later, and its pull-up was three times
+    weaker than excn's pull-down, so both bridge arms moved the same way for a few ns. Matching the
+    delay alone (a transmission gate against the inverter, scratch bench of the always-on cell) left
+    -82 mV, because the strength ratio remained. Fix: two equal final inverters (12 um / 0.5 um PMOS
+    against two 3 um NMOS in series), driven from one node through an inverter and through a
+    transmission gate of matched delay, with a cross-coupled pair between their inputs. chan now
+    prints drv_skew_ns (within 0.07 ns at tt) and cm_exc_mv (-30.7 mV at tt, of which about 10 mV
+    is the static input common mode). A cross-coupled pair of 2 um / 0.6 um latched and held the
+    drivers; 1 um / 0.3 um is used. The cell leaks 16.3 nA in power-down at ff 85 C (7.4 nA before).
+31. At two crossings at 1.08 V the core misses the project's 50 mV headroom row (`make crossings`,
+    schematic): S3's tail keeps 29.3 mV at ss, 85 C with bcs passives, and S1's pair 43.0 mV at ff,
+    85 C with wcs passives. Cause: the bias current is PTAT over an rhigh R_B, so bcs raises every
+    tail current 1.6 times over wcs, which raises V_GS3 and the tail's V_DSsat, while the stage-2
+    drop d2 grows as PTAT (302 mV at slow, 425 mV there). S3's tail has V_DS = VDD - d2 - V_GS3, and
+    the load, S3 pair and tail share what is left of 1.08 V: a lower d2 or V_GS3 gives the tail
+    margin that the S3 pair and the PMOS loads lose (52 mV left on the loads at ff, 85 C, wcs).
+    Doubling the tail's width doubles its current through the mirror ratio. Not mended: every
+    locked row holds at both crossings, and the row stands in the pending list.
+32. The loop bench's operating point in the calibration state converged only through ngspice's
+    transient fallback at slow (gmin and source stepping failed, with ideal switches too). Cause:
+    from zero, Newton's iterations lose the beta multiplier's running state once R_p ties the inputs
+    to V_CM; nodesets on the bias cell and the stage-1 loads alone (values of the running state,
+    scaled with vdd where they follow it) make it converge directly at tt, slow, fast and every
+    crossing. The bench checks the result against the end of a 30 us transient from power-up:
+    7 uV at slow (cal_op_err_mv).
+33. chan's settling figure could only read the end of a carrier period (20.5, 25.5 us). Fix: every
+    edge's pulse is judged against the last pulse of its own direction, and the time is taken when
+    the first settled pulse has delivered 99% of its area: 16.78 us at tt.
+34. A search that never ran would still have met the 15 mV calibrated-offset row, since in RUN the
+    offset reaches the output with a gain of 1 and the raw offset spans about +-4.5 mV. Fix: rows on
+    chan.search_err_codes (the found code against the best one), with a bound from the keep rule,
+    the latch offset, the DAC's INL and settling; a swapped latch input moves it by 31 codes and
+    leaves the offset at -13.9 mV, inside 15 mV.
+
+## Layout (layout/gurmic_tia.tcl)
+
+35. Neighbouring rhigh strips must be 0.8 um apart so that their implants merge (EXTB.b); where their
+    ends do not line up, the salicide block of one comes within 0.2 um of the other's head (Sal.d).
+    Fix: a 1.2 um step wherever ends differ, R_p and the end dummies as long as their neighbours, and
+    the switched segments' dummies stacked like the segments.
+36. At L = 1 um the gate pad is 0.96 um of Metal1, which leaves no room for a strip's stub to pass
+    it. Fix: each diode's drain strip joins its first gate pad with a Metal1 jumper over the channel.
+37. Stubs drawn with a margin behind the terminal touched the gate pad of 0.3 um devices (M1.b).
+    Fix: stubs end at their via.
+38. TopMetal1 bridges between C_M units broke MIM.e and TM1.b. Fix: the units' top plates are joined
+    in TopMetal2 over one TopVia2 a unit. The generator draws at most 30 um a side, so C_M is four
+    16 um units (and the schematic says so).
+39. The first lvs run found inp and inn shorted: in the S1 quad the two rows' gate stubs at the same
+    x overlapped between the rows. Fix: four gate levels, each row's inputs on a pair of its own.
+40. The PMOS row's n-well was untied because the tie's Metal1 stopped short of the vdd via stack.
+    Fix: the tie reaches the stack.

@@ -150,3 +150,11 @@ found false; the cases below weakened what the rows prove or blocked a row.
        then converges directly at every corner and crossing (design note 32).
      - Project row ``cal_op_settled``: the op against the end of a 30 us transient from power-up,
        6 uV at slow, on the extracted core (loops broken at its port pairs).
+   * - X1
+     - Corner crossings at 1.08 V (outside CI): headroom 31.5 mV on S3's tail at ss, 85 C, bcs
+       passives, and 43.7 mV on S1's pair at ff, 85 C, wcs passives, against the project's 50 mV;
+       every locked row met at every crossing, the loop's least margin 53.2 deg (ss, 85 C, bcs).
+     - moderate
+     - None yet: the bias spread over the rhigh corners leaves the S3 stack no room to trade at
+       1.08 V (design note 31).
+     - ``make crossings`` (``doc/crossings.md``); pending row ``crossings_headroom``.

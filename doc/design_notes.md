@@ -125,8 +125,8 @@ bench outside the repository, run once while designing, and not kept.
     is the static input common mode). A cross-coupled pair of 2 um / 0.6 um latched and held the
     drivers; 1 um / 0.3 um is used. The cell leaks 16.3 nA in power-down at ff 85 C (7.4 nA before).
 31. At two crossings at 1.08 V the core misses the project's 50 mV headroom row (`make crossings`,
-    schematic): S3's tail keeps 29.3 mV at ss, 85 C with bcs passives, and S1's pair 43.0 mV at ff,
-    85 C with wcs passives. Cause: the bias current is PTAT over an rhigh R_B, so bcs raises every
+    op on the core's schematic subcircuits): S3's tail keeps 31.5 mV at ss, 85 C with bcs
+    passives, and S1's pair 43.7 mV at ff, 85 C with wcs passives. Cause: the bias current is PTAT over an rhigh R_B, so bcs raises every
     tail current 1.6 times over wcs, which raises V_GS3 and the tail's V_DSsat, while the stage-2
     drop d2 grows as PTAT (302 mV at slow, 425 mV there). S3's tail has V_DS = VDD - d2 - V_GS3, and
     the load, S3 pair and tail share what is left of 1.08 V: a lower d2 or V_GS3 gives the tail

@@ -64,9 +64,12 @@ module tb_gurmic_ctrl;
         return d === 6'd32 && cal === 1'b0 && lclk === 1'b0 && run === 1'b0 && rdy === 1'b0;
     endfunction
 
-    // no unknown output once the first reset has been applied
+    // no unknown output once the first reset has been applied; the gate-level run names its
+    // figure with +figure=NAME, so that it does not overwrite the RTL run's x_outputs
     bit watch_x = 1'b0;
     int n_x = 0;
+    string x_figure = "x_outputs";
+    initial void'($value$plusargs("figure=%s", x_figure));
     always @(d or cal or lclk or run or rdy or posedge clk) begin
         if (watch_x && (^{d, cal, lclk, run, rdy}) === 1'bx) begin
             n_x++;
@@ -74,13 +77,11 @@ module tb_gurmic_ctrl;
         end
     end
 
-    // event times
-    realtime t_en, t_cal_rise, t_cal_fall, t_rdy, t_run, t_car_rise;
+    // event times (cal, rdy and run rise times are taken by the waiting task itself: another
+    // process on the same edge may run after the wait resumes, which gate-level runs expose)
+    realtime t_en, t_cal_fall, t_car_rise;
     realtime t_lclk_rise[$], t_lclk_fall[$];
-    always @(posedge cal)  t_cal_rise = $realtime;
     always @(negedge cal)  t_cal_fall = $realtime;
-    always @(posedge rdy)  t_rdy = $realtime;
-    always @(posedge run)  t_run = $realtime;
     always @(posedge car)  t_car_rise = $realtime;
     int n_lclk = 0;   // lclk rises since the last clear (waits use this count, not the queue)
     always @(posedge lclk) begin
@@ -109,7 +110,7 @@ module tb_gurmic_ctrl;
 
     // one wake-up: checks the whole sequence and the code; returns when run is up
     task automatic wake_and_check(input real xv, input string tag);
-        realtime tc;
+        realtime tc, t_rdy, t_run;
         int k, want;
         x = xv;
         want = expected_code(xv);
@@ -118,7 +119,7 @@ module tb_gurmic_ctrl;
         n_lclk = 0;
         n_pre_bad = 0;
         wait (cal === 1'b1);
-        tc = t_cal_rise;
+        tc = $realtime;
         check(tc - t_en > 2*TCLK - 1 && tc - t_en <= 3*TCLK + 1,
               $sformatf("%s: cal rose %0.1f ns after en (sync: 2 to 3 cycles)", tag, tc - t_en));
         check(d === 6'd32, $sformatf("%s: d = %0d at the start of PRE", tag, d));
@@ -127,6 +128,7 @@ module tb_gurmic_ctrl;
         in_pre = 1'b0;
         check(n_pre_bad == 0, $sformatf("%s: d moved during PRE", tag));
         wait (rdy === 1'b1);
+        t_rdy = $realtime;
         check(t_lclk_rise.size() == 6, $sformatf("%s: %0d lclk pulses, not 6", tag, t_lclk_rise.size()));
         for (k = 0; k < t_lclk_rise.size(); k++)
             check(t_lclk_rise[k] - tc == (12.5 + 3*k)*TCLK,
@@ -142,6 +144,7 @@ module tb_gurmic_ctrl;
         check(cal === 1'b0 && t_cal_fall == t_rdy, $sformatf("%s: cal did not fall with rdy", tag));
         check(d === want, $sformatf("%s: x = %0.1f found code %0d, expected %0d", tag, xv, d, want));
         wait (run === 1'b1);
+        t_run = $realtime;
         check(t_run - t_rdy >= TCLK && t_run - t_rdy <= TCAR/2 + 3*TCLK,
               $sformatf("%s: run %0.1f ns after rdy", tag, t_run - t_rdy));
         // released in the carrier's low phase, or at most one cycle into its high phase
@@ -241,7 +244,7 @@ module tb_gurmic_ctrl;
         check(at_powerdown(), "rst_n low: outputs moved");
 
         check(n_x == 0, $sformatf("%0d unknown output events after reset", n_x));
-        $display("x_outputs = %0d", n_x);   // the reset test's figure for signoff
+        $display("%s = %0d", x_figure, n_x);   // the reset test's figure for signoff
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "%0d passed, %0d failed", n_pass, n_fail);
         $finish(0);   // prints nothing, so the summary stays the last line

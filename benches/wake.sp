@@ -16,7 +16,25 @@
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 1u 0 1.002u {vdd} 5u {vdd} 5.002u 0 7u 0 7.002u {vdd})
 ren en0 en 1k
-vclk clk0 0 pulse(0 {vdd} 0.25u 2n 2n 248n 500n)
+* The 2 MHz clock (0.25 us delay, 2 ns edges) is a PWL with corners every 0.1 ns on its edges and a
+* few around them, because ngspice starts the step after a corner at a tenth of the last one. With a
+* plain pulse it stepped 1 ns into an edge, where Newton runs away in the kit's PSP model (which has
+* no voltage limiting) and the run stops with "timestep too small".
+vclk clk0 0 pwl(
++ 0n 0  0.1n {0.05*vdd}  0.2n {0.1*vdd}  0.3n {0.15*vdd}  0.4n {0.2*vdd}  0.5n {0.25*vdd}
++ 0.6n {0.3*vdd}  0.7n {0.35*vdd}  0.8n {0.4*vdd}  0.9n {0.45*vdd}  1n {0.5*vdd}  1.1n {0.55*vdd}
++ 1.2n {0.6*vdd}  1.3n {0.65*vdd}  1.4n {0.7*vdd}  1.5n {0.75*vdd}  1.6n {0.8*vdd}  1.7n {0.85*vdd}
++ 1.8n {0.9*vdd}  1.9n {0.95*vdd}  2n {vdd}
++ 2.25n {vdd}  2.5n {vdd}  3n {vdd}  4n {vdd}  6n {vdd}
++ 246n {vdd}  248n {vdd}  249n {vdd}  249.5n {vdd}  249.8n {vdd}
++ 250n {vdd}  250.1n {0.95*vdd}  250.2n {0.9*vdd}  250.3n {0.85*vdd}  250.4n {0.8*vdd}
++ 250.5n {0.75*vdd}  250.6n {0.7*vdd}  250.7n {0.65*vdd}  250.8n {0.6*vdd}  250.9n {0.55*vdd}
++ 251n {0.5*vdd}  251.1n {0.45*vdd}  251.2n {0.4*vdd}  251.3n {0.35*vdd}  251.4n {0.3*vdd}
++ 251.5n {0.25*vdd}  251.6n {0.2*vdd}  251.7n {0.15*vdd}  251.8n {0.1*vdd}  251.9n {0.05*vdd}
++ 252n 0
++ 252.25n 0  252.5n 0  253n 0  254n 0  256n 0
++ 496n 0  498n 0  499n 0  499.5n 0  499.8n 0  500n 0
++ ) r=0 td=0.25u
 rclk clk0 clk 1k
 vcar car0 0 0
 rcar car0 car 1k
@@ -35,6 +53,9 @@ xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurm
 
 .control
 save v(vdd) v(cal_l) v(run_l) v(rdy_l) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vddl) v(rst_n)
+* The tighter truncation-error tolerance keeps the step short when rst_n releases the flip-flops,
+* which no source marks.
+option trtol=1
 tran 5n 10.5u 0 10n uic
 let half = 0.5 * v(vdd)
 let code = 32*(v(d5) gt half) + 16*(v(d4) gt half) + 8*(v(d3) gt half) + 4*(v(d2) gt half) + 2*(v(d1) gt half) + (v(d0) gt half)

@@ -131,7 +131,7 @@ found false; the cases below weakened what the rows prove or blocked a row.
        +88 mV about V_CM at tt and -182 to +169 mV at slow.
      - moderate
      - Equal final inverters driven from one node, through an inverter and through a transmission
-       gate of matched delay, with a cross-coupled pair between their inputs (design note 30).
+       gate of matched delay, with a cross-coupled pair between their inputs (design note 31).
      - ``chan.drv_skew_ns`` (-0.11 to +0.18 ns over every chan run) and ``chan.cm_exc_mv`` (-52 to
        +29 mV, static input common mode included) at every corner and sample.
    * - D3
@@ -147,14 +147,80 @@ found false; the cases below weakened what the rows prove or blocked a row.
        transient fallback at slow, so pm_cal could be linearised at an unsettled point.
      - moderate
      - Nodesets from the running state on the bias cell and the stage-1 loads; the operating point
-       then converges directly at every corner and crossing (design note 32).
+       then converges directly at every corner and crossing (design note 33).
      - Project row ``cal_op_settled``: the op against the end of a 30 us transient from power-up,
        6 uV at slow, on the extracted core (loops broken at its port pairs).
+   * - D5
+     - The wake bench stopped in ngspice with "timestep too small" once the synthesised logic
+       switched on the solved vddl node, so ``wakeup_reset`` could not be judged.
+     - serious
+     - The bench's clock as a PWL with a corner every 0.1 ns on its edges, plus ``option trtol=1``
+       (design note 29); a setting of the bench, not of the circuit.
+     - Row ``wakeup_reset``: ``wake.bad_wakeups`` = 0 at tt, slow and fast; every measure of the
+       bench succeeds (its may_fail list is gone).
+   * - D6
+     - The gate-level Icarus run of the logic's bench failed 306 of 751 checks through a race in the
+       bench (a time read after ``wait`` that an ``always`` block wrote on the same event).
+     - moderate
+     - The waiting task takes the time itself; ``make logic`` runs the bench on the RTL and on the
+       synthesised netlist with the kit's cell models (design note 30).
+     - ``make logic`` in CI: 751 of 751 in both runs; planted fault ``search_short_wait`` fails
+       both.
    * - X1
      - Corner crossings at 1.08 V (outside CI): headroom 31.5 mV on S3's tail at ss, 85 C, bcs
        passives, and 43.7 mV on S1's pair at ff, 85 C, wcs passives, against the project's 50 mV;
        every locked row met at every crossing, the loop's least margin 53.2 deg (ss, 85 C, bcs).
      - moderate
      - None yet: the bias spread over the rhigh corners leaves the S3 stack no room to trade at
-       1.08 V (design note 31).
+       1.08 V (design note 32).
      - ``make crossings`` (``doc/crossings.md``); pending row ``crossings_headroom``.
+
+Review of the plan for the drawn core, the model and the flow
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A fault reruns its whole row at every corner and sample: a fault on the 48-run chan row
+       would add 25 to 30 minutes to CI.
+     - moderate
+     - Circuit faults aim at one-run rows at tt; the layout fault lives in the core's own
+       configuration.
+     - ``latch_inputs_swapped`` on ``search_typical`` (one chan run);
+       ``layout_s3_finger_swapped`` in ``signoff/gurmic_tia.toml`` (caught by lvs).
+   * - P2
+     - Once the core has its layout key, nested net probes and device probes void chan, op and
+       noise.
+     - serious
+     - V_CM and the loop break points are ports of the core; device figures read on the core's
+       unlisted subcircuits, which stay schematic.
+     - ``chan`` reads ``v(xafe.vcm)``; ``op`` (headroom) and ``noise_parts`` (R_F share) on
+       ``gurmic_tia_amp`` and ``gurmic_tia_fb``, marked schematic; ``noise.in_fa`` on the extraction.
+   * - P3
+     - pd and wake include the routed netlist when they load, so a flow run inside the flow bench
+       comes too late on a clean clone.
+     - moderate
+     - The flow runs in ``make build``; the flow bench reads its reports.
+     - Not built yet: ``logic_flow`` in ``signoff/pending``.
+   * - P4
+     - A DAC or latch slip moves no model figure, and a CI bench cannot read sigmas from other
+       benches.
+     - moderate
+     - The model prints its own transimpedance and bandwidth; its fault is an R_F or C_F slip; the
+       long statistics read CI's values in a make target.
+     - Not built yet: ``model`` and ``fault_model`` in ``signoff/pending``.
+   * - P5
+     - Two fixes were to be proven on views that later work replaces (D4 on schematic loop breaks,
+       D5 on the synthesised netlist).
+     - moderate
+     - D4 after the loops are broken in the extracted core; wake rerun at three corners on the routed
+       netlist before switching.
+     - D4: ``cal_op_settled`` on the extracted core. D5 on the routed netlist: not built yet
+       (``logic_netlist_pd``).

@@ -106,15 +106,25 @@ bench outside the repository, run once while designing, and not kept.
     1 um x 1 um device, 0.3 nA per um of width at L = 0.13 um (scratch, ff 85 C). Fix: NMOS that are on
     in power-down are kept narrow and short in the always-on cell.
 29. The wake bench (repeated wake-ups of the synthesised logic at transistor level through the
-    header) stops in ngspice with "timestep too small", reported at node en, at the first rising clock
-    edge after vddl is up (tt). Without the logic, or with the clock held low, the same deck runs to
-    the end; gear or trap integration, 1 ns steps, 50 fF on en, a 100 Ohm en driver and input buffers
-    in front of the logic changed nothing. Cause not found yet; the row `wakeup_reset` stands in
-    `signoff/pending` as a listed miss.
+    header) stopped in ngspice with "timestep too small", reported at node en, at clock edges after
+    vddl was up. Cause: ngspice starts the step after a breakpoint at a tenth of the last one, 1 ns
+    into a 2 ns clock edge; Newton then ran away on a flip-flop's internal nodes (the kit's PSP
+    model has no voltage limiting) to about 1e39 V and NaN, and ngspice retried each shorter step
+    from that NaN. The node name in the message was stale. `option trtol=1` alone still stopped at
+    fast (7.75 us). Fix: the bench's clock as a PWL with a corner every 0.1 ns on each edge and a
+    few around it, plus `option trtol=1` for the release of rst_n, which no source marks. Every
+    wake-up was clean at tt, slow and fast, and in 12 runs with EN moved by 0 to 47 ns (scratch).
+    It is a numerical setting of the bench: rerun it when the routed netlist goes in.
 
 ## Repairs after the first cut
 
-30. The input common mode moved by -137 to +88 mV at every carrier edge at tt (chan, first cut). Cause:
+30. The gate-level Icarus run of the logic's bench (synthesised netlist, kit cell models) failed 306
+    of 751 checks. Cause: a race in the bench; `wait (cal === 1)` read a time that an
+    `always @(posedge cal)` wrote on the same event, and gate-level evaluation ran the reader first
+    (rdy and run alike). Fix: the waiting task takes the time itself. `make logic` runs the bench
+    on the RTL and on the netlist, 751 of 751 in both.
+
+31. The input common mode moved by -137 to +88 mV at every carrier edge at tt (chan, first cut). Cause:
     excp came from excn through one more inverter, 3 to 5 ns later, and its pull-up was three times
     weaker than excn's pull-down, so both bridge arms moved the same way for a few ns. Matching the
     delay alone (a transmission gate against the inverter, scratch bench of the always-on cell) left
@@ -124,7 +134,7 @@ bench outside the repository, run once while designing, and not kept.
     prints drv_skew_ns (within 0.07 ns at tt) and cm_exc_mv (-30.7 mV at tt, of which about 10 mV
     is the static input common mode). A cross-coupled pair of 2 um / 0.6 um latched and held the
     drivers; 1 um / 0.3 um is used. The cell leaks 16.3 nA in power-down at ff 85 C (7.4 nA before).
-31. At two crossings at 1.08 V the core misses the project's 50 mV headroom row (`make crossings`,
+32. At two crossings at 1.08 V the core misses the project's 50 mV headroom row (`make crossings`,
     op on the core's schematic subcircuits): S3's tail keeps 31.5 mV at ss, 85 C with bcs
     passives, and S1's pair 43.7 mV at ff, 85 C with wcs passives. Cause: the bias current is PTAT over an rhigh R_B, so bcs raises every
     tail current 1.6 times over wcs, which raises V_GS3 and the tail's V_DSsat, while the stage-2
@@ -133,17 +143,17 @@ bench outside the repository, run once while designing, and not kept.
     margin that the S3 pair and the PMOS loads lose (52 mV left on the loads at ff, 85 C, wcs).
     Doubling the tail's width doubles its current through the mirror ratio. Not mended: every
     locked row holds at both crossings, and the row stands in the pending list.
-32. The loop bench's operating point in the calibration state converged only through ngspice's
+33. The loop bench's operating point in the calibration state converged only through ngspice's
     transient fallback at slow (gmin and source stepping failed, with ideal switches too). Cause:
     from zero, Newton's iterations lose the beta multiplier's running state once R_p ties the inputs
     to V_CM; nodesets on the bias cell and the stage-1 loads alone (values of the running state,
     scaled with vdd where they follow it) make it converge directly at tt, slow, fast and every
     crossing. The bench checks the result against the end of a 30 us transient from power-up:
     7 uV at slow (cal_op_err_mv).
-33. chan's settling figure could only read the end of a carrier period (20.5, 25.5 us). Fix: every
+34. chan's settling figure could only read the end of a carrier period (20.5, 25.5 us). Fix: every
     edge's pulse is judged against the last pulse of its own direction, and the time is taken when
     the first settled pulse has delivered 99% of its area: 16.78 us at tt.
-34. A search that never ran would still have met the 15 mV calibrated-offset row, since in RUN the
+35. A search that never ran would still have met the 15 mV calibrated-offset row, since in RUN the
     offset reaches the output with a gain of 1 and the raw offset spans about +-4.5 mV. Fix: rows on
     chan.search_err_codes (the found code against the best one), with a bound from the keep rule,
     the latch offset, the DAC's INL and settling; a swapped latch input moves it by 31 codes and
@@ -151,18 +161,18 @@ bench outside the repository, run once while designing, and not kept.
 
 ## Layout (layout/gurmic_tia.tcl)
 
-35. Neighbouring rhigh strips must be 0.8 um apart so that their implants merge (EXTB.b); where their
+36. Neighbouring rhigh strips must be 0.8 um apart so that their implants merge (EXTB.b); where their
     ends do not line up, the salicide block of one comes within 0.2 um of the other's head (Sal.d).
     Fix: a 1.2 um step wherever ends differ, R_p and the end dummies as long as their neighbours, and
     the switched segments' dummies stacked like the segments.
-36. At L = 1 um the gate pad is 0.96 um of Metal1, which leaves no room for a strip's stub to pass
+37. At L = 1 um the gate pad is 0.96 um of Metal1, which leaves no room for a strip's stub to pass
     it. Fix: each diode's drain strip joins its first gate pad with a Metal1 jumper over the channel.
-37. Stubs drawn with a margin behind the terminal touched the gate pad of 0.3 um devices (M1.b).
+38. Stubs drawn with a margin behind the terminal touched the gate pad of 0.3 um devices (M1.b).
     Fix: stubs end at their via.
-38. TopMetal1 bridges between C_M units broke MIM.e and TM1.b. Fix: the units' top plates are joined
+39. TopMetal1 bridges between C_M units broke MIM.e and TM1.b. Fix: the units' top plates are joined
     in TopMetal2 over one TopVia2 a unit. The generator draws at most 30 um a side, so C_M is four
     16 um units (and the schematic says so).
-39. The first lvs run found inp and inn shorted: in the S1 quad the two rows' gate stubs at the same
+40. The first lvs run found inp and inn shorted: in the S1 quad the two rows' gate stubs at the same
     x overlapped between the rows. Fix: four gate levels, each row's inputs on a pair of its own.
-40. The PMOS row's n-well was untied because the tie's Metal1 stopped short of the vdd via stack.
+41. The PMOS row's n-well was untied because the tie's Metal1 stopped short of the vdd via stack.
     Fix: the tie reaches the stack.

@@ -94,7 +94,7 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
      - ``chan`` (the logic is reset by rst_n from the analog top at every wake-up; the latch's q is
        cleared by rst_n too), row ``settling_en_before_clock``, and the logic's Icarus bench (rst_n
        asynchronous). The ``wake`` bench (two wake-ups of the synthesised logic at transistor level
-       through the header, row ``wakeup_reset``) exists but does not run yet (pending); the routed
+       through the header, row ``wakeup_reset``): 0 bad wake-ups at tt, slow and fast; the routed
        netlist is not built yet.
 
 Review of the first cut

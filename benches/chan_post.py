@@ -84,9 +84,8 @@ def crossings(time, values, level, rising=True):
     return found
 
 
-def integral(time, values, start, stop, weight=None):
-    """Trapezoidal integral of values (times weight(t) where given) from start to stop."""
-    total = 0.0
+def pieces(time, values, start, stop):
+    """(a, b, area) of each sample interval's part between start and stop, by the trapezoid rule."""
     for i in range(1, len(time)):
         a, b = max(time[i - 1], start), min(time[i], stop)
         if b <= a:
@@ -94,12 +93,14 @@ def integral(time, values, start, stop, weight=None):
         def at(t):
             share = (t - time[i - 1]) / (time[i] - time[i - 1])
             return values[i - 1] + share * (values[i] - values[i - 1])
-        if weight is None:
-            total += 0.5 * (at(a) + at(b)) * (b - a)
-        else:
-            middle = 0.5 * (a + b)
-            total += weight(middle) * 0.5 * (at(a) + at(b)) * (b - a)
-    return total
+        yield a, b, 0.5 * (at(a) + at(b)) * (b - a)
+
+
+def integral(time, values, start, stop, weight=None):
+    """Trapezoidal integral of values (times weight(t) where given) from start to stop."""
+    if weight is None:
+        return sum(area for _, _, area in pieces(time, values, start, stop))
+    return sum(weight(0.5 * (a + b)) * area for a, b, area in pieces(time, values, start, stop))
 
 
 def value_at(time, values, t):
@@ -207,15 +208,8 @@ def settle_time(t, vd, rises, falls, stop):
     (start, sign), end = windows[first]
     limit = 0.01 * abs(final[sign])
     running, last_out = 0.0, start
-    for i in range(1, len(t)):
-        a, b = max(t[i - 1], start), min(t[i], end)
-        if b <= a:
-            continue
-        share_a = (a - t[i - 1]) / (t[i] - t[i - 1])
-        share_b = (b - t[i - 1]) / (t[i] - t[i - 1])
-        va = vd[i - 1] + share_a * (vd[i] - vd[i - 1])
-        vb = vd[i - 1] + share_b * (vd[i] - vd[i - 1])
-        running += sign * 0.5 * (va + vb) * (b - a)
+    for _, b, area in pieces(t, vd, start, end):
+        running += sign * area
         if abs(running - pulses[first]) > limit:
             last_out = b
     return last_out

@@ -1,0 +1,140 @@
+# Gurmic datasheet
+
+Fully differential transimpedance front end for capacitive MEMS accelerometers, IHP SG13G2.
+
+## 1. Description
+
+Gurmic converts the differential charge of a capacitive sensor bridge into a differential voltage.
+Its core is a three-stage amplifier with two resistive feedback networks of 1 MΩ a side, which give
+2 MΩ of transimpedance and more than 1 MHz of bandwidth with 2 pF on each input. The channel draws
+126 µA at the typical corner and runs from 1.08 to 1.32 V over −20 to 85 °C.
+
+At every wake-up the channel trims its own offset. The inputs are tied to the common-mode reference
+through R_p, the carrier is held off, and a six-step successive-approximation search sets a 6-bit
+current DAC in the first stage's load from the decisions of a StrongARM latch. The code is then
+frozen and the bridge carrier is released in its low phase. Enable to a calibrated output takes
+about 17 µs.
+
+In power-down the bias, the amplifier and the logic's supply are switched off, and always-on clamps
+hold every control at its power-down value. The whole channel leaks at most 137 nA at 85 °C.
+
+## 2. Block diagram
+
+```
+  CAR 200 kHz, CLK 2 MHz, EN
+        |
+        v
+  gurmic_ctrl (on vddl) --d[5:0] cal lclk run rdy--> gurmic_aon clamps (vdd)
+        ^ rst_n, cmp                  |                    | excp = run.car
+        |                             v                    | excn = !(run.car)
+  EN -> gurmic_pgate (vdd -> vddl)  gurmic_dac (6-bit)     v
+  EN -> gurmic_bias (6 x 1 uA)        | l1p/l1n          bridge 4 x 1 pF +- delta,
+            | ib_*                    v                  1 pF parasitic a side
+            +------------------> gurmic_tia  <-- inp/inn
+                                 (S1-S2-S3, R_F, C_F,   --> outp/outn --> next stage
+                                  gain trim, R_p, CMFB)
+                                      |
+                                      +--> gurmic_latch (StrongARM) --> cmp
+```
+
+The blocks are listed in the following table.
+
+| block | file | function |
+|---|---|---|
+| gurmic_bias | cells/gurmic_bias.sp | beta-multiplier reference with start-up, six current outputs |
+| gurmic_tia | cells/gurmic_tia.sp, layout/gurmic_tia.tcl | three-stage amplifier, feedback networks, CMFB, V_CM; drawn |
+| gurmic_dac | cells/gurmic_dac.sp | 6-bit offset-trim current DAC into S1's load |
+| gurmic_latch | cells/gurmic_latch.sp | StrongARM comparator with set-reset output |
+| gurmic_pgate | cells/gurmic_pgate.sp | stacked PMOS header for the logic's supply vddl |
+| gurmic_aon | cells/gurmic_aon.sp | always-on reset, clamps and bridge drivers |
+| gurmic_ctrl | rtl/gurmic_ctrl.sv | sequencer and trim search, 20 flip-flops |
+| gurmic_afe | cells/gurmic_afe.sp | analog top |
+
+## 3. Pins
+
+The analog top gurmic_afe and the logic gurmic_ctrl together form the channel. Its pins are listed
+in the following table.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdd, vss | supply | | 1.08 to 1.32 V |
+| en | in | vdd | enable, asynchronous; low is power-down |
+| clk | in | vddl | 2 MHz clock; may stop in RUN |
+| car | in | vdd | 200 kHz carrier |
+| inp, inn | analog in | | bridge centre nodes |
+| outp, outn | analog out | | differential output, common mode at V_CM |
+| excp, excn | out | vdd | bridge drive, excp = run·car, excn = complement |
+| g3..g0 | in | vdd | gain-trim code of R_F |
+| rdy | out | vdd | trim finished, channel running |
+
+## 4. Operating conditions
+
+The channel is specified over the following conditions.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | −20 | 27 | 85 | °C |
+| bridge arm capacitance | | 1 | | pF |
+| bridge full-scale change | | 10 | | fF |
+| input parasitic, each side | | 1 | | pF |
+| output load, each side | | 0.5 | | pF |
+| clock | | 2 | | MHz |
+| carrier | | 200 | | kHz |
+
+The sign-off corners are tt (tt, 1.2 V, 27 °C), slow (ss MOS, wcs resistors, capacitors and HBT,
+1.08 V, −20 °C) and fast (ff MOS, bcs passives, 1.32 V, 85 °C). Each corner uses its gain-trim code
+from benches/gain_trim.inc (tt 9, slow 14, fast 0).
+
+## 5. Electrical characteristics
+
+The following table gives every row of the sign-off configuration signoff/gurmic.toml with its least,
+typical and greatest figure over the three corners (and every mismatch sample where the row has
+them). The view column says what was simulated: "extracted" means the TIA core from its drawn and
+extracted layout with the other blocks as schematics, "schematic" means schematics only, "model" the
+real-number model, "RTL" the logic in Icarus and "routed" the logic after the stock flow.
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
+
+## 6. Typical curves
+
+The curves were made by `make curves` (doc/curves.py), which runs the project's benches with the
+TIA core extracted.
+
+## 7. Timing of a wake-up
+
+A wake-up runs through the phases in the following table, at 0.5 µs a clock cycle.
+
+| phase | cycles | state |
+|---|---|---|
+| power-down | | bias off, vddl off, cal = lclk = run = 0, excp = 0, excn = 1, d = 32 |
+| sync | 2 | en through two flip-flops; the bias starts at en |
+| PRE | 10 | cal = 1, d = 32, inputs tied to V_CM through R_p |
+| SEARCH | 18 | per bit, MSB first: trial bit set, lclk 2.5 cycles later, bit kept if cmp = 1 |
+| RUN | | cal = 0, code frozen, rdy = 1, run = 1 in the carrier's low phase |
+
+En falling at any time returns the channel to power-down. The clock may stop in RUN.
+
+## 8. Power-down
+
+With en low the bias and every tail are off, the header cuts the logic's supply, and the always-on
+cell holds the analog controls at their power-down values. The flow places fill cells only, no
+decaps, because their gate leakage would count in power-down. The powerdown_current row is
+simulated with the routed logic at transistor level behind the header, at 85 °C at every process
+corner.
+
+## 9. Layout
+
+The TIA core is drawn in layout/gurmic_tia.tcl from the kit's device generators. S1's pair is a
+cross-quad with dummies, S2 and the CMFB pair are ABBA, S3 is interleaved, the R_F strings are
+interleaved segment by segment with end dummies, and C_M is four cmim units a side. The core
+measures 23,984 µm² and holds 118 devices. `signoff run signoff/gurmic_tia.toml` finds no DRC
+error and an LVS match.
+
+![drawn TIA core](gurmic_tia_layout.png)
+
+## 10. Verification status
+
+Every row of the characteristics table is judged by `signoff run` in CI. What is not met stands in
+signoff/pending.

@@ -116,3 +116,21 @@ crossings: build
 
 clean:
 	rm -rf $(BUILD) spec
+
+# ---- Curves -------------------------------------------------------------------------------------
+# The datasheet's curves from the project's own benches, outside CI: one bench at one corner at a
+# time, each in its own folder under build/curves, then doc/curves.py plots what the decks wrote.
+CURVES_OUT  := $(BUILD)/curves
+CURVES_RUNS := ac:tt ac:slow ac:fast loop:tt loop:slow loop:fast noise:tt noise:slow noise:fast chan:tt
+
+.PHONY: curves
+curves: build
+	rm -rf $(CURVES_OUT)
+	mkdir -p $(CURVES_OUT)
+	@set -e; for run in $(CURVES_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; echo "curves: $$bench at $$corner"; \
+	  signoff sim signoff/gurmic.toml $$bench --corner $$corner --samples 0 -j 2 \
+	    --out $(CURVES_OUT)/$$bench-$$corner < /dev/null > $(CURVES_OUT)/$$bench-$$corner.txt 2>&1 \
+	    || { tail -20 $(CURVES_OUT)/$$bench-$$corner.txt; exit 1; }; \
+	done
+	python3 doc/curves.py $(CURVES_OUT) doc

@@ -33,6 +33,10 @@ iac inn inp dc 0 ac 1
 op
 ac dec 50 1k 100meg
 let z = mag(v(outp) - v(outn))
+* datasheet curve
+set wr_singlescale
+set wr_vecnames
+wrdata ac_tz.txt z
 meas ac z10k find z at=10k
 meas ac z200k find z at=200k
 let zn = z/z10k

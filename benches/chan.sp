@@ -34,12 +34,14 @@ xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurm
 .meas tran delta_ff param='delta*1e15'
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(car) v(excp) v(en) v(clk) v(xafe.cal) v(xafe.d5) v(xafe.d4) v(xafe.d3) v(xafe.d2) v(xafe.d1) v(xafe.d0) v(xafe.lclk) v(xafe.vcm) i(vdd) v(excn)
+save v(outp) v(outn) v(inp) v(inn) v(car) v(excp) v(en) v(clk) v(xafe.cal) v(xafe.d5) v(xafe.d4) v(xafe.d3) v(xafe.d2) v(xafe.d1) v(xafe.d0) v(xafe.lclk) v(xafe.vcm) i(vdd) v(excn) v(cmp)
 tran 5n 46u 0 20n uic
 let vcm = v(xafe.vcm)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata chan.txt v(outp) v(outn) v(inp) v(inn) v(car) v(excp) v(en) v(clk) v(xafe.cal) v(xafe.d5) v(xafe.d4) v(xafe.d3) v(xafe.d2) v(xafe.d1) v(xafe.d0) v(xafe.lclk) vcm i(vdd) v(excn)
+* datasheet curve
+wrdata chan_cmp.txt v(cmp)
 .endc
 .end

@@ -65,6 +65,10 @@ let tv = ac1.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
+* datasheet curve
+set wr_singlescale
+set wr_vecnames
+wrdata loop_dm.txt tm tp
 meas ac fc_dm when tm=1 fall=last
 meas ac ph_dm find tp when tm=1 fall=last
 meas ac t_dm_dc find tm at=1k

@@ -50,5 +50,11 @@ let rf_share_fa = sqrt(kt4/(2*rf))*1e15
 print rf_share_fa
 let rest_fa = sqrt(in_fa^2 - rf_share_fa^2)
 print rest_fa
+* datasheet curve
+noise v(outp, outn) iac dec 20 1k 10meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_in.txt inoise_spectrum
 .endc
 .end

@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# curves.py  Datasheet curves from the benches' run folders
+# ------------------------------------------------------------------------------------------------
+import math
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ["tt", "slow", "fast"]
+COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
+SIZE = (6.0, 3.6)
+DPI = 100
+CAPTION = ("TIA core simulated from its drawn and extracted layout (capacitance only); bias, trim "
+           "DAC, latch, glue and logic from their schematics")
+
+
+class Missing(Exception):
+    pass
+
+
+# ---- run folders and tables --------------------------------------------------------------------
+
+def run_folder(root, bench, corner):
+    return os.path.join(root, f"{bench}-{corner}", "spec", bench, corner)
+
+
+def corner_label(folder, corner):
+    """The corner's name with its process, supply and temperature, from the title line that
+    signoff gives the run's deck (for example "* run at ss, 1.08 V, -20 C, res wcs, cap wcs")."""
+    path = os.path.join(folder, "run.sp")
+    try:
+        with open(path) as stream:
+            title = stream.readline().strip()
+    except OSError as error:
+        raise Missing(f"{path}: {error.strerror}") from None
+    found = re.match(r"\*\s*run at\s+([^,]+),\s*([^,]+),\s*(-?[\d.]+) C(.*)", title)
+    if not found:
+        raise Missing(f"{path}: no corner in its title line {title!r}")
+    process, supply, temperature, passives = found.groups()
+    corners = sorted(set(re.findall(r"\b(bcs|wcs|typ)\b", passives)))
+    parts = [process, supply, f"{temperature} \u00b0C"] + [f"passives {word}" for word in corners]
+    return f"{corner} ({', '.join(parts)})"
+
+
+def read_table(path):
+    """{column: [values]} from a wrdata file written with wr_singlescale and wr_vecnames. A
+    complex scale or vector comes as real and imaginary columns; only the real part is kept."""
+    try:
+        with open(path) as stream:
+            rows = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise Missing(f"{path}: {error.strerror}") from None
+    if len(rows) < 3:
+        raise Missing(f"{path} holds fewer than two rows of data")
+    names = [name.lower() for name in rows[0]]
+    width = len(rows[1])
+    if width not in (len(names), 2 * len(names)):
+        raise Missing(f"{path}: {width} values a row for {len(names)} names")
+    step = width // len(names)
+    table = {name: [] for name in names}
+    for number, words in enumerate(rows[1:], 2):
+        if len(words) != width:
+            raise Missing(f"{path} line {number}: {len(words)} values, {width} expected")
+        try:
+            values = [float(word) for word in words[::step]]
+        except ValueError:
+            raise Missing(f"{path} line {number}: not a number") from None
+        for name, value in zip(names, values):
+            table[name].append(value)
+    return table
+
+
+def column(table, path, *names):
+    for name in names:
+        if name in table:
+            return table[name]
+    raise Missing(f"{path} has no column {' or '.join(names)}")
+
+
+def finish(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    size = os.path.getsize(path)
+    if size > 150_000:
+        raise Missing(f"{path} is {size // 1000} kB, over the 150 kB allowed")
+    print(f"wrote {path} ({size // 1000} kB)")
+
+
+# ---- transimpedance ----------------------------------------------------------------------------
+
+def plot_transimpedance(root, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = run_folder(root, "ac", corner)
+        path = os.path.join(folder, "ac_tz.txt")
+        table = read_table(path)
+        frequency = column(table, path, "frequency")
+        tz = [value / 1e6 for value in column(table, path, "z")]
+        axes.loglog(frequency, tz, color=COLOURS[corner], label=corner_label(folder, corner))
+    for limit in (1.5, 2.5):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8,
+                     label="limits 1.5, 2.5 M\u03a9" if limit == 1.5 else None)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|Z_T| (M\u03a9)")
+    axes.set_title("Differential transimpedance", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, os.path.join(out, "gurmic_transimpedance.png"))
+
+
+# ---- loop gain ---------------------------------------------------------------------------------
+
+def plot_loop_gain(root, out):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+    for corner in CORNERS:
+        folder = run_folder(root, "loop", corner)
+        path = os.path.join(folder, "loop_dm.txt")
+        table = read_table(path)
+        frequency = column(table, path, "frequency")
+        label = corner_label(folder, corner)
+        gain.semilogx(frequency, [20 * math.log10(value) for value in column(table, path, "tm")],
+                      color=COLOURS[corner], label=label)
+        phase.semilogx(frequency, column(table, path, "tp"), color=COLOURS[corner], label=label)
+    gain.axhline(0, color="grey", linewidth=0.8)
+    phase.axhline(-180, color="grey", linewidth=0.8)
+    gain.set_ylabel("|T| (dB)")
+    phase.set_ylabel("Phase of T (\u00b0)")
+    phase.set_xlabel("Frequency (Hz)")
+    gain.set_title("Differential loop gain, running state", fontsize=10)
+    for axes in (gain, phase):
+        axes.grid(True, which="both", linewidth=0.3)
+    gain.legend(fontsize=8)
+    finish(figure, os.path.join(out, "gurmic_loop_gain.png"))
+
+
+# ---- input-referred noise ----------------------------------------------------------------------
+
+def plot_noise(root, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = run_folder(root, "noise", corner)
+        path = os.path.join(folder, "noise_in.txt")
+        table = read_table(path)
+        frequency = column(table, path, "frequency")
+        density = [value * 1e15 for value in column(table, path, "inoise_spectrum")]
+        axes.loglog(frequency, density, color=COLOURS[corner], label=corner_label(folder, corner))
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input noise current (fA/\u221aHz)")
+    axes.set_title("Input-referred differential noise current", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, os.path.join(out, "gurmic_noise.png"))
+
+
+# ---- wake-up transient -------------------------------------------------------------------------
+
+def plot_wakeup(root, out, corner="tt"):
+    folder = run_folder(root, "chan", corner)
+    path = os.path.join(folder, "chan.txt")
+    table = read_table(path)
+    cmp_path = os.path.join(folder, "chan_cmp.txt")
+    decisions = read_table(cmp_path)
+    time = [value * 1e6 for value in column(table, path, "time")]
+    cmp_time = [value * 1e6 for value in column(decisions, cmp_path, "time")]
+    vdd = max(column(table, path, "v(en)"))
+    half = vdd / 2
+    bits = [column(table, path, f"v(xafe.d{bit})") for bit in range(6)]
+    code = [sum((bits[bit][i] > half) << bit for bit in range(6)) for i in range(len(time))]
+    output = [p - n for p, n in zip(column(table, path, "v(outp)"), column(table, path, "v(outn)"))]
+
+    figure, panels = plt.subplots(6, 1, figsize=(6.0, 7.5), sharex=True,
+                                  gridspec_kw={"height_ratios": [1, 1.6, 1, 1, 1, 1.8]})
+    panels[0].plot(time, column(table, path, "v(en)"), color="black")
+    panels[0].set_ylabel("en (V)")
+    panels[1].step(time, code, where="post", color="black")
+    panels[1].set_ylabel("d (code)")
+    panels[1].set_ylim(-2, 66)
+    panels[1].set_yticks([0, 16, 32, 48, 64])
+    panels[2].plot(time, column(table, path, "v(xafe.cal)"), color="black")
+    panels[2].set_ylabel("cal (V)")
+    panels[3].plot(cmp_time, column(decisions, cmp_path, "v(cmp)"), color="black", label="cmp")
+    panels[3].plot(time, column(table, path, "v(xafe.lclk)"), color="grey", linewidth=0.6,
+                   label="lclk")
+    panels[3].set_ylabel("latch (V)")
+    panels[3].legend(fontsize=7, loc="upper right")
+    panels[4].plot(time, column(table, path, "v(excp)"), color="tab:blue", linewidth=1.0,
+                   label="excp")
+    panels[4].plot(time, column(table, path, "v(excn)"), color="tab:red", linewidth=0.8,
+                   linestyle="--", label="excn")
+    panels[4].set_ylabel("carrier (V)")
+    panels[4].legend(fontsize=7, loc="upper left")
+    panels[5].plot(time, [value * 1e3 for value in output], color="black", linewidth=0.6)
+    panels[5].set_ylabel("outp \u2212 outn (mV)")
+    panels[5].set_xlabel("Time (\u00b5s)")
+    panels[0].set_title(f"Wake-up from enable, {corner_label(folder, corner)}", fontsize=10)
+    panels[5].set_xlim(0, time[-1])
+    for axes in panels:
+        axes.grid(True, linewidth=0.3)
+        axes.tick_params(labelsize=8)
+        axes.yaxis.label.set_size(8)
+    finish(figure, os.path.join(out, "gurmic_wakeup.png"))
+
+
+# ---- offset histogram --------------------------------------------------------------------------
+
+def plot_histogram(path, out_path, title="Output offset after trim, model"):
+    """Bars from a text file of two columns, bin centre in mV and count; lines starting with # are
+    skipped and every other line must hold exactly two numbers."""
+    centres, counts = [], []
+    try:
+        with open(path) as stream:
+            lines = stream.readlines()
+    except OSError as error:
+        raise Missing(f"{path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 2:
+            raise Missing(f"{path} line {number}: {len(words)} values, 2 expected")
+        try:
+            centres.append(float(words[0]))
+            counts.append(float(words[1]))
+        except ValueError:
+            raise Missing(f"{path} line {number}: not a number") from None
+    if len(centres) < 2:
+        raise Missing(f"{path} holds fewer than two bins")
+    width = min(b - a for a, b in zip(sorted(centres), sorted(centres)[1:]))
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.bar(centres, counts, width=0.9 * width, color="grey", edgecolor="black", linewidth=0.5)
+    axes.set_xlabel("Offset (mV)")
+    axes.set_ylabel("Count")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, axis="y", linewidth=0.3)
+    finish(figure, out_path)
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: curves.py RUNS_FOLDER PNG_FOLDER", file=sys.stderr)
+        return 2
+    root, out = sys.argv[1:]
+    try:
+        plot_transimpedance(root, out)
+        plot_loop_gain(root, out)
+        plot_noise(root, out)
+        plot_wakeup(root, out)
+    except Missing as error:
+        print(f"curves: error: {error}", file=sys.stderr)
+        return 1
+    print(f"caption: {CAPTION}.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

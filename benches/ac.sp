@@ -1,9 +1,7 @@
-* Gurmic ac bench: differential transimpedance and bandwidth of the TIA core
-* The real bias, trim DAC (code 32) and latch (clock low) beside the core, the bridge (delta = 0, excp held at 0, excn at
-* vdd through its 2 kOhm), the next stage (0.5 pF) and the latch's input pair as loads, the gain-trim
-* code of the corner from gain_trim.inc. Test stimulus: an AC current into inp and out of inn.
-* Figures: tz_mohm = |V(outp) - V(outn)| / I at 200 kHz; bw_mhz = -3 dB frequency relative to the
-* 10 kHz value; tz_untrimmed_mohm = the same transimpedance with the code forced to 7.
+* Gurmic ac bench
+* ==================================================================================================
+* ac.sp  Transimpedance and bandwidth of the TIA core
+* ==================================================================================================
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
@@ -11,6 +9,7 @@
 .include bridge.inc
 .include gain_trim.inc
 
+* ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcal cal 0 0
@@ -19,17 +18,18 @@ xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
 xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
-* loads: the next stage (0.5 pF a side) and the real latch, its clock held low (reset phase)
+* loads: next stage and latch in reset
 xload outp outn 0 gurmic_load
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
-* the bridge, excitation held still
+* bridge at rest
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0
-* test stimulus: 1 A AC into inp, out of inn
+* stimulus, 1 A into inp and out of inn
 iac inn inp dc 0 ac 1
 
 .control
+* ---- trimmed, code of the corner -----------------------------------------------------------------
 op
 ac dec 50 1k 100meg
 let z = mag(v(outp) - v(outn))
@@ -37,6 +37,7 @@ let z = mag(v(outp) - v(outn))
 set wr_singlescale
 set wr_vecnames
 wrdata ac_tz.txt z
+* transimpedance at 200 kHz, -3 dB against 10 kHz
 meas ac z10k find z at=10k
 meas ac z200k find z at=200k
 let zn = z/z10k
@@ -47,7 +48,7 @@ let gain_trim_code = (8*op1.v(gtrim3) + 4*op1.v(gtrim2) + 2*op1.v(gtrim1) + op1.
 print gain_trim_code
 print tz_mohm
 print bw_mhz
-* untrimmed: code 7 (g3 = 0, g2 = g1 = g0 = 1)
+* ---- untrimmed, code 7 ---------------------------------------------------------------------------
 let vv = op1.v(vdd)
 alter vgtrim3 dc=0
 alter vgtrim2 dc=$&vv

@@ -1,12 +1,10 @@
-* Gurmic bench fixtures: the sensor bridge and the next-stage load.
-*
-* gurmic_bridge: a full capacitive bridge, 1 pF an arm, delta of +-10 fF full scale (parameter delta),
-* 1 pF parasitic per input, 2 kOhm of electrode resistance after each always-on driver.
-*   excp --Rs--+-- C0+delta --> inp     an edge of excp (up) and excn (down) by V moves the charge
-*              +-- C0-delta --> inn     2*delta*V into inp and out of inn, and no common mode.
-*   excn --Rs--+-- C0-delta --> inp
-*              +-- C0+delta --> inn
-* The MEMS sensor and its wiring are outside the IP, so its arms are ideal capacitors.
+* ==================================================================================================
+* bridge.inc  Sensor bridge and next-stage load for the benches
+* ==================================================================================================
+* ---- sensor bridge -------------------------------------------------------------------------------
+* 1 pF an arm, +-10 fF full scale, 1 pF parasitic on each input, 2 kOhm after each driver. An
+* edge of excp up and excn down by V moves 2*delta*V into inp and out of inn, with no common mode.
+* The MEMS sensor is outside the IP, so its arms are ideal capacitors.
 .subckt gurmic_bridge excp excn inp inn vss delta=0
 rsp excp ep 2k
 rsn excn en 2k
@@ -18,7 +16,7 @@ cpp inp vss 1p
 cpn inn vss 1p
 .ends gurmic_bridge
 
-* gurmic_load: the next stage (demodulator and filter, later work) as 0.5 pF on each output.
+* ---- next stage ----------------------------------------------------------------------------------
 .subckt gurmic_load outp outn vss
 clp outp vss 0.5p
 cln outn vss 0.5p

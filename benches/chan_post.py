@@ -1,39 +1,13 @@
 #!/usr/bin/env python3
-"""Figures of the chan bench from the waveforms that benches/chan.sp writes (chan.txt).
-
-Definitions (the carrier's rising edges, at half the supply on car, cut the run into periods):
-  A_k          demodulated output pulse area of period k: the integral of V(outp) - V(outn) times
-               +1 while car is high and -1 while it is low. The carrier's mean-free +-1 weight
-               cancels a steady offset.
-  zq_mohm      A_k of the last whole period over the charge injected in it: two edges, each moving
-               2*delta*dV into inp and out of inn with the sign that the demodulator gives back, so
-               zq = A_k / (4*delta*dV); dV is the swing of excp in that period, between its mean
-               levels over the last 0.5 us of the high and of the low half (after its edges' ringing).
-  P_j          pulse area of carrier edge j: the integral of V(outp) - V(outn) - vos_cal over the half
-               period from that edge to the next, times +1 after a rising and -1 after a falling
-               edge of car.
-  t_settle_us  from en crossing half the supply to the time at which the output has settled within
-               1%: the first edge j from which every pulse P_i lies within 1% of the last pulse of its
-               own direction, plus the time after edge j from which the running integral of that
-               pulse stays within 1% of its whole area.
-  vos_cal_mv   mean of V(outp) - V(outn) over the last whole period.
-  idd_ua       mean supply current over the last two whole periods; no clock edge may lie in them.
-  code         the trim code d5..d0 at the end of the run.
-  vcm_err_mv   input common mode less V_CM at the end of PRE: 10 clock cycles after cal rises.
-  cm_exc_mv    the input common mode's largest excursion from V_CM (signed) over RUN, from the
-               first rising edge of excp to the end.
-  drv_skew_ns  the bridge drivers' worst skew (signed): at each crossing of half the supply by excp,
-               its time less that of the opposite crossing by excn nearest to it.
-  search_err_codes  the found code less the best code, where the best code is where a straight line,
-               fitted to the six outputs that the latch saw (V(outp) - V(outn) 1 ns before each rising
-               lclk edge) against the trial code then applied, crosses zero. Within +-1 means that
-               the search landed within one code of the best.
-A missing column, an unparsed line, or a run with fewer than three whole periods exits non-zero.
-"""
+# ==================================================================================================
+# chan_post.py  Figures of the chan bench from its waveforms
+# ==================================================================================================
 import math
 import os
 import re
 import sys
+
+# ---- waveforms -----------------------------------------------------------------------------------
 
 PRE_CYCLES = 10
 CLOCK_PERIOD = 0.5e-6
@@ -117,8 +91,11 @@ def code_at(table, when, half):
     return sum((value_at(t, table[f"v(xafe.d{i})"], when) > half) << i for i in range(6))
 
 
+# ---- figures -------------------------------------------------------------------------------------
+
 def figures(table, delta, vdd):
-    """The chan figures from a table of waveforms; delta in F, vdd in V."""
+    """The chan figures from a table of waveforms; delta in F, vdd in V. A missing column, an
+    unparsed line or fewer than three whole carrier periods raise Garbled."""
     if delta == 0:
         raise Garbled("delta is zero, so no charge is injected")
     t = table["time"]
@@ -128,6 +105,8 @@ def figures(table, delta, vdd):
     falls = crossings(t, table["v(car)"], half, False)
     if len(rises) < 4:
         raise Garbled(f"only {len(rises)} carrier rising edges: three whole periods are needed")
+    # The carrier's rising edges cut the run into periods. A_k is the output's area over period k,
+    # weighted +1 while car is high and -1 while it is low, so that a steady offset cancels.
     periods = list(zip(rises, rises[1:]))
     areas, swings = [], []
     for start, stop in periods:
@@ -135,12 +114,14 @@ def figures(table, delta, vdd):
         if fall is None:
             raise Garbled(f"no carrier falling edge between {start:g} and {stop:g} s")
         areas.append(integral(t, vd, start, stop, lambda m, fall=fall: 1.0 if m < fall else -1.0))
+        # excp's swing between its mean levels over the last 0.5 us of each half, after the ringing
         settle = min(0.5e-6, (fall - start) / 2, (stop - fall) / 2)
         high = integral(t, table["v(excp)"], fall - settle, fall) / settle
         low = integral(t, table["v(excp)"], stop - settle, stop) / settle
         swings.append(high - low)
     last = areas[-1]
     out = {}
+    # two edges a period, each moving 2*delta*swing into inp and out of inn
     swing = swings[-1] if swings[-1] > 0.1 * vdd else vdd
     out["zq_mohm"] = last / (4 * delta * swing) / 1e6
     out["exc_swing_v"] = swings[-1]
@@ -150,16 +131,20 @@ def figures(table, delta, vdd):
     start, stop = periods[-1]
     vos = integral(t, vd, start, stop) / (stop - start)
     out["vos_cal_mv"] = vos * 1e3
-    out["t_settle_us"] = math.nan  # never released, or not seen to settle before the last period
+    # from en at half the supply to the output within 1%; nan if never released or not settled
+    out["t_settle_us"] = math.nan
     if abs(out["zq_mohm"]) > 0.1:
         settled = settle_time(t, [v - vos for v in vd], rises, falls, stop)
         if settled is not None:
             out["t_settle_us"] = (settled - t_en[0]) * 1e6
+    # supply current over the last two whole periods, with the clock stopped
     start = periods[-2][0]
     if [c for c in crossings(t, table["v(clk)"], half, True) if start <= c <= stop]:
         raise Garbled("the clock still runs in the last two carrier periods")
     out["idd_ua"] = -integral(t, table["i(vdd)"], start, stop) / (stop - start) * 1e6
     out["code"] = code_at(table, t[-1], half)
+    # found code less the zero crossing of a straight line through the six outputs that the latch
+    # saw, 1 ns before each rising lclk edge, against the trial code then applied
     decisions = crossings(t, table["v(xafe.lclk)"], half, True)
     if len(decisions) >= 3:
         codes = [code_at(table, tt - 1e-9, half) for tt in decisions]
@@ -172,11 +157,13 @@ def figures(table, delta, vdd):
             if slope != 0:
                 best = mean_c - mean_v / slope
                 out["search_err_codes"] = out["code"] - best
+    # input common mode less V_CM at the end of PRE, 10 clock cycles after cal rises
     cal_up = crossings(t, table["v(xafe.cal)"], half, True)
     if cal_up:
         end_pre = cal_up[0] + PRE_CYCLES * CLOCK_PERIOD
         cm = 0.5 * (value_at(t, table["v(inp)"], end_pre) + value_at(t, table["v(inn)"], end_pre))
         out["vcm_err_mv"] = (cm - value_at(t, table["vcm"], end_pre)) * 1e3
+    # input common mode's largest signed excursion from V_CM over RUN, and the drivers' skew
     released = crossings(t, table["v(excp)"], half, True)
     if released:
         cm = [(p + n) / 2 - c for p, n, c in zip(table["v(inp)"], table["v(inn)"], table["vcm"])]
@@ -191,8 +178,10 @@ def figures(table, delta, vdd):
 
 
 def settle_time(t, vd, rises, falls, stop):
-    """Settling time of an offset-free output vd, edge by edge (see t_settle_us); None if it does not
-    settle before the last whole period."""
+    """Time at which an offset-free output vd has settled within 1%, or None if it has not before
+    the last whole period. From the first carrier edge j after which every pulse lies within 1% of
+    the last pulse of its own direction, the running integral of pulse j must stay within 1% of its
+    whole area."""
     edges = sorted([(e, 1.0) for e in rises] + [(e, -1.0) for e in falls])
     edges = [(e, sign) for e, sign in edges if e < stop]
     windows = list(zip(edges, [e for e, _ in edges[1:]] + [stop]))
@@ -216,7 +205,8 @@ def settle_time(t, vd, rises, falls, stop):
 
 
 def drive_skew(t, excp, excn, half):
-    """Worst signed skew of excp against excn over every excp edge; None if excn has no edge near one."""
+    """Worst signed skew of excp against the nearest opposite edge of excn; None if excn has no edge
+    within 1 us of one."""
     worst = None
     for rising in (True, False):
         opposite = crossings(t, excn, half, not rising)
@@ -230,6 +220,8 @@ def drive_skew(t, excp, excn, half):
                 worst = edge - near
     return worst
 
+
+# ---- run folder ----------------------------------------------------------------------------------
 
 def delta_from_log(path):
     with open(path) as stream:

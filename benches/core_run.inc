@@ -1,8 +1,6 @@
-* The running core for the trim and dac benches: bias, TIA, trim DAC at code dcode, the latch as
-* the outputs' load (clock held low), the bridge with its drivers at rest (excp = 0, excn = vdd) and
-* the next stage. cal = 1 for the first 4 us brings the inputs to V_CM fast, as PRE does; then the
-* core runs with cal = 0, code frozen: the running state. From all nodes at zero.
-* The offset then settles with R_F*(C_in + C_F) ~ 3.5 us; benches read it from 26 to 30 us (> 6 tau).
+* ==================================================================================================
+* core_run.inc  Running TIA core for the trim and dac benches
+* ==================================================================================================
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
@@ -10,6 +8,9 @@
 .include bridge.inc
 .include gain_trim.inc
 
+* cal is held for the first 4 us to bring the inputs to V_CM, as PRE does, then the core runs with
+* the code frozen. The offset settles with R_F*(C_in + C_F) ~ 3.5 us, so benches read it from 26
+* to 30 us.
 .param dcode = 32
 .param dbit5 = {floor(dcode/32)}
 .param dbit4 = {floor(dcode/16) - 2*floor(dcode/32)}
@@ -18,6 +19,7 @@
 .param dbit1 = {floor(dcode/2) - 2*floor(dcode/4)}
 .param dbit0 = {dcode - 2*floor(dcode/2)}
 
+* ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 10n {vdd})
 vcal cal 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
@@ -30,6 +32,7 @@ vd0 d0 0 {vdd*dbit0}
 vexp excp 0 0
 vexn excn 0 {vdd}
 
+* ---- running core, latch in reset, bridge at rest ------------------------------------------------
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
 xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vcmfb gurmic_tia

@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-# ---------------------------------------------------------------------------------------------
-# crossings_report.py  writes doc/crossings.md from the crossing runs
-# ---------------------------------------------------------------------------------------------
+# ==================================================================================================
+# crossings_report.py  Corner-crossing report from the crossing runs
+# ==================================================================================================
 """Usage: crossings_report.py CONFIG RUNS > doc/crossings.md
 
-RUNS is the folder that `make crossings` fills: plan.txt (one "corner bench" a line), started.txt
-(the date), and CORNER/BENCH/spec/values.csv with CORNER/BENCH.txt (signoff's printout) for each
-planned run. A row with samples is left out, since the crossing runs have none. A row that names
-only the typical corner is printed but not judged. Exit status 1 when a row is missed or a planned
-figure is missing, 2 when an input can't be read.
+Exit status 1 when a row is missed or a planned figure is missing, 2 when an input can't be read.
 """
 import csv
 import math
@@ -24,7 +20,7 @@ class Garbled(Exception):
     pass
 
 
-# ---- Configuration ----
+# ---- Configuration -------------------------------------------------------------------------------
 
 def load_config(path, root="."):
     """The configuration with its includes added up: lists append, tables merge."""
@@ -71,7 +67,7 @@ def limit_text(row):
     return "none"
 
 
-# ---- Runs ----
+# ---- Runs ----------------------------------------------------------------------------------------
 
 def read_plan(runs):
     path = os.path.join(runs, "plan.txt")
@@ -124,7 +120,7 @@ def summary_line(runs, corner, bench):
     return "no line about the bench"
 
 
-# ---- Judgement ----
+# ---- Judgement -----------------------------------------------------------------------------------
 
 def collect(config, runs):
     plan = read_plan(runs)
@@ -173,7 +169,7 @@ def worst(result):
     return min(values, key=lambda entry: margin(row, entry[0]))
 
 
-# ---- Document ----
+# ---- Document ------------------------------------------------------------------------------------
 
 def number(value):
     return f"{value:.4g}"

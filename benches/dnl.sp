@@ -1,7 +1,7 @@
 Gurmic dnl: static linearity of the trim DAC, fed by the real bias
-* ---------------------------------------------------------------------------------------------
-* dnl.sp  trim DAC steered current at every code
-* ---------------------------------------------------------------------------------------------
+* ==================================================================================================
+* dnl.sp  Steered current of the trim DAC at every code
+* ==================================================================================================
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_dac.sp
 
@@ -31,6 +31,7 @@ xr4 ib_cm ib_cm 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xr6 ib_ref ib_ref 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .control
+* ---- steered current at each code ----------------------------------------------------------------
 * Every operating point opens a plot of its own, so the steered current of each code is copied
 * into one store plot before the next code is set.
 op
@@ -62,7 +63,7 @@ while code < 64
   let code = code + 1
 end
 
-* ---- end-point step, DNL and INL ----
+* ---- end-point step, DNL and INL -----------------------------------------------------------------
 let span = steer[63] - steer[0]
 let step = span / 63
 let dnl = vector(64)

@@ -1,16 +1,10 @@
-* Gurmic loop bench: loop gains of the TIA core, each loop broken without changing its DC state
-* Method: Middlebrook's double injection at the break (a 0 V source in series with AC voltage, then
-* an AC current into the return node, two AC runs), T = (Tv*Ti - 1)/(Tv + Ti + 2); exact for a
-* single loop whatever the impedances on either side. The breaks sit at the core's port pairs,
-* which the analog top joins, so the loops measured are the drawn and extracted core's:
-*  - differential loop: both R_F/C_F paths at their output ends (fbp, fbn against outp, outn),
-*    injected differentially;
-*  - CMFB loop: between the error amplifier's diode (vcmfb) and the S3 load gates (vgl).
-* Real bias, trim DAC (code 32) and latch (clock low), the bridge (delta = 0, excp held at 0, excn at
-* vdd), the next stage, and the corner's gain-trim code.
-* Figures: pm_dm_deg and fc_dm_mhz (running state, cal = 0), pm_cm_deg and fc_cm_mhz, pm_cal_deg and
-* fc_cal_mhz (differential loop with cal = 1, inputs tied to V_CM through R_p), cal_op_err_mv (the
-* calibration-state op against the end of a 30 us transient from power-up, largest node difference).
+* Gurmic loop bench
+* ==================================================================================================
+* loop.sp  Differential, CMFB and calibration loop gains
+* ==================================================================================================
+* Middlebrook's double injection is exact for a single loop whatever the impedances at the break.
+* The breaks sit at port pairs that the analog top joins, so the loops measured are those of the
+* drawn and extracted core.
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
@@ -18,6 +12,7 @@
 .include bridge.inc
 .include gain_trim.inc
 
+* ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 ven en 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 vcal cal 0 0
@@ -26,23 +21,25 @@ xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
 xtia vdd 0 en inp inn outp outn fp fn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vgl gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
-* differential break: V(fn) - V(outn) = vta, V(fp) - V(outp) = vtb; ita/itb inject into the outputs
+* differential break, at the R_F output ends
 vta fn outn dc 0 ac 0.5
 vtb fp outp dc 0 ac -0.5
 ita 0 outn dc 0 ac 0
 itb 0 outp dc 0 ac 0
-* CMFB break: V(vgl) - V(vcmfb) = vtc; itc injects into vcmfb
+* CMFB break, between the S3 load gates and the CMFB diode
 vtc vgl vcmfb dc 0 ac 0
 itc 0 vcmfb dc 0 ac 0
+* loads and bridge at rest
 xload outp outn 0 gurmic_load
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0
 
-* nodesets: the bias and stage-1 levels of the running state
-* Without them the calibration-state operating point is found only by ngspice's transient fallback
-* at slow (gmin and source stepping fail from zero). The op is checked below against a transient.
+* ---- nodesets ------------------------------------------------------------------------------------
+* Without these the calibration-state operating point is reached only through ngspice's transient
+* fallback at slow, because gmin and source stepping fail from zero. The last analysis below
+* checks that operating point against a transient from power-up.
 .nodeset v(xbias.pb)={vdd-0.55} v(xbias.nb)=0.25 v(xbias.na)=0.25 v(xbias.nc)=0.59 v(xbias.n2)=0.33
 .nodeset v(xbias.ns)=0.05 v(xbias.sr)=0.075 v(xbias.y)={vdd-0.05} v(xbias.xm)={vdd} v(xbias.x)=0
 .nodeset v(xbias.enb)=0 v(xbias.s1)=0 v(xbias.s2)=0 v(xbias.xs)=0
@@ -50,7 +47,8 @@ xbr excp excn inp inn 0 gurmic_bridge delta=0
 .nodeset v(l1p)={vdd-0.245} v(l1n)={vdd-0.245}
 
 .control
-* ---- differential loop, running state
+* ---- differential loop, running state ------------------------------------------------------------
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) from a voltage and a current injection
 op
 ac dec 50 1k 1g
 let tv = -(v(outp) - v(outn))/(v(fp) - v(fn))
@@ -76,7 +74,7 @@ let pm_dm_deg = 180 + ph_dm
 let fc_dm_mhz = fc_dm/1e6
 print pm_dm_deg
 print fc_dm_mhz
-* ---- CMFB loop
+* ---- CMFB loop -----------------------------------------------------------------------------------
 alter ita acmag=0
 alter itb acmag=0
 alter vtc acmag=1
@@ -97,11 +95,12 @@ let pm_cm_deg = 180 + ph_cm
 let fc_cm_mhz = fc_cm/1e6
 print pm_cm_deg
 print fc_cm_mhz
-* ---- differential loop with cal = 1
+* ---- differential loop with cal = 1 --------------------------------------------------------------
 alter itc acmag=0
 let vv = op1.v(vdd)
 alter vcal dc=$&vv
 op
+* operating point of each checked node
 let x = v(outp)
 set opv_outp = $&x
 let x = v(outn)
@@ -140,8 +139,9 @@ let pm_cal_deg = 180 + ph_cal
 let fc_cal_mhz = fc_cal/1e6
 print pm_cal_deg
 print fc_cal_mhz
-* ---- calibration-state op against a transient from power-up (en rising at 10 ns), 30 us
+* ---- calibration-state op against a 30 us transient from power-up --------------------------------
 tran 20n 30u 0 50n uic
+* largest difference over the nodes
 let cal_op_err_mv = 0
 meas tran fin_outp avg v(outp) from=29u to=30u
 let d = abs(fin_outp - $opv_outp)*1000

@@ -1,11 +1,7 @@
-* Gurmic noise_parts bench: the noise shares of the TIA core's devices (.noise estimate, schematic)
-* Same fixture as the ac bench: real bias, trim DAC (code 32) and latch (clock low), the bridge
-* (delta = 0, excp held at 0, excn at vdd through 2 kOhm), the next stage, the corner's gain-trim code.
-* in_fa = output noise of V(outp, outn) at 200 kHz over the transimpedance at 200 kHz, in fA/rtHz.
-* The core is built from its schematic subcircuits (amplifier and two feedback networks), whose
-* devices are read by name, so every figure here is the schematic's. Printed: the expected thermal
-* share of the two R_F (rf_share_fa, from kT and R_F) against the simulated share of their 24 rhigh
-* instances (rf_sim_fa), equal when rhigh makes its noise; the S1 pair and the S1 loads.
+* Gurmic noise_parts bench
+* ==================================================================================================
+* noise_parts.sp  Noise shares of the TIA core's devices
+* ==================================================================================================
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
@@ -13,11 +9,13 @@
 .include bridge.inc
 .include gain_trim.inc
 
+* ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcal cal 0 0
 vd5 d5 0 {vdd}
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+* core from its schematic subcircuits, whose devices are read by name
 xamp vdd 0 en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcm vcmfb vcmfb gurmic_tia_amp
 xfba inp outn vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
 xfbb inn outp vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
@@ -27,13 +25,14 @@ xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0
-* test port: the AC current into inp and out of inn (transimpedance, and .noise input)
+* test port, into inp and out of inn
 iac inn inp dc 0 ac 1
-* probe of the simulation temperature (for the kT of the R_F share below)
+* temperature probe for kT
 btk tk 0 v=temper
 rtk tk 0 1meg
 
 .control
+* ---- input-referred noise at 200 kHz -------------------------------------------------------------
 op
 ac lin 1 200k 200k
 let z200k = mag(v(outp) - v(outn))
@@ -42,13 +41,13 @@ setplot noise1
 let on200k = onoise_spectrum
 let in_fa = on200k/ac1.z200k*1e15
 print in_fa
-* thermal noise of the two R_F (each ~1 MOhm at mid code) as a differential input current:
-* sqrt(4kT/(2 R_F)); R_F from the DC transimpedance/2 at this corner and temperature
+* ---- R_F, expected against simulated -------------------------------------------------------------
+* sqrt(4kT/(2 R_F)), with R_F taken as half the transimpedance
 let kt4 = 4*1.380649e-23*(273.15 + op1.v(tk))
 let rf = ac1.z200k/2
 let rf_share_fa = sqrt(kt4/(2*rf))*1e15
 print rf_share_fa
-* the simulated share of the 24 R_F instances (rhigh must make noise in .noise)
+* The 24 rhigh instances must match the expected share, which proves that rhigh makes noise.
 let rfsq = 0
 let rfsq = rfsq + onoise_n.xfba.xrf1.nr1^2
 let rfsq = rfsq + onoise_n.xfba.xrf2.nr1^2
@@ -76,7 +75,7 @@ let rfsq = rfsq + onoise_n.xfbb.xrs2.nr1^2
 let rfsq = rfsq + onoise_n.xfbb.xrs3.nr1^2
 let rf_sim_fa = sqrt(rfsq)/ac1.z200k*1e15
 print rf_sim_fa
-* S1 pair (each device's total, flicker included) and S1 loads, simulated
+* ---- S1 pair and loads, flicker included ---------------------------------------------------------
 let s1_fa = sqrt(onoise_n.xamp.xm1a.nsg13_lv_nmos^2 + onoise_n.xamp.xm1b.nsg13_lv_nmos^2)/ac1.z200k*1e15
 let s1_load_fa = sqrt(onoise_n.xamp.xr1a.nr1^2 + onoise_n.xamp.xr1b.nr1^2)/ac1.z200k*1e15
 print s1_fa

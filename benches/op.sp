@@ -1,15 +1,7 @@
-* Gurmic op bench: headroom of the TIA core's signal path, and its branch currents
-* Same fixture as the ac bench (real bias, trim DAC at code 32, latch with its clock low, bridge with
-* delta = 0 and excp = 0 / excn = vdd, next stage, the corner's gain-trim code); run at vdd 1.08 and 1.32.
-* Margin of a device = V_DS - V_DSsat (NMOS), V_SD - |V_DSsat| (PMOS), from the model's vds and vdss.
-* Devices: S1 pair and tail, S2 pair and tail, S3 pair and tail, S3 PMOS loads, CMFB pair and tail.
-* States: at rest, and with the outputs driven to +-0.18 V per side (0.36 V differential) by a DC
-* current into inp and out of inn; the current is found from two operating points (the DC
-* transimpedance from a first one at 0.18 uA, then scaled to 0.36 V) and checked (vod_pos_mv, vod_neg_mv).
-* Figures: headroom_mv (smallest margin over devices and states); hr_<device>_mv (each device's
-* smallest over the three states); i_s1_ua, i_s2_ua, i_s3_ua, i_cm_ua, i_rep_ua (tails and V_CM
-* replica); i_core_ua (the core's current from its vdd pin less the DAC's, which flows through the S1
-* loads); vcm_mv and voc_mv (V_CM and the output common mode at rest).
+* Gurmic op bench
+* ==================================================================================================
+* op.sp  Signal-path headroom and branch currents of the TIA core
+* ==================================================================================================
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
@@ -17,19 +9,19 @@
 .include bridge.inc
 .include gain_trim.inc
 
+* ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
-* the core's own supply pin, at the same {vdd}, to measure its current
+* the core's own supply, for its current
 vddt vddt 0 {vdd}
 ven en 0 {vdd}
 vcal cal 0 0
 vd5 d5 0 {vdd}
 xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
-* the core as its schematic subcircuits (amplifier and two feedback networks), whose devices this
-* bench reads by name: these figures are always the schematic's
+* core from its schematic subcircuits, whose devices are read by name
 xamp vddt 0 en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcm vcmfb vcmfb gurmic_tia_amp
 xfba inp outn vddt 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
 xfbb inn outp vddt 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
-* the DAC's current through the S1 loads, measured by two 0 V probes
+* DAC current probes
 vml1p l1p l1pd 0
 vml1n l1n l1nd 0
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1pd l1nd gurmic_dac
@@ -38,13 +30,14 @@ xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0
-* DC test current into inp and out of inn
+* DC test current, into inp and out of inn
 idc inn inp dc 0
 
 .control
-* each operating point is its own plot (op1 rest, op2 probe, op3 +0.18 V, op4 -0.18 V a side); the
-* margins of each are kept in its plot as mg_<device> and combined at the end
-* ---- at rest
+* Each operating point opens its own plot (op1 rest, op2 probe, op3 +0.18 V, op4 -0.18 V a side),
+* which keeps its margins as mg_<device> until they are combined at the end.
+* ---- at rest -------------------------------------------------------------------------------------
+* margin = V_DS - V_DSsat from the model's vds and vdss
 op
 let vcm_mv = v(vcm)*1000
 let voc_mv = (v(outp) + v(outn))/2*1000
@@ -54,6 +47,7 @@ let i_s3_ua = @n.xamp.xm3t.nsg13_lv_nmos[ids]*1e6
 let i_cm_ua = @n.xamp.xmct.nsg13_lv_nmos[ids]*1e6
 let i_rep_ua = (@n.xamp.xmrs1.nsg13_lv_nmos[ids] + @n.xamp.xmrs2.nsg13_lv_nmos[ids])*1e6
 let i_dac_ua = (vml1p#branch + vml1n#branch)*1e6
+* the DAC's current flows through the S1 loads, so it is taken off the core's
 let i_core_ua = -vddt#branch*1e6 - i_dac_ua
 let vod0 = v(outp) - v(outn)
 foreach d xm1a xm1b xm1t xm2a xm2b xm2t xm3a xm3b xm3t xmc1 xmc2 xmct
@@ -62,12 +56,12 @@ end
 foreach d xmpa xmpb
   let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
 end
-* ---- the current for 0.36 V differential, from the DC transimpedance at 0.18 uA
+* ---- the current for 0.36 V differential, from the DC transimpedance at 0.18 uA ------------------
 alter idc dc=0.18u
 op
 let zdc = (v(outp) - v(outn) - op1.vod0)/0.18e-6
 let ipk = 0.36/zdc
-* ---- outputs at +0.18 V a side
+* ---- outputs at +0.18 V a side -------------------------------------------------------------------
 alter idc dc=$&ipk
 op
 let vod_pos_mv = (v(outp) - v(outn))*1000
@@ -78,7 +72,7 @@ end
 foreach d xmpa xmpb
   let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
 end
-* ---- outputs at -0.18 V a side
+* ---- outputs at -0.18 V a side -------------------------------------------------------------------
 alter idc dc=$&ineg
 op
 let vod_neg_mv = (v(outp) - v(outn))*1000
@@ -88,7 +82,7 @@ end
 foreach d xmpa xmpb
   let mg_{$d} = (abs(@n.xamp.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xamp.{$d}.nsg13_lv_pmos[vdss]))*1000
 end
-* ---- smallest margin of each device over the three states, and over all
+* ---- smallest margin of each device over the three states, and over all --------------------------
 let headroom_mv = 1e4
 foreach d xm1a xm1b xm1t xm2a xm2b xm2t xm3a xm3b xm3t xmc1 xmc2 xmct xmpa xmpb
   let a = op1.mg_{$d}

@@ -1,28 +1,21 @@
-Gurmic start: bias start-up from all nodes at zero, and wake-up from power-down
-* Figures:
-*   t_bias_us  enable (en crossing vdd/2) to the last of the six bias currents entering and staying
-*              within 5% of its final value; the larger of two starts: (1) from all nodes at zero
-*              (uic), en rising at 10 ns; (2) a wake-up, en rising again at 16 us after 4 us of
-*              power-down. Final value = average over the last 2 us before each en fall / run end.
-*   t_zero_us, t_wake_us   the two starts separately
-*   ib_*_ua    each output's final current (start 1), i_bias_ua the bias cell's supply current
-* A dead core (final current < 0.2 uA) counts as never settled: the window length is printed.
-* Loads: each TIA port sinks into a diode NMOS with the gate load of its mirror (ratios 40, 20, 40,
-* 10, 4 as the core's tails: S1, S2, S3, CMFB, V_CM reference); ib_dac feeds the real trim DAC at
-* code 32, its l1p/l1n on 10 kOhm stand-ins for the stage-1 loads.
-
+Gurmic start bench
+* ==================================================================================================
+* start.sp  Bias start-up from zero and wake-up from power-down
+* ==================================================================================================
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_dac.sp
 
-* receiving block: diode NMOS (2 um / 1 um a unit) and its n-unit mirror, drain on vdd
+* ---- receiving block -----------------------------------------------------------------------------
+* diode and its n-unit mirror, the gate load that each output sees
 .subckt gurmic_rx in vdd vss n=1
 xd in in vss vss sg13_lv_nmos w=2u l=1u ng=1
 xm vdd in vss vss sg13_lv_nmos w={2u*n} l=1u ng={n}
 .ends gurmic_rx
 
+* ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vib vdd vddb 0
-* en: 1 ns edges through the driver's output resistance
+* en: on from 10 ns, off 12 to 16 us, then a wake-up
 ven ens 0 pwl(0 0 10n 0 11n {vdd} 12u {vdd} 12.001u 0 16u 0 16.001u {vdd})
 ren ens en 1k
 
@@ -33,12 +26,14 @@ vs3 o3 r3 0
 vs4 o4 r4 0
 vs5 o5 r5 0
 vs6 o6 r6 0
+* loads as the core's tails: S1, S2, S3, CMFB, V_CM reference; the real DAC at code 32
 xr1 r1 vdd 0 gurmic_rx n=40
 xr2 r2 vdd 0 gurmic_rx n=20
 xr3 r3 vdd 0 gurmic_rx n=40
 xr4 r4 vdd 0 gurmic_rx n=10
 xr6 r6 vdd 0 gurmic_rx n=4
 xdac vdd 0 r5 vdd 0 0 0 0 0 l1p l1n gurmic_dac
+* stand-ins for the stage-1 loads
 rl1p vdd l1p 10k
 rl1n vdd l1n 10k
 
@@ -46,7 +41,7 @@ rl1n vdd l1n 10k
 save i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vib) v(en) v(vdd)
 tran 2n 28u 0 5n uic
 let hv = 0.5*vecmax(v(vdd))
-* en crossings (rising) of the two starts
+* ---- en edges and final currents -----------------------------------------------------------------
 let ta = time + 1*(v(en) lt hv) + 1*(time gt 12u)
 let ten1 = vecmin(ta)
 let tb = time + 1*(v(en) lt hv) + 1*(time lt 14u)
@@ -64,7 +59,8 @@ meas tran g4 avg i(vs4) from=26u to=28u
 meas tran g5 avg i(vs5) from=26u to=28u
 meas tran g6 avg i(vs6) from=26u to=28u
 meas tran ibias avg i(vib) from=10u to=12u
-* window masks: start 1 from its en edge to 12 us, start 2 from its en edge to the end
+* ---- settling within 5% --------------------------------------------------------------------------
+* windows: start 1 from its en edge to 12 us, start 2 from its en edge to the end
 let w1 = (time ge ten1) * (time lt 12u)
 let w2 = (time ge ten2)
 * last time outside the 5% band in each window, for each output
@@ -120,13 +116,15 @@ let tl2 = tl2 + (x - tl2)*(x gt tl2)
 let b = w2 * (abs(i(vs6)/g6 - 1) gt 0.05)
 let x = vecmax(time*b)
 let tl2 = tl2 + (x - tl2)*(x gt tl2)
-* a dead output never settles: the whole window
+* A dead output counts as never settled, the whole window.
 if vecmin(fin1) lt 0.2e-6
   let tl1 = 12u
 end
 if vecmin(fin2) lt 0.2e-6
   let tl2 = 28u
 end
+* ---- figures -------------------------------------------------------------------------------------
+* t_bias_us is the later of the two starts
 let t_zero_us = (tl1 - ten1)*1e6
 let t_wake_us = (tl2 - ten2)*1e6
 let t_bias_us = t_zero_us + (t_wake_us - t_zero_us)*(t_wake_us gt t_zero_us)

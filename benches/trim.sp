@@ -1,10 +1,11 @@
-* trim: output offset before trim (mid code, running state) and over the trim DAC's half range
-* One mismatch sample a run. The same sample is run at codes 32, 0 and 63 (alterparam keeps the
-* sample's mismatch). vos_raw_mv = V(outp) - V(outn) at code 32; the DAC's half range in output
-* terms is (vos(0) - vos(63))/2; vos_over_range = vos_raw / half range.
+* Gurmic trim bench
+* ==================================================================================================
+* trim.sp  Raw offset and trim DAC range, running state
+* ==================================================================================================
 .include core_run.inc
 
 .control
+* ---- codes 32, 0 and 63 on one mismatch sample ---------------------------------------------------
 tran 20n 30u 0 50n uic
 let vd = v(outp) - v(outn)
 meas tran vmid avg vd from=26u to=30u
@@ -21,6 +22,7 @@ tran 20n 30u 0 50n uic
 let vd = v(outp) - v(outn)
 meas tran vhigh avg vd from=26u to=30u
 set s_vhigh = $&vhigh
+* ---- raw offset against the DAC's half range -----------------------------------------------------
 let vos_raw_mv = $s_vmid * 1e3
 let half_range_mv = ($s_vlow - $s_vhigh) / 2 * 1e3
 let vos_over_range = vos_raw_mv / half_range_mv

@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# mend_gds.py: adds EXTBlock and nSD to Magic's rhigh cells
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# mend_gds.py  Adds EXTBlock and nSD to the rhigh cells
+# ==================================================================================================
 # Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), so the kit's LVS sees no resistor.
 # Each rhigh cell gets its own pSD (14/0) copied onto both layers.
 import sys

@@ -1,7 +1,7 @@
-# ------------------------------------------------------------------------------------------------
-# plot_layout.py: PNG of a drawn cell with the kit's layer colours
-# ------------------------------------------------------------------------------------------------
-# Run as: klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+# ==================================================================================================
+# plot_layout.py  PNG of a drawn cell in the kit colours
+# ==================================================================================================
+# klayout -zz -r layout/plot_layout.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
 import os
 
 import pya
@@ -20,7 +20,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 
-# Keep the picture square to the cell and small enough to commit
+# image size, to the cell's aspect
 box = view.active_cellview().cell.dbbox()
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(png, width, height)

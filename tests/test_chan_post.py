@@ -1,4 +1,6 @@
-"""Known answers for benches/chan_post.py on made-up waveforms."""
+# ==================================================================================================
+# test_chan_post.py  Known answers for the chan figures
+# ==================================================================================================
 import math
 import os
 import subprocess
@@ -9,11 +11,11 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import chan_post  # noqa: E402
 
+# ---- made-up channel -----------------------------------------------------------------------------
+
 VDD, DELTA, TAU = 1.2, 10e-15, 0.15e-6
 PERIOD, T_EN, T_RELEASE = 5e-6, 0.5e-6, 16e-6
 LAG = 5e-9
-
-
 LSB = 0.5e-3
 
 
@@ -89,6 +91,8 @@ def waveform(z=2e6, offset=1e-3, grow=None, idd=120e-6, clock_stop=20.1e-6, stop
             table[name].append(row[name])
     return table
 
+
+# ---- known answers -------------------------------------------------------------------------------
 
 class KnownAnswers(unittest.TestCase):
     def test_transimpedance_offset_current_code(self):
@@ -166,6 +170,8 @@ class KnownAnswers(unittest.TestCase):
         out = chan_post.figures(waveform(z=0.0), DELTA, VDD)
         self.assertTrue(math.isnan(out["t_settle_us"]))
 
+
+# ---- bad input -----------------------------------------------------------------------------------
 
 class BadInput(unittest.TestCase):
     def write(self, text):

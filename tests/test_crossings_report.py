@@ -1,4 +1,6 @@
-"""Known answers for benches/crossings_report.py on made-up runs."""
+# ==================================================================================================
+# test_crossings_report.py  Known answers for the crossings report
+# ==================================================================================================
 import io
 import os
 import sys
@@ -7,6 +9,8 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import crossings_report  # noqa: E402
+
+# ---- made-up runs --------------------------------------------------------------------------------
 
 LIMITS = """
 [[corner]]
@@ -102,6 +106,8 @@ class Runs:
 def row_line(text, name):
     return next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
 
+
+# ---- report --------------------------------------------------------------------------------------
 
 class Report(unittest.TestCase):
     def test_met_rows_and_worst_in_both_orders(self):

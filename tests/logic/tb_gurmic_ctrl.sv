@@ -1,16 +1,9 @@
-// tb_gurmic_ctrl: self-checking bench of gurmic_ctrl against a behavioural channel.
-//
-// The channel is an ideal comparator on a code-dependent output, in DAC steps:
-//     v(d) = x - (d - 32)        (a larger code lowers the output; x is the untrimmed offset)
-// sampled at lclk's rising edge and held (like the StrongARM's set-reset latch): cmp = v(d) > 0.
-// The search must end on the largest code with v(d) > 0, or on 0 if none has.
-// Checked: the code for offsets of both signs, the extremes included (codes 0 and 63); the
-// sequence's timing (sync, PRE 10 cycles, 3 cycles a bit, lclk high one cycle, rdy and run);
-// run released in the carrier's low phase (or at most 0.5 us into its high phase); a new search
-// after en drops mid-search and in RUN; the code held with the clock stopped; no unknown output
-// after reset; every output at its power-down value while rst_n is low.
-// Prints "N passed, M failed" as its last line when all pass; any failure prints the same line and
-// ends in $fatal (exit 1), after which Icarus adds its own FATAL and Time lines.
+// =================================================================================================
+// tb_gurmic_ctrl.sv  Self-checking bench of the control logic
+// =================================================================================================
+// The channel is an ideal comparator on v(d) = x - (d - 32) in DAC steps, latched at lclk's
+// rising edge; the search must end on the largest code with v(d) > 0, or on 0. A failure ends in
+// $fatal, after the "N passed, M failed" line.
 `timescale 1ns/1ps
 module tb_gurmic_ctrl;
 
@@ -26,7 +19,8 @@ module tb_gurmic_ctrl;
     gurmic_ctrl dut (.clk(clk), .en(en), .car(car), .cmp(cmp), .rst_n(rst_n),
                      .d(d), .cal(cal), .lclk(lclk), .run(run), .rdy(rdy));
 
-    // ---- stimuli: clock (can be stopped), carrier with its own phase ----
+    // ---- stimuli --------------------------------------------------------------------------------
+    // clock that can be stopped, carrier with its own phase
     bit clk_on = 1'b1;
     always begin
         #(TCLK/2);
@@ -37,13 +31,13 @@ module tb_gurmic_ctrl;
         forever #(TCAR/2) car = ~car;
     end
 
-    // ---- behavioural channel ----
+    // ---- behavioural channel --------------------------------------------------------------------
     real x = 0.0;   // offset in DAC steps
     always @(posedge lclk) begin
         #5 cmp = (x - (real'(d) - 32.0)) > 0.0;
     end
 
-    // ---- bookkeeping ----
+    // ---- bookkeeping ----------------------------------------------------------------------------
     int n_pass = 0, n_fail = 0;
     task automatic check(input bit ok, input string what);
         if (ok) n_pass++;
@@ -77,8 +71,8 @@ module tb_gurmic_ctrl;
         end
     end
 
-    // event times (cal, rdy and run rise times are taken by the waiting task itself: another
-    // process on the same edge may run after the wait resumes, which gate-level runs expose)
+    // Rise times of cal, rdy and run are taken by the waiting task itself, because another process
+    // on the same edge may run after the wait resumes, which the gate-level run exposes.
     realtime t_en, t_cal_fall, t_car_rise;
     realtime t_lclk_rise[$], t_lclk_fall[$];
     always @(negedge cal)  t_cal_fall = $realtime;
@@ -158,7 +152,7 @@ module tb_gurmic_ctrl;
     int i, want;
 
     initial begin
-        // ---- power-down: rst_n low, en low ----
+        // ---- power-down: rst_n low, en low ------------------------------------------------------
         #1 rst_n = 1'b0;
         #9;
         watch_x = 1'b1;
@@ -173,7 +167,7 @@ module tb_gurmic_ctrl;
         rst_n = 1'b0;
         #(TCLK);
 
-        // ---- searches for offsets of both signs and the extremes ----
+        // ---- searches for offsets of both signs and the extremes --------------------------------
         foreach (offsets[i]) begin
             enable_chip(113.0 + 37.0*i);
             wake_and_check(offsets[i], $sformatf("offset %0d", i));
@@ -185,7 +179,7 @@ module tb_gurmic_ctrl;
             #(4*TCLK);
         end
 
-        // ---- the release against every carrier phase: wake-ups 250 ns apart over a period ----
+        // ---- the release against every carrier phase: wake-ups 250 ns apart over a period -------
         for (i = 0; i < 20; i++) begin
             @(posedge car);
             enable_chip(17.0 + 250.0*i);
@@ -194,7 +188,7 @@ module tb_gurmic_ctrl;
             #(4*TCLK);
         end
 
-        // ---- en dropped mid-search (rst_n held high: the synchroniser path alone) ----
+        // ---- en dropped mid-search (rst_n held high: the synchroniser path alone) ---------------
         enable_chip(77.0);
         x = 12.5;
         n_lclk = 0;
@@ -209,7 +203,7 @@ module tb_gurmic_ctrl;
         t_en = $realtime;
         wake_and_check(-6.5, "re-search after en drop");
 
-        // ---- en dropped in RUN with rst_n high, then a new search ----
+        // ---- en dropped in RUN with rst_n high, then a new search -------------------------------
         #(TCLK*0.6);
         en = 1'b0;
         #(3*TCLK + 1);
@@ -219,7 +213,7 @@ module tb_gurmic_ctrl;
         t_en = $realtime;
         wake_and_check(22.5, "re-search after RUN");
 
-        // ---- clock stopped in RUN: the code holds; rst_n clears it asynchronously ----
+        // ---- clock stopped in RUN: the code holds; rst_n clears it asynchronously ---------------
         want = d;
         clk_on = 1'b0;
         #(10*TCLK);
@@ -230,7 +224,7 @@ module tb_gurmic_ctrl;
         clk_on = 1'b1;
         #(4*TCLK);
 
-        // ---- rst_n low mid-search: asynchronous power-down ----
+        // ---- rst_n low mid-search: asynchronous power-down --------------------------------------
         enable_chip(200.0);
         x = -3.5;
         n_lclk = 0;

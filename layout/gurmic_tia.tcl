@@ -1,10 +1,10 @@
-# ================================================================================================
-# gurmic_tia.tcl: TIA core drawn from the kit's device generators
-# ================================================================================================
+# ==================================================================================================
+# gurmic_tia.tcl  TIA core drawn from the kit's device generators
+# ==================================================================================================
 
 cellname rename (UNNAMED) gurmic_tia
 
-# ---- Device sizes (um; Magic's w is per finger) ------------------------------------------------
+# ---- Device sizes (um; Magic's w is per finger) --------------------------------------------------
 
 # feedback network, each side
 set rf_w      0.5     ;# R_F segments xrf1..8, xrs0..3
@@ -177,7 +177,7 @@ proc cap {name x y side} {
     return $name
 }
 
-# ---- Substrate and well ties ----------------------------------------------------------------
+# ---- Substrate and well ties ---------------------------------------------------------------------
 
 # A tie is a strip of implant with a row of contacts and Metal1 along it.
 proc ptie {x1 y1 x2 y2} {tie psd psc $x1 $y1 $x2 $y2}
@@ -195,14 +195,12 @@ proc tie {implant contact x1 y1 x2 y2} {
     }
 }
 
-# ---- Nets reached by later wiring ------------------------------------------------------------
+# ---- Nets reached by later wiring ----------------------------------------------------------------
 
 # Each entry is a point on a net, with the metal it lies on, for the global wiring.
 proc pin {net x y layer} {lappend ::pins($net) [list $x $y $layer]}
 
-# ================================================================================================
-# Feedback networks: R_F strings, trim switches, C_F
-# ================================================================================================
+# ---- Feedback networks: R_F strings, trim switches, C_F ------------------------------------------
 # Positions count from the right end of the fixed row (0) leftwards. Strips of one length sit
 # 0.8 um apart, so that their rhigh implants merge; where the ends do not line up the step is
 # 1.2 um, because a salicide block must clear a neighbour's head by 0.2 um. The two sides
@@ -324,7 +322,7 @@ pin vss [fbx 0] [expr {[get xrfd0 bottom] - 0.6}] metal3
 pin vss [fbx 19] $t3 metal3
 pin vss $xsw(db) $t1 metal3
 
-# ---- Trim switches and their inverters ---------------------------------------------------------
+# ---- Trim switches and their inverters -----------------------------------------------------------
 # One row a switch, bit 0 at the bottom, sides alternating. From the left: vss tie, inverter NMOS,
 # an n-well with the vdd tie, inverter PMOS and switch PMOS, then the switch NMOS and the channel
 # of Metal3 verticals (gate bits, then the string's nodes).
@@ -408,9 +406,7 @@ for {set i 0} {$i < 4} {incr i} {
     vw metal3 $xg(g$i) [expr {$tg_y0 + 3.8}] [expr {$tg_y1 - $tg_pitch + 6.6 + $tgn_w + 0.6}]
 }
 
-# ================================================================================================
-# Amplifier: current mirrors
-# ================================================================================================
+# ---- Amplifier: current mirrors ------------------------------------------------------------------
 # Four rows of L = 1 um mirrors, sources shared with their neighbours. Each diode sits at the
 # end of its copies, with its power-down pull-down beside it, drains joined in Metal1. Below
 # each row: vss (nearest), the tail drain, then a second drain net; above: two gate levels and
@@ -506,7 +502,7 @@ foreach {r row} $mirrors {
 ptie [expr {$mx(vss) - 0.25}] [my 4 -0.18] 88.9 [my 4 0.18]
 stack $mx(vss) [my 4 0] 1 3
 
-# ---- Substrate ring ----------------------------------------------------------------------------
+# ---- Substrate ring ------------------------------------------------------------------------------
 proc pring {x1 y1 x2 y2} {
     ptie $x1 $y1 $x2 [expr {$y1 + 0.36}]
     ptie $x1 [expr {$y2 - 0.36}] $x2 $y2
@@ -546,9 +542,7 @@ proc lines {spans levels reach} {
     }
 }
 
-# ================================================================================================
-# Amplifier: S1 cross-quad
-# ================================================================================================
+# ---- Amplifier: S1 cross-quad --------------------------------------------------------------------
 # Two rows of six fingers, dummy at each end (all terminals on t1): A A B B below, B B A A
 # above, the upper row flipped so that both rows' gates meet in the middle next to the inputs.
 
@@ -578,9 +572,7 @@ ptie [expr {$mx(vss) - 0.25}] [lindex $q_ring 1] 44.7 [expr {[lindex $q_ring 1] 
 stack $mx(vss) [expr {[lindex $q_ring 1] + 0.18}] 1 3
 pin vss $mx(vss) [expr {[lindex $q_ring 1] + 0.18}] metal3
 
-# ================================================================================================
-# Amplifier: S3 and S2 pairs
-# ================================================================================================
+# ---- Amplifier: S3 and S2 pairs ------------------------------------------------------------------
 # S3 interleaved A BB AA BB AA B in one diffusion, S2 ABBA, shared sources between each pair's
 # halves. Drains below, gates above.
 
@@ -599,9 +591,7 @@ lines [wire_mos xm2 {x2p t2 x2n t2 x2p} {l1n l1p l1p l1n} $levels] \
 set p_ring [list 45.2 [expr {$p_y - 2.5}] 60.76 [expr {$gtop + 1.85}]]
 pring {*}$p_ring
 
-# ================================================================================================
-# Amplifier: resistors
-# ================================================================================================
+# ---- Amplifier: resistors ------------------------------------------------------------------------
 # Loads, replica and nulling resistors stand on one baseline above the pairs. A dummy is
 # strapped end to end in Metal1 over its body and tied at its lower end to the substrate tie
 # below the row.
@@ -713,9 +703,7 @@ pin ns [get xrdb3 x] [expr {$db - 0.6}] metal2
 # substrate tie under the whole row
 ptie 46.0 [expr {$r_tie - 0.18}] [expr {$x0 + 5.6}] [expr {$r_tie + 0.18}]
 
-# ================================================================================================
-# Amplifier: PMOS loads and header
-# ================================================================================================
+# ---- Amplifier: PMOS loads and header ------------------------------------------------------------
 # One diffusion: dummy, then pairs of fingers around each drain in the order A B A B D B A B A
 # (A = xmpa on outn, B = xmpb on outp, D = the CMFB diode xmpd), then a dummy: the loads and
 # their mirror share one centroid. The header sits beside it. Drains below, gates above.
@@ -750,7 +738,7 @@ rect metal1 [expr {$mx(vdd) - 0.2}] [expr {$pm_tie - 0.13}] 46.0 [expr {$pm_tie 
 stack $mx(vdd) $pm_tie 1 3
 vw metal3 $mx(vdd) [dict get $levels vdd] $pm_tie
 
-# ---- Capacitor terminals ---------------------------------------------------------------------
+# ---- Capacitor terminals -------------------------------------------------------------------------
 
 # Top plate: a TopMetal1 tab from the plate's centre line out past the Metal5 plate (dx < 0
 # leftwards) to a TopVia1 on an island of Metal5, with a via4 to Metal4 beyond it.
@@ -774,9 +762,7 @@ proc bottom_tab {x y0 y} {
     pad metal4 $x $y
 }
 
-# ================================================================================================
-# C_F: beside the fixed R_F row, over the inputs
-# ================================================================================================
+# ---- C_F: beside the fixed R_F row, over the inputs ----------------------------------------------
 cap xcfa 30.5 47.0 $cf_side
 cap xcfb 30.5 60.0 $cf_side
 # bottom plates: inp from below, inn up through the gap under xcfa
@@ -794,9 +780,7 @@ foreach name {xcfa xcfb} net {outa outb} {
     pin $net $xg($net) $y metal3
 }
 
-# ================================================================================================
-# Control: enable and calibration inverters, calibration switches, CMFB footer, replica
-# ================================================================================================
+# ---- Control: enable and calibration inverters, calibration switches, CMFB footer, replica -------
 # A column of rows beside the mirror verticals, NMOS left, PMOS right in one n-well. Three
 # drain levels below each row and up to two gate levels above; lines run left to the mirror
 # verticals (enb, tcs, nr, ns) or right to the control verticals. The substrate and well ties
@@ -870,9 +854,7 @@ ptie 104.2 2.0 104.56 36.6
 rect nwell 100.4 1.6 103.7 31.6
 ntie 103.0 2.0 103.36 31.2
 
-# ================================================================================================
-# Amplifier: CMFB pair
-# ================================================================================================
+# ---- Amplifier: CMFB pair ------------------------------------------------------------------------
 # xmc1 and xmc2 as two 2 um fingers each, ABBA around the shared tail tc.
 
 set c_y 42.0
@@ -886,9 +868,7 @@ set c_levels $levels
 pring 64.9 [expr {$c_y - 2.8}] 72.96 [expr {[get xmcp top] + 2.0}]
 ptie 52.4 [expr {$c_y - 2.8}] 65.2 [expr {$c_y - 2.44}]
 
-# ================================================================================================
-# C_M, C_s and the V_CM filter cap
-# ================================================================================================
+# ---- C_M, C_s and the V_CM filter cap ------------------------------------------------------------
 # C_M is four 16 um units a side in a 2 x 2 block; the units' plates are bridged in Metal5
 # and TopMetal1, each block has one tab of each plate on its left.
 
@@ -937,9 +917,7 @@ cap xcsa 151.0 84.5 $cs_side
 cap xcsb 151.0 121.7 $cs_side
 cap xcvcm 151.0 60.0 $cvcm_side
 
-# ================================================================================================
-# Wiring between blocks
-# ================================================================================================
+# ---- Wiring between blocks -----------------------------------------------------------------------
 # Metal3 runs vertically and Metal4 horizontally, each Metal4 track at a height of its own.
 
 proc v3 {x y1 y2} {vw metal3 $x $y1 $y2}
@@ -1082,9 +1060,7 @@ h4 80.0 59.3 $x
 # trim bits down to the bottom edge
 for {set i 0} {$i < 4} {incr i} {v3 $xg(g$i) 2.0 [expr {$tg_y0 + 3.8}]}
 
-# ================================================================================================
-# Ports, in the order of the schematic's .subckt line
-# ================================================================================================
+# ---- Ports, in the order of the schematic's .subckt line -----------------------------------------
 set ports [list \
     vdd   60.0 146.0 metal4    vss   60.0 0.0 metal4      en    $cv(en) 20.0 metal3 \
     inp   $mx(inp) 40.0 metal3 inn   $mx(inn) 42.0 metal3 outp  $mx(outp) 100.0 metal3 \
@@ -1100,7 +1076,7 @@ foreach {name x y layer} $ports {
     port make
 }
 
-# ---- Write ------------------------------------------------------------------------------------
+# ---- Write ---------------------------------------------------------------------------------------
 foreach c $cuts {rect {*}$c}
 select top cell
 writeall force

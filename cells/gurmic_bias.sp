@@ -14,7 +14,7 @@ XINVN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * MN1: W/L = 20 at 2 uA, gm/Id = 28 /V; W*L = 20 um^2 for matching
 XMN1 nb nb s1 vss sg13_lv_nmos w=20u l=1u ng=2
 * MN2 is eight separate copies of MN1, each its own mismatch draw. Its drain needs the cascode MN4,
-* because these weak-inversion devices gain ~0.9 /V of current with V_DS: without it the core
+* because these weak-inversion devices gain ~0.9 /V of current with V_DS. Without it the core
 * moved 8% from 1.08 to 1.32 V, with it 1%.
 XMN2A n2 nb ns vss sg13_lv_nmos w=20u l=1u ng=2
 XMN2B n2 nb ns vss sg13_lv_nmos w=20u l=1u ng=2

@@ -6,8 +6,9 @@
 
 * ---- StrongARM core ------------------------------------------------------------------------------
 * The tail is weak on purpose. It keeps the pair at high gm/ID while xp and xn fall, so the pair's
-* integration gain divides the latch pairs' offset (5.1 mV sigma behind a 4u/0.13u tail, 0.3 mV
-* here). The two short devices in series cut the reset-phase leakage to a sixth of one 0.5u/1u tail.
+* integration gain divides the latch pairs' offset. A 2u/0.5u latch pair gave 5.1 mV sigma behind
+* a 4u/0.13u tail, the 4u/1u pair below 0.3 mV behind this one. Two short devices in series leak
+* less in reset than one 0.5u/1u tail, which leaked 6 nA at fast 85 C.
 XM0  tail clk  t0   vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak tail, upper half
 XM0B t0   clk  vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ weak tail, lower half
 * input pair: L = 1 um for its lower threshold at V_CM down to 0.55 V; 1.2 mV sigma

@@ -118,14 +118,14 @@ xcmb3 zb outp cap_cmim w=16u l=16u
 xcmb4 zb outp cap_cmim w=16u l=16u
 
 * ---- CMFB ----------------------------------------------------------------------------------------
-* sense: 1 MOhm a side against ~50 kOhm at the output; C_s bypasses it past the pair's gate pole
+* sense: 1 MOhm a side hardly loads the ~50 kOhm output; C_s bypasses it past the pair's gate pole
 xrsa outp scm vss rhigh w=0.5u l=308.7u b=0
 xrsb outn scm vss rhigh w=0.5u l=308.7u b=0
 xcsa outp scm cap_cmim w=5.8u l=5.8u
 xcsb outn scm cap_cmim w=5.8u l=5.8u
 xmct tc ib_cm tcs vss sg13_lv_nmos w=18u l=1u ng=9 $ 10 uA tail, 9 fingers
 * Footer on the tail, not a PMOS switch at vcmfb: that switch starved the CMFB at ss -20 C 1.08 V
-* and latched the outputs low. It cuts ~50 nA at ff 85 C off and drops ~10 mV on.
+* and latched the outputs low. It removes ~50 nA of leakage at ff 85 C and drops ~10 mV when on.
 xmcf tcs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ short channel, high threshold
 * error pair, 5 uA each at 1.25 uA/um
 xmc1 vdd scm tc vss sg13_lv_nmos w=4u l=1u ng=2 $ output CM, drain on vdd

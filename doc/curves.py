@@ -243,8 +243,16 @@ def plot_histogram(path, out_path, title="Output offset after trim, model"):
 
 
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--histogram":
+        try:
+            plot_histogram(sys.argv[2], sys.argv[3])
+        except Missing as error:
+            print(f"curves: error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(sys.argv) != 3:
-        print("usage: curves.py RUNS_FOLDER PNG_FOLDER", file=sys.stderr)
+        print("usage: curves.py RUNS_FOLDER PNG_FOLDER | curves.py --histogram TEXT PNG",
+              file=sys.stderr)
         return 2
     root, out = sys.argv[1:]
     try:

@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+# ================================================================================================
+# model_bench.py: model parameters from block runs, model against transistors
+# ================================================================================================
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+MODEL_SOURCES = ["rtl/gurmic_ctrl.sv", "model/gurmic_model.sv", "model/gurmic_model_run.sv"]
+WAKE_OFFSET_MV = 1.0
+FIT_FLOOR = 0.25        # the gain fit keeps the sweep down to |A| = 0.25, past the loop's crossover
+FIT_LIMIT_RMS = 0.1     # largest rms misfit of ln|A| and of the phase (rad) that is accepted
+
+
+class Failed(Exception):
+    pass
+
+
+# ---- decks ----------------------------------------------------------------------------------------
+
+def compose(deck_text, header, netlist):
+    """A bench deck as a command runs it: the corner's header and the cells from signoff, no
+    includes of the project's own cells, the other includes by absolute path."""
+    lines = deck_text.split("\n")
+    if not lines or not lines[0].strip() or lines[0].startswith("."):
+        raise Failed("a deck needs its title line")
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        if re.match(r"(?i)\.include\s+\S*\.\./cells/", line):
+            continue
+        match = re.match(r"(?i)\.include\s+['\"]?([^'\"\s]+)", line)
+        if match and not os.path.isabs(match[1]):
+            line = f'.include "{os.path.join(BENCHES, match[1])}"'
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+LOG_ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
+                        r"Transient op|no such vector|Undefined parameter")
+
+
+def run_deck(name, text, folder):
+    """Runs one deck in folder; the log's text, or Failed on any error in it."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as stream:
+        stream.write(text)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    with open(log) as stream:
+        output = stream.read()
+    found = LOG_ERRORS.search(output)
+    if done.returncode or found:
+        raise Failed(f"{name}: ngspice " + (f"printed '{found[0].strip()}'" if found else f"exited with {done.returncode}")
+                     + f"; see {log}")
+    return output
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed(text, names):
+    """{name: value} of lines 'name = number'; each name must be there once, as a finite number."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise Failed(f"'{name} = number' was printed {len(found)} times")
+        if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
+            raise Failed(f"{name} is not a number: {found[0]!r}")
+        values[name] = float(found[0])
+    return values
+
+
+def read_gain(path):
+    """[(frequency, complex gain)] from a wrdata file with the columns frequency, a_re, a_im."""
+    with open(path) as stream:
+        rows = [line.split() for line in stream if line.strip()]
+    if not rows or [word.lower() for word in rows[0]] != ["frequency", "a_re", "a_im"]:
+        raise Failed(f"{path}: the header is not 'frequency a_re a_im'")
+    points = []
+    for number, words in enumerate(rows[1:], 2):
+        if len(words) != 3 or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise Failed(f"{path} line {number}: not three numbers")
+        frequency, real, imag = map(float, words)
+        points.append((frequency, complex(real, imag)))
+    if len(points) < 20 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise Failed(f"{path}: fewer than 20 points, or frequency not increasing")
+    return points
+
+
+# ---- fitting ----------------------------------------------------------------------------------------
+
+def three_poles(frequency, a0, poles):
+    gain = complex(a0)
+    for pole in poles:
+        gain /= complex(1.0, frequency / pole)
+    return gain
+
+
+def unwrapped_phase(gains):
+    phases, last = [], 0.0
+    for gain in gains:
+        phase = cmath.phase(gain)
+        phase += 2 * math.pi * round((last - phase) / (2 * math.pi))
+        phases.append(phase)
+        last = phase
+    return phases
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for k in range(size):
+        pivot = max(range(k, size), key=lambda i: abs(rows[i][k]))
+        rows[k], rows[pivot] = rows[pivot], rows[k]
+        if rows[k][k] == 0:
+            raise Failed("the gain fit is singular")
+        for i in range(k + 1, size):
+            factor = rows[i][k] / rows[k][k]
+            rows[i] = [a - factor * b for a, b in zip(rows[i], rows[k])]
+    result = [0.0] * size
+    for k in reversed(range(size)):
+        result[k] = (rows[k][size] - sum(rows[k][j] * result[j] for j in range(k + 1, size))) / rows[k][k]
+    return result
+
+
+def fit_gain(points):
+    """(a0, [f1, f2, f3], rms misfit): A(f) = a0 / prod(1 + j f/fk), by Levenberg-Marquardt on
+    ln|A| and the unwrapped phase, over the points down to |A| = FIT_FLOOR."""
+    kept = []
+    for frequency, gain in points:
+        if abs(gain) < FIT_FLOOR:
+            break
+        kept.append((frequency, gain))
+    if len(kept) < 10:
+        raise Failed(f"the gain falls below {FIT_FLOOR} within {len(kept)} points")
+    frequencies = [f for f, _ in kept]
+    magnitudes = [math.log(abs(g)) for _, g in kept]
+    phases = unwrapped_phase([g for _, g in kept])
+    if abs(phases[0]) > 0.5 or kept[0][1].real <= 0:
+        raise Failed(f"the gain at {frequencies[0]:g} Hz is {kept[0][1]:.4g}, not a positive real")
+
+    a0 = abs(kept[0][1])
+    f1 = next((f for f, g in kept if abs(g) < a0 / math.sqrt(2)), frequencies[-1] / 100)
+    params = [math.log(a0), math.log(f1), math.log(max(30 * f1, frequencies[-1] / 3)), math.log(frequencies[-1] * 2)]
+
+    def residuals(p):
+        out = []
+        for f, m, ph in zip(frequencies, magnitudes, phases):
+            model = p[0] - sum(0.5 * math.log1p((f / math.exp(q)) ** 2) for q in p[1:])
+            angle = -sum(math.atan(f / math.exp(q)) for q in p[1:])
+            out += [model - m, angle - ph]
+        return out
+
+    def jacobian(p):
+        rows = []
+        for f in frequencies:
+            ratios = [f / math.exp(q) for q in p[1:]]
+            rows.append([1.0] + [r * r / (1 + r * r) for r in ratios])
+            rows.append([0.0] + [r / (1 + r * r) for r in ratios])
+        return rows
+
+    damping = 1e-3
+    cost = sum(r * r for r in residuals(params))
+    for _ in range(200):
+        res, jac = residuals(params), jacobian(params)
+        normal = [[sum(row[i] * row[j] for row in jac) for j in range(4)] for i in range(4)]
+        gradient = [-sum(row[i] * r for row, r in zip(jac, res)) for i in range(4)]
+        for i in range(4):
+            normal[i][i] *= 1 + damping
+        step = solve(normal, gradient)
+        trial = [p + s for p, s in zip(params, step)]
+        trial_cost = sum(r * r for r in residuals(trial))
+        if trial_cost < cost:
+            params, damping = trial, damping / 3
+            if cost - trial_cost < 1e-14 * max(cost, 1e-30):
+                cost = trial_cost
+                break
+            cost = trial_cost
+        else:
+            damping *= 5
+            if damping > 1e8:
+                break
+    rms = math.sqrt(cost / (2 * len(frequencies)))
+    return math.exp(params[0]), sorted(math.exp(q) for q in params[1:]), rms
+
+
+# ---- model ------------------------------------------------------------------------------------------
+
+def model_parameters(gain_fit, network, trim, t_bias_us, vdd):
+    """The model's parameter file entries, in SI units.
+
+    The trim step and the calibration gain are output figures at DC. Through the model's own
+    equations the step at the amplifier input is lsb_run (1 + a0)/a0, and a calibration gain G
+    means R_p/(R_F + R_p) = k = ((1 + a0)/G - 1)/a0, so R_p = R_F k/(1 - k)."""
+    a0, poles, _ = gain_fit
+    k = ((1 + a0) / trim["cal_gain"] - 1) / a0
+    if not 0 < k < 1:
+        raise Failed(f"calibration gain {trim['cal_gain']:g} with a0 = {a0:g} gives no R_p")
+    return {
+        "a0": a0, "f_p1": poles[0], "f_p2": poles[1], "f_p3": poles[2],
+        "r_f": network["rf_ohm"], "c_f": network["cf_farad"], "c_in": network["cin_farad"],
+        "r_p": network["rf_ohm"] * k / (1 - k),
+        "lsb": trim["lsb_run_v"] * (1 + a0) / a0,
+        "t_bias": t_bias_us * 1e-6,
+        "i_pd": trim["i_pd"], "i_cal": trim["i_cal"], "i_run": trim["i_run"],
+        "vdd": vdd,
+    }
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as stream:
+        for name, value in parameters.items():
+            stream.write(f"{name} {value:.9e}\n")
+
+
+def run_model(folder, params_path, arguments):
+    program = os.path.join(folder, "gurmic_model_run.vvp")
+    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    built = subprocess.run(["iverilog", "-g2012", "-o", program, *sources], capture_output=True, text=True)
+    if built.returncode:
+        raise Failed(f"iverilog: {built.stderr.strip()[:300]}")
+    done = subprocess.run(["vvp", "-n", program, f"+model_params={params_path}", *arguments],
+                          capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "model.log"), "w") as stream:
+        stream.write(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout + done.stderr:
+        raise Failed(f"the model run exited with {done.returncode}; see {folder}/model.log")
+    return done.stdout
+
+
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise Failed(f"the transistors' transimpedance is {transistors:g}")
+    return (model - transistors) / transistors * 100
+
+
+# ---- bench ------------------------------------------------------------------------------------------
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model bench: the signoff environment lacks {error}", file=sys.stderr)
+        return 1
+    try:
+        def deck(name):
+            with open(os.path.join(BENCHES, name)) as stream:
+                return compose(stream.read(), header, netlist)
+
+        # block simulations
+        opened = run_deck("model_open", deck("model_open.sp"), folder)
+        network = printed(opened, ["rf_ohm", "cf_farad", "cin_farad"])
+        trim = printed(opened, ["lsb_run_v", "cal_gain", "i_cal", "i_run", "i_pd"])
+        gain_fit = fit_gain(read_gain(os.path.join(folder, "model_gain.txt")))
+        if gain_fit[2] > FIT_LIMIT_RMS:
+            raise Failed(f"three poles leave an rms misfit of {gain_fit[2]:.3f} on the open-loop gain")
+        t_bias_us = printed(run_deck("model_start", deck("start.sp"), folder), ["t_bias_us"])["t_bias_us"]
+
+        # the model
+        parameters = model_parameters(gain_fit, network, trim, t_bias_us, vdd)
+        params_path = os.path.join(folder, "model_params.txt")
+        write_parameters(params_path, parameters)
+        model = printed(run_model(folder, params_path, ["+ac", f"+vos_raw_mv={WAKE_OFFSET_MV}"]),
+                        ["tz_mohm", "bw_mhz", "vos_cal_mv", "code", "search_err_codes", "t_settle_us"])
+
+        # the transistors' figure, which the model never sees
+        transistors = printed(run_deck("model_ac", deck("ac.sp"), folder), ["tz_mohm"])["tz_mohm"]
+    except (Failed, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "tz_err_pct": error_pct(model["tz_mohm"], transistors),
+        "tz_mohm": model["tz_mohm"],
+        "bw_mhz": model["bw_mhz"],
+        "tz_transistors_mohm": transistors,
+        "a0": parameters["a0"],
+        "f_p1_khz": parameters["f_p1"] / 1e3,
+        "f_p2_mhz": parameters["f_p2"] / 1e6,
+        "f_p3_mhz": parameters["f_p3"] / 1e6,
+        "fit_rms": gain_fit[2],
+        "rf_mohm": parameters["r_f"] / 1e6,
+        "cf_ff": parameters["c_f"] * 1e15,
+        "cin_pf": parameters["c_in"] * 1e12,
+        "rp_kohm": parameters["r_p"] / 1e3,
+        "lsb_mv": parameters["lsb"] * 1e3,
+        "t_bias_us": t_bias_us,
+        "i_run_ua": parameters["i_run"] * 1e6,
+        "wake_vos_raw_mv": WAKE_OFFSET_MV,
+        "wake_vos_cal_mv": model["vos_cal_mv"],
+        "wake_code": model["code"],
+        "wake_t_settle_us": model["t_settle_us"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

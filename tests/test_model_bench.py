@@ -1,0 +1,128 @@
+# ================================================================================================
+# test_model_bench.py: known answers for the model bench's parsing and fitting
+# ================================================================================================
+import cmath
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model_bench  # noqa: E402
+
+
+def gain_points(a0, poles, sign=1.0):
+    frequencies = [1e3 * 10 ** (k / 50) for k in range(301)]
+    return [(f, sign * model_bench.three_poles(f, a0, poles)) for f in frequencies]
+
+
+def write_gain(folder, points, header="frequency a_re a_im"):
+    path = os.path.join(folder, "gain.txt")
+    with open(path, "w") as stream:
+        stream.write(f" {header}\n")
+        for f, g in points:
+            stream.write(f" {f:.10e} {g.real:.10e} {g.imag:.10e}\n")
+    return path
+
+
+class Compose(unittest.TestCase):
+    def test_cells_dropped_and_includes_absolute(self):
+        deck = "Title line\n.include ../cells/gurmic_tia.sp\n.include bridge.inc\nr1 a 0 1k\n.end"
+        text = model_bench.compose(deck, "/h/header.spice", "/h/cells.spice").split("\n")
+        self.assertEqual(text[:3], ["Title line", '.include "/h/header.spice"', '.include "/h/cells.spice"'])
+        self.assertNotIn("gurmic_tia.sp", "\n".join(text))
+        self.assertIn(f'.include "{os.path.join(model_bench.BENCHES, "bridge.inc")}"', text)
+        self.assertIn("r1 a 0 1k", text)
+
+    def test_deck_without_title_fails(self):
+        with self.assertRaises(model_bench.Failed):
+            model_bench.compose(".include bridge.inc\n.end", "h", "n")
+
+
+class Printed(unittest.TestCase):
+    LOG = "Circuit: x\nrf_ohm = 1.0022e+06\ncal_gain = -1.0115609711e+01\nnote = 3\n"
+
+    def test_values(self):
+        values = model_bench.printed(self.LOG, ["rf_ohm", "cal_gain"])
+        self.assertAlmostEqual(values["rf_ohm"], 1.0022e6)
+        self.assertAlmostEqual(values["cal_gain"], -10.115609711)
+
+    def test_missing_twice_or_garbled_fails(self):
+        for text in ("rf = 1\n", "rf_ohm = 1\nrf_ohm = 2\n", "rf_ohm = nan\n", "rf_ohm = 1.0e+0x\n"):
+            with self.assertRaises(model_bench.Failed):
+                model_bench.printed(text, ["rf_ohm"])
+
+
+class Gain(unittest.TestCase):
+    def test_read_back(self):
+        points = gain_points(400, [90e3, 30e6, 150e6])
+        with tempfile.TemporaryDirectory() as folder:
+            read = model_bench.read_gain(write_gain(folder, points))
+        self.assertEqual(len(read), len(points))
+        self.assertAlmostEqual(abs(read[100][1] - points[100][1]), 0, places=6)
+
+    def test_bad_files_fail(self):
+        points = gain_points(400, [90e3, 30e6, 150e6])
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model_bench.Failed):
+                model_bench.read_gain(write_gain(folder, points, "frequency a_im a_re"))
+            path = write_gain(folder, points)
+            with open(path, "a") as stream:
+                stream.write(" 2e9 1.0\n")
+            with self.assertRaises(model_bench.Failed):
+                model_bench.read_gain(path)
+            with open(path, "w") as stream:
+                stream.write("")
+            with self.assertRaises(model_bench.Failed):
+                model_bench.read_gain(path)
+
+    def test_fit_recovers_poles(self):
+        a0, poles, rms = model_bench.fit_gain(gain_points(400, [90e3, 30e6, 150e6]))
+        self.assertAlmostEqual(a0 / 400, 1, delta=0.005)
+        for found, given in zip(poles, [90e3, 30e6, 150e6]):
+            self.assertAlmostEqual(found / given, 1, delta=0.01)
+        self.assertLess(rms, 1e-4)
+
+    def test_inverted_gain_fails(self):
+        with self.assertRaises(model_bench.Failed):
+            model_bench.fit_gain(gain_points(400, [90e3, 30e6, 150e6], sign=-1.0))
+
+    def test_unwrapped_phase_runs_past_minus_180(self):
+        phases = model_bench.unwrapped_phase([cmath.rect(1, math.radians(-10 * k)) for k in range(40)])
+        self.assertAlmostEqual(math.degrees(phases[-1]), -390, places=6)
+
+
+class Parameters(unittest.TestCase):
+    FIT = (1e9, [1e3, 1e9, 1e9], 0.0)
+    NETWORK = {"rf_ohm": 1.0e6, "cf_farad": 0.12e-12, "cin_farad": 3.3e-12}
+    TRIM = {"lsb_run_v": 0.4e-3, "cal_gain": 11.0, "i_cal": 1e-4, "i_run": 1.1e-4, "i_pd": 1e-9}
+
+    def test_calibration_resistor_and_step(self):
+        found = model_bench.model_parameters(self.FIT, self.NETWORK, self.TRIM, 0.5, 1.2)
+        self.assertAlmostEqual(found["r_p"] / 100e3, 1, delta=1e-6)
+        self.assertAlmostEqual(found["lsb"] / 0.4e-3, 1, delta=1e-6)
+        self.assertAlmostEqual(found["t_bias"], 0.5e-6)
+
+    def test_finite_gain_correction(self):
+        fit = (100.0, [1e3, 1e9, 1e9], 0.0)
+        trim = dict(self.TRIM, cal_gain=101.0 / (1 + 100.0 / 11))
+        found = model_bench.model_parameters(fit, self.NETWORK, trim, 0.5, 1.2)
+        self.assertAlmostEqual(found["r_p"] / 100e3, 1, delta=1e-6)
+        self.assertAlmostEqual(found["lsb"] / 0.404e-3, 1, delta=1e-6)
+
+    def test_impossible_calibration_gain_fails(self):
+        with self.assertRaises(model_bench.Failed):
+            model_bench.model_parameters(self.FIT, self.NETWORK, dict(self.TRIM, cal_gain=0.5), 0.5, 1.2)
+
+
+class Error(unittest.TestCase):
+    def test_sign_and_size(self):
+        self.assertAlmostEqual(model_bench.error_pct(2.04, 2.0), 2.0)
+        self.assertAlmostEqual(model_bench.error_pct(2.0, 2.04), -1.9607843, places=6)
+        with self.assertRaises(model_bench.Failed):
+            model_bench.error_pct(2.0, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()

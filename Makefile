@@ -64,12 +64,18 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # The logic's self-checking bench in Icarus, on the RTL and on the synthesised netlist with the
-# kit's cell models. Both runs always run, and either one failing fails the target.
-logic: $(BUILD)/tb_gurmic_ctrl.vvp $(BUILD)/tb_gurmic_ctrl_gates.vvp
+# kit's cell models, and the logic inside the channel model. Every run always runs, and any one
+# failing fails the target.
+logic: $(BUILD)/tb_gurmic_ctrl.vvp $(BUILD)/tb_gurmic_ctrl_gates.vvp $(BUILD)/tb_gurmic_model.vvp
 	@status=0; \
 	echo "rtl:"; vvp -n $(BUILD)/tb_gurmic_ctrl.vvp || status=1; \
 	echo "gates:"; vvp -n $(BUILD)/tb_gurmic_ctrl_gates.vvp +figure=x_outputs_gates || status=1; \
+	echo "model:"; vvp -n $(BUILD)/tb_gurmic_model.vvp || status=1; \
 	exit $$status
+
+$(BUILD)/tb_gurmic_model.vvp: rtl/gurmic_ctrl.sv model/gurmic_model.sv tests/logic/tb_gurmic_model.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $@ $^
 
 $(BUILD)/tb_gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv tests/logic/tb_gurmic_ctrl.sv
 	@mkdir -p $(BUILD)

@@ -5,20 +5,20 @@
 `default_nettype none
 
 module gurmic_model #(
-    // ---- defaults: design values, replaced by a parameter file (+model_params=FILE) ----
+    // ---- defaults: the tt corner's block runs (model bench), replaced by +model_params=FILE ----
     parameter real A0       = 445.0,     // amplifier DC gain, (outp - outn) / (inp - inn)
-    parameter real F_P1     = 95.0e3,    // amplifier poles (Hz)
-    parameter real F_P2     = 40.0e6,
-    parameter real F_P3     = 120.0e6,
-    parameter real R_F      = 1.0e6,     // feedback resistor, each side (Ohm)
-    parameter real C_F      = 0.12e-12,  // feedback capacitor, each side (F)
-    parameter real C_IN     = 3.3e-12,   // input capacitance, each side: bridge, parasitic, core (F)
-    parameter real R_P      = 100.0e3,   // calibration resistor to V_CM, each side (Ohm)
-    parameter real LSB      = 0.44e-3,   // trim step at the amplifier input (V)
-    parameter real T_BIAS   = 1.0e-6,    // enable to bias settled (s)
-    parameter real I_PD     = 0.01e-6,   // supply current (A): power-down, PRE and SEARCH, RUN
-    parameter real I_CAL    = 125.0e-6,
-    parameter real I_RUN    = 125.0e-6,
+    parameter real F_P1     = 97.4e3,    // amplifier poles (Hz); the fit gives a double pole
+    parameter real F_P2     = 78.7e6,
+    parameter real F_P3     = 78.7e6,
+    parameter real R_F      = 1.002e6,   // feedback resistor, each side (Ohm)
+    parameter real C_F      = 0.118e-12, // feedback capacitor, each side (F)
+    parameter real C_IN     = 3.30e-12,  // input capacitance, each side: bridge, parasitic, core (F)
+    parameter real R_P      = 107.0e3,   // calibration resistor to V_CM, each side (Ohm)
+    parameter real LSB      = 0.438e-3,  // trim step at the amplifier input (V)
+    parameter real T_BIAS   = 0.38e-6,   // enable to bias settled (s)
+    parameter real I_PD     = 4.5e-9,    // supply current (A): power-down, PRE and SEARCH, RUN
+    parameter real I_CAL    = 125.4e-6,
+    parameter real I_RUN    = 125.3e-6,
     parameter real VDD      = 1.2,
     parameter real DELTA    = 10.0e-15,  // bridge arm change (F)
     parameter real STEP     = 10.0       // time step (ns)
@@ -217,7 +217,14 @@ module gurmic_model #(
     // ============================================================================================
     // Channel
     // ============================================================================================
-    gurmic_ctrl ctrl (.clk(clk), .en(en), .car(car), .cmp(cmp), .rst_n(en),
+    // rst_n is en in the chip, with the logic supply taken as up at once. Icarus clears a flip-flop
+    // only on an edge of its reset, so rst_n starts high and follows en from the first picosecond:
+    // that first fall stands for power-up with rst_n low.
+    logic rst_n = 1'b1;
+    initial #0.001 rst_n = en;
+    always @(en) rst_n = en;
+
+    gurmic_ctrl ctrl (.clk(clk), .en(en), .car(car), .cmp(cmp), .rst_n(rst_n),
                       .d(d), .cal(cal), .lclk(lclk), .run(run), .rdy(rdy));
 
     // bias start-up as a delay from en
@@ -274,8 +281,11 @@ module gurmic_model #(
             vo = vo_next;
         end
         vout = vo;
-        idd = !en ? i_pd : cal ? i_cal : i_run;
     end
+
+    // supply current by state
+    always @(en or cal) idd = !en ? i_pd : cal ? i_cal : i_run;
+    initial #0.001 idd = !en ? i_pd : cal ? i_cal : i_run;
 
 endmodule
 

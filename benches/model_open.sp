@@ -24,7 +24,9 @@ xtia vdd 0 en inp inn outp outn fbp fbn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n 
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 xload outp outn 0 gurmic_load
-xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
+* latch with rst_n low: its set-reset pair is bistable, and an operating point found it half on
+* (6.5 uA); rst_n = 0 holds q = 0 and leaves the input pair's load as it is
+xlatch vdd 0 outp outn 0 0 lq lqb gurmic_latch
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 IVERILOG   ?= iverilog
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout plot chan unit logic signoff test crossings clean
+.PHONY: all build layout plot chan unit logic signoff test crossings model-stats clean
 
 all: chan
 
@@ -119,6 +119,22 @@ crossings: build
 	done < $(CROSS_OUT)/plan.txt
 	python3 benches/crossings_report.py $(CROSS_CONFIG) $(CROSS_OUT) > $(CROSS_OUT)/crossings.md; \
 	  status=$$?; [ $$status -le 1 ] && cp $(CROSS_OUT)/crossings.md doc/crossings.md; exit $$status
+
+# ---- Model statistics ---------------------------------------------------------------------------
+# 10,000 wake-ups of the channel model a corner, outside CI. The model bench runs first at tt,
+# slow and fast for the model's parameters; the offsets' spreads are the transistor figures of a
+# sign-off run (VALUES, the spec/values.csv that signoff run leaves). doc/model_stats.md is written
+# from the result, and the wake-up tables and the offset histogram go to build/model_stats.
+VALUES        ?= $(BUILD)/signoff/gurmic/spec/values.csv
+VALUES_SOURCE ?= the spec/values.csv of a whole signoff run
+MODEL_WAKES   ?= 10000
+
+model-stats: build
+	@test -s $(VALUES) || { echo "model-stats: $(VALUES) is missing; run make signoff first" >&2; exit 1; }
+	signoff sim signoff/gurmic.toml model --corner tt,slow,fast -j 2
+	python3 model/model_stats.py --values $(VALUES) --source "$(VALUES_SOURCE)" \
+	    --params $(BUILD)/signoff/gurmic.sim.model/spec/model --wakes $(MODEL_WAKES) \
+	    --out $(BUILD)/model_stats --doc doc/model_stats.md
 
 clean:
 	rm -rf $(BUILD) spec

@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+# ================================================================================================
+# model_stats.py: wake-up statistics of the channel model
+# ================================================================================================
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import statistics
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = ["rtl/gurmic_ctrl.sv", "model/gurmic_model.sv", "model/gurmic_model_run.sv"]
+CORNERS = {"tt": 1, "slow": 2, "fast": 3}   # fixed seed of each corner's draws
+VOS_LIMIT_MV = 15.0                          # offset_calibrated: -15 to 15 mV
+SETTLE_LIMIT_US = 25.0                       # settling: at most 25 us
+SEARCH_BOUNDS = (-2.8, 1.8)                  # search: found less best code
+BIN_MV = 0.05
+WAKE_COLUMNS = ["wake", "vos_raw_mv", "vos_latch_mv", "code", "code_best", "search_err_codes", "vos_cal_mv", "t_settle_us"]
+
+
+class Failed(Exception):
+    pass
+
+
+# ---- CI's transistor figures --------------------------------------------------------------------
+
+def read_values(path):
+    """[(row, where, value)] of a sign-off run's spec/values.csv."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.reader(stream))
+    except OSError as error:
+        raise Failed(f"cannot read {path}: {error.strerror}") from None
+    if not rows or rows[0][:3] != ["row", "where", "value"]:
+        raise Failed(f"{path}: the header is not 'row,where,value,...'")
+    found = []
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) < 3:
+            raise Failed(f"{path} line {number}: fewer than three fields")
+        try:
+            value = float(row[2])
+        except ValueError:
+            raise Failed(f"{path} line {number}: {row[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise Failed(f"{path} line {number}: {row[2]!r} is not finite")
+        found.append((row[0], row[1], value))
+    return found
+
+
+def samples(values, row, corner):
+    """The per-sample values of a row at a corner ('tt sample 3')."""
+    found = [value for name, where, value in values if name == row and where.startswith(f"{corner} sample ")]
+    if len(found) < 2:
+        raise Failed(f"values.csv has {len(found)} samples of {row} at {corner}")
+    return found
+
+
+def sigma_row(values, rows, corner):
+    """The sigma that one of the rows states at a corner ('slow, sigma of 40 samples')."""
+    found = [value for name, where, value in values if name in rows and where.startswith(f"{corner}, sigma of ")]
+    if len(found) != 1:
+        raise Failed(f"values.csv gives {len(found)} sigmas of {' or '.join(rows)} at {corner}")
+    return found[0]
+
+
+def draws(values, corner):
+    """Mean and sigma of the raw offset (trim.vos_raw_mv), the latch's offset sigma (latch.vos_mv) and
+    the DAC unit's relative sigma at a corner. The unit's sigma takes every sampled worst DNL
+    (dnl.dnl_lsb) as the mid-code step's, whose sigma is sqrt(63) units, so it errs on the high side."""
+    raw = samples(values, "offset_raw", corner)
+    dnl = samples(values, "trim_dnl", corner)
+    return {
+        "mean_raw_mv": statistics.fmean(raw),
+        "sigma_raw_mv": statistics.stdev(raw),
+        "sigma_latch_mv": sigma_row(values, ("latch_offset_sigma", "latch_offset_sigma_corners"), corner),
+        "sigma_unit": math.sqrt(statistics.fmean(x * x for x in dnl) / 63),
+        "raw_samples": len(raw),
+        "dnl_samples": len(dnl),
+    }
+
+
+def read_parameters(path):
+    """{name: value} of a model parameter file written by the model bench."""
+    try:
+        with open(path) as stream:
+            lines = [line.split() for line in stream if line.strip()]
+    except OSError as error:
+        raise Failed(f"cannot read {path}: {error.strerror}") from None
+    parameters = {}
+    for number, words in enumerate(lines, 1):
+        try:
+            if len(words) != 2:
+                raise ValueError
+            parameters[words[0]] = float(words[1])
+        except ValueError:
+            raise Failed(f"{path} line {number}: not 'name value'") from None
+    for name in ("a0", "lsb"):
+        if name not in parameters:
+            raise Failed(f"{path} lacks {name}")
+    return parameters
+
+
+# ---- wake-ups ----------------------------------------------------------------------------------------
+
+def run_wakes(program, params_path, draw, wakes, seed, out_path):
+    """Runs the model's wake-ups; the raw offset is referred to the amplifier input."""
+    done = subprocess.run(["vvp", "-n", program, f"+model_params={params_path}", f"+wakes={wakes}", f"+seed={seed}",
+                           f"+mean_raw_mv={draw['mean_raw_mv'] * draw['input_factor']:.6f}",
+                           f"+sigma_raw_mv={draw['sigma_raw_mv'] * draw['input_factor']:.6f}",
+                           f"+sigma_latch_mv={draw['sigma_latch_mv']:.6f}", f"+sigma_unit={draw['sigma_unit']:.6f}",
+                           f"+out={out_path}"], capture_output=True, text=True)
+    if done.returncode or "FATAL" in done.stdout + done.stderr:
+        raise Failed(f"the model's wake-ups failed: {(done.stdout + done.stderr).strip()[:300]}")
+    return read_wakes(out_path, wakes)
+
+
+def read_wakes(path, wakes):
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or list(rows[0].keys()) != WAKE_COLUMNS:
+        raise Failed(f"{path}: the columns are not {','.join(WAKE_COLUMNS)}")
+    if len(rows) != wakes:
+        raise Failed(f"{path}: {len(rows)} wake-ups, not {wakes}")
+    try:
+        return [{name: float(row[name]) for name in WAKE_COLUMNS} for row in rows]
+    except (TypeError, ValueError):
+        raise Failed(f"{path}: a value is not a number") from None
+
+
+def summary(numbers):
+    ordered = sorted(numbers)
+    at = lambda share: ordered[min(len(ordered) - 1, int(share * len(ordered)))]
+    return {"mean": statistics.fmean(numbers), "sigma": statistics.pstdev(numbers), "min": ordered[0],
+            "p01": at(0.001), "p50": at(0.5), "p99": at(0.999), "max": ordered[-1]}
+
+
+def yields(wakes):
+    """Shares of wake-ups within each limit, and within both."""
+    offset = [abs(w["vos_cal_mv"]) <= VOS_LIMIT_MV for w in wakes]
+    settle = [w["t_settle_us"] <= SETTLE_LIMIT_US for w in wakes]
+    search = [SEARCH_BOUNDS[0] <= w["search_err_codes"] <= SEARCH_BOUNDS[1] for w in wakes]
+    both = [a and b for a, b in zip(offset, settle)]
+    share = lambda flags: sum(flags) / len(flags)
+    return {"offset": share(offset), "settle": share(settle), "search": share(search), "both": share(both)}
+
+
+def histogram(per_corner, width=BIN_MV):
+    """[(low, high, {corner: count})] over the calibrated offsets of every corner."""
+    everything = [w["vos_cal_mv"] for wakes in per_corner.values() for w in wakes]
+    low = math.floor(min(everything) / width)
+    high = math.floor(max(everything) / width)
+    bins = []
+    for k in range(low, high + 1):
+        counts = {corner: sum(1 for w in wakes if math.floor(w["vos_cal_mv"] / width) == k) for corner, wakes in per_corner.items()}
+        bins.append((k * width, (k + 1) * width, counts))
+    return bins
+
+
+# ---- report --------------------------------------------------------------------------------------------
+
+def report(per_corner, draw_of, parameters_of, wakes, source):
+    lines = ["# Gurmic model statistics", "",
+             "Generated by `make model-stats` (model/model_stats.py); not edited by hand.", "",
+             "## 1. Draws", "",
+             f"Each corner runs {wakes} wake-ups of the real-number model (model/gurmic_model.sv with the real "
+             "gurmic_ctrl inside) on the parameters that the model bench took from block runs at that corner. "
+             "Each wake-up draws the raw offset, the latch's offset and every trim DAC unit from the "
+             f"transistor runs' figures in {source}, with a fixed seed a corner, and starts at a "
+             "random phase of the clock and carrier. The raw offset is referred to the amplifier input "
+             "through the model's own gain. The table gives the figures drawn from.", "",
+             "| corner | raw offset mean (mV) | raw offset sigma (mV) | samples | latch sigma (mV) | DAC unit sigma | DNL samples | trim step (mV) | seed |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, draw in draw_of.items():
+        lines.append(f"| {corner} | {draw['mean_raw_mv']:.3f} | {draw['sigma_raw_mv']:.3f} | {draw['raw_samples']} | "
+                     f"{draw['sigma_latch_mv']:.3f} | {draw['sigma_unit']:.4f} | {draw['dnl_samples']} | "
+                     f"{parameters_of[corner]['lsb'] * 1e3:.4f} | {CORNERS[corner]} |")
+    lines += ["", "## 2. Results", "",
+              "The calibrated offset is the mean output over the last whole carrier period; the search error is "
+              "the found code less the code where a straight line through the drawn trim characteristic "
+              "crosses zero; the settling time runs from enable to the output within 1%, judged pulse by "
+              "pulse as the chan bench judges it.", "",
+              "| corner | figure | mean | sigma | min | 0.1% | median | 99.9% | max |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, runs in per_corner.items():
+        for name, label in (("vos_cal_mv", "calibrated offset (mV)"), ("search_err_codes", "search error (codes)"),
+                            ("t_settle_us", "settling time (us)")):
+            s = summary([w[name] for w in runs])
+            lines.append(f"| {corner} | {label} | {s['mean']:.4f} | {s['sigma']:.4f} | {s['min']:.4f} | {s['p01']:.4f} | "
+                         f"{s['p50']:.4f} | {s['p99']:.4f} | {s['max']:.4f} |")
+    lines += ["", "## 3. Yield", "",
+              f"The yield is the share of wake-ups within the specification's limits: calibrated offset within "
+              f"{VOS_LIMIT_MV:g} mV and settling within {SETTLE_LIMIT_US:g} us, with the project's search bound "
+              f"({SEARCH_BOUNDS[0]} to {SEARCH_BOUNDS[1]} codes) beside them.", "",
+              "| corner | offset | settling | both | search bound |", "|---|---|---|---|---|"]
+    for corner, runs in per_corner.items():
+        y = yields(runs)
+        lines.append(f"| {corner} | {y['offset'] * 100:.2f}% | {y['settle'] * 100:.2f}% | {y['both'] * 100:.2f}% | {y['search'] * 100:.2f}% |")
+    lines += ["", "The histogram of the calibrated offset is written to `build/model_stats/vos_cal_histogram.csv` "
+              f"({BIN_MV:g} mV bins). These are model figures, not transistor results.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="wake-up statistics of the channel model")
+    parser.add_argument("--values", required=True, help="spec/values.csv of a sign-off run")
+    parser.add_argument("--params", required=True, help="folder of the model bench's runs, one folder a corner")
+    parser.add_argument("--wakes", type=int, default=10000)
+    parser.add_argument("--out", required=True, help="folder for the wake-up tables and the histogram")
+    parser.add_argument("--doc", required=True, help="markdown file to write")
+    parser.add_argument("--source", help="words for the report that say which sign-off run gave the values")
+    args = parser.parse_args(argv)
+    try:
+        values = read_values(args.values)
+        os.makedirs(args.out, exist_ok=True)
+        program = os.path.join(args.out, "gurmic_model_run.vvp")
+        built = subprocess.run(["iverilog", "-g2012", "-o", program, *(os.path.join(ROOT, s) for s in SOURCES)],
+                               capture_output=True, text=True)
+        if built.returncode:
+            raise Failed(f"iverilog: {built.stderr.strip()[:300]}")
+        draw_of, parameters_of, jobs = {}, {}, {}
+        for corner in CORNERS:
+            params_path = os.path.join(args.params, corner, "model_params.txt")
+            parameters_of[corner] = read_parameters(params_path)
+            draw_of[corner] = draws(values, corner)
+            draw_of[corner]["input_factor"] = (1 + parameters_of[corner]["a0"]) / parameters_of[corner]["a0"]
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            for corner in CORNERS:
+                jobs[corner] = pool.submit(run_wakes, program, os.path.join(args.params, corner, "model_params.txt"),
+                                           draw_of[corner], args.wakes, CORNERS[corner],
+                                           os.path.join(args.out, f"wakes_{corner}.csv"))
+            per_corner = {corner: job.result() for corner, job in jobs.items()}
+    except Failed as error:
+        print(f"model-stats: {error}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(args.out, "vos_cal_histogram.csv"), "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["low_mv", "high_mv", *CORNERS])
+        for low, high, counts in histogram(per_corner):
+            table.writerow([f"{low:.3f}", f"{high:.3f}", *(counts[c] for c in CORNERS)])
+    text = report(per_corner, draw_of, parameters_of, args.wakes, args.source or f"`{args.values}`")
+    with open(args.doc, "w") as stream:
+        stream.write(text)
+    for corner, runs in per_corner.items():
+        y = yields(runs)
+        s = summary([w["vos_cal_mv"] for w in runs])
+        print(f"{corner}: vos_cal {s['mean']:.3f} +- {s['sigma']:.3f} mV (worst {max(abs(s['min']), abs(s['max'])):.3f}), "
+              f"yield {y['both'] * 100:.2f}%")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

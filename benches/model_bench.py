@@ -275,16 +275,17 @@ def main():
                         ["tz_mohm", "bw_mhz", "vos_cal_mv", "code", "search_err_codes", "t_settle_us"])
 
         # the transistors' figure, which the model never sees
-        transistors = printed(run_deck("model_ac", deck("ac.sp"), folder), ["tz_mohm"])["tz_mohm"]
+        transistors = printed(run_deck("model_ac", deck("ac.sp"), folder), ["tz_mohm", "bw_mhz"])
     except (Failed, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
     figures = {
-        "tz_err_pct": error_pct(model["tz_mohm"], transistors),
+        "tz_err_pct": error_pct(model["tz_mohm"], transistors["tz_mohm"]),
         "tz_mohm": model["tz_mohm"],
         "bw_mhz": model["bw_mhz"],
-        "tz_transistors_mohm": transistors,
+        "tz_transistors_mohm": transistors["tz_mohm"],
+        "bw_transistors_mhz": transistors["bw_mhz"],
         "a0": parameters["a0"],
         "f_p1_khz": parameters["f_p1"] / 1e3,
         "f_p2_mhz": parameters["f_p2"] / 1e6,

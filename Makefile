@@ -129,7 +129,7 @@ VALUES        ?= $(BUILD)/signoff/gurmic/spec/values.csv
 VALUES_SOURCE ?= the spec/values.csv of a whole signoff run
 MODEL_WAKES   ?= 10000
 
-model-stats: build
+model-stats: layout
 	@test -s $(VALUES) || { echo "model-stats: $(VALUES) is missing; run make signoff first" >&2; exit 1; }
 	signoff sim signoff/gurmic.toml model --corner tt,slow,fast -j 2
 	python3 model/model_stats.py --values $(VALUES) --source "$(VALUES_SOURCE)" \

@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 IVERILOG   ?= iverilog
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout plot chan unit logic signoff test crossings clean
+.PHONY: all build layout plot chan unit logic signoff test crossings model-stats clean
 
 all: chan
 
@@ -64,12 +64,18 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # The logic's self-checking bench in Icarus, on the RTL and on the synthesised netlist with the
-# kit's cell models. Both runs always run, and either one failing fails the target.
-logic: $(BUILD)/tb_gurmic_ctrl.vvp $(BUILD)/tb_gurmic_ctrl_gates.vvp
+# kit's cell models, and the logic inside the channel model. Every run always runs, and any one
+# failing fails the target.
+logic: $(BUILD)/tb_gurmic_ctrl.vvp $(BUILD)/tb_gurmic_ctrl_gates.vvp $(BUILD)/tb_gurmic_model.vvp
 	@status=0; \
 	echo "rtl:"; vvp -n $(BUILD)/tb_gurmic_ctrl.vvp || status=1; \
 	echo "gates:"; vvp -n $(BUILD)/tb_gurmic_ctrl_gates.vvp +figure=x_outputs_gates || status=1; \
+	echo "model:"; vvp -n $(BUILD)/tb_gurmic_model.vvp || status=1; \
 	exit $$status
+
+$(BUILD)/tb_gurmic_model.vvp: rtl/gurmic_ctrl.sv model/gurmic_model.sv tests/logic/tb_gurmic_model.sv
+	@mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $@ $^
 
 $(BUILD)/tb_gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv tests/logic/tb_gurmic_ctrl.sv
 	@mkdir -p $(BUILD)
@@ -113,6 +119,22 @@ crossings: build
 	done < $(CROSS_OUT)/plan.txt
 	python3 benches/crossings_report.py $(CROSS_CONFIG) $(CROSS_OUT) > $(CROSS_OUT)/crossings.md; \
 	  status=$$?; [ $$status -le 1 ] && cp $(CROSS_OUT)/crossings.md doc/crossings.md; exit $$status
+
+# ---- Model statistics ---------------------------------------------------------------------------
+# 10,000 wake-ups of the channel model a corner, outside CI. The model bench runs first at tt,
+# slow and fast for the model's parameters; the offsets' spreads are the transistor figures of a
+# sign-off run (VALUES, the spec/values.csv that signoff run leaves). doc/model_stats.md is written
+# from the result, and the wake-up tables and the offset histogram go to build/model_stats.
+VALUES        ?= $(BUILD)/signoff/gurmic/spec/values.csv
+VALUES_SOURCE ?= the spec/values.csv of a whole signoff run
+MODEL_WAKES   ?= 10000
+
+model-stats: layout
+	@test -s $(VALUES) || { echo "model-stats: $(VALUES) is missing; run make signoff first" >&2; exit 1; }
+	signoff sim signoff/gurmic.toml model --corner tt,slow,fast -j 2
+	python3 model/model_stats.py --values $(VALUES) --source "$(VALUES_SOURCE)" \
+	    --params $(BUILD)/signoff/gurmic.sim.model/spec/model --wakes $(MODEL_WAKES) \
+	    --out $(BUILD)/model_stats --doc doc/model_stats.md
 
 clean:
 	rm -rf $(BUILD) spec

@@ -123,8 +123,9 @@ crossings: build
 # ---- Model statistics ---------------------------------------------------------------------------
 # 10,000 wake-ups of the channel model a corner, outside CI. The model bench runs first at tt,
 # slow and fast for the model's parameters; the offsets' spreads are the transistor figures of a
-# sign-off run (VALUES, the spec/values.csv that signoff run leaves). doc/model_stats.md is written
-# from the result, and the wake-up tables and the offset histogram go to build/model_stats.
+# sign-off run (VALUES, the spec/values.csv that signoff run leaves). doc/model_stats.md and the
+# histogram doc/gurmic_offset_histogram.png are written from the result; the wake-up tables go to
+# build/model_stats.
 VALUES        ?= $(BUILD)/signoff/gurmic/spec/values.csv
 VALUES_SOURCE ?= the spec/values.csv of a whole signoff run
 MODEL_WAKES   ?= 10000
@@ -135,6 +136,7 @@ model-stats: layout
 	python3 model/model_stats.py --values $(VALUES) --source "$(VALUES_SOURCE)" \
 	    --params $(BUILD)/signoff/gurmic.sim.model/spec/model --wakes $(MODEL_WAKES) \
 	    --out $(BUILD)/model_stats --doc doc/model_stats.md
+	python3 doc/curves.py --histogram $(BUILD)/model_stats/vos_cal_histogram.csv doc/gurmic_offset_histogram.png
 
 clean:
 	rm -rf $(BUILD) spec

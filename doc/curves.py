@@ -210,35 +210,41 @@ def plot_wakeup(root, out, corner="tt"):
 
 # ---- offset histogram --------------------------------------------------------------------------
 
-def plot_histogram(path, out_path, title="Output offset after trim, model"):
-    """Bars from a text file of two columns, bin centre in mV and count; lines starting with # are
-    skipped and every other line must hold exactly two numbers."""
-    centres, counts = [], []
+def plot_histogram(path, out_path, title="Output offset after trim, model, 10,000 wake-ups a corner"):
+    """Step histograms from model-stats' CSV: low_mv, high_mv, then one count column a corner."""
     try:
         with open(path) as stream:
-            lines = stream.readlines()
+            lines = [line.strip() for line in stream if line.strip()]
     except OSError as error:
         raise Missing(f"{path}: {error.strerror}") from None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 2:
-            raise Missing(f"{path} line {number}: {len(words)} values, 2 expected")
+    if not lines:
+        raise Missing(f"{path} is empty")
+    header = lines[0].split(",")
+    if header[:2] != ["low_mv", "high_mv"] or len(header) < 3:
+        raise Missing(f"{path}: header {lines[0]!r}, low_mv,high_mv,CORNER... expected")
+    edges, counts = [], {corner: [] for corner in header[2:]}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split(",")
+        if len(words) != len(header):
+            raise Missing(f"{path} line {number}: {len(words)} values, {len(header)} expected")
         try:
-            centres.append(float(words[0]))
-            counts.append(float(words[1]))
+            values = [float(word) for word in words]
         except ValueError:
             raise Missing(f"{path} line {number}: not a number") from None
-    if len(centres) < 2:
+        edges.append((values[0], values[1]))
+        for corner, value in zip(header[2:], values[2:]):
+            counts[corner].append(value)
+    if len(edges) < 2:
         raise Missing(f"{path} holds fewer than two bins")
-    width = min(b - a for a, b in zip(sorted(centres), sorted(centres)[1:]))
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.bar(centres, counts, width=0.9 * width, color="grey", edgecolor="black", linewidth=0.5)
-    axes.set_xlabel("Offset (mV)")
-    axes.set_ylabel("Count")
+    bounds = [low for low, _ in edges] + [edges[-1][1]]
+    for corner, column in counts.items():
+        axes.stairs(column, bounds, label=corner, color=COLOURS.get(corner, "grey"), linewidth=1.0)
+    axes.set_xlabel("Calibrated output offset (mV)")
+    axes.set_ylabel("Wake-ups a bin")
     axes.set_title(title, fontsize=10)
     axes.grid(True, axis="y", linewidth=0.3)
+    axes.legend(fontsize=8)
     finish(figure, out_path)
 
 
@@ -251,7 +257,7 @@ def main():
             return 1
         return 0
     if len(sys.argv) != 3:
-        print("usage: curves.py RUNS_FOLDER PNG_FOLDER | curves.py --histogram TEXT PNG",
+        print("usage: curves.py RUNS_FOLDER PNG_FOLDER | curves.py --histogram CSV PNG",
               file=sys.stderr)
         return 2
     root, out = sys.argv[1:]

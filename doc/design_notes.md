@@ -1,8 +1,9 @@
 # Gurmic design notes
 
-Each design failure met while building the first cut, with its cause and its fix. All figures here
-come from ngspice runs of the schematic (no layout yet), at the corner named; "scratch" means a
-bench outside the repository, run once while designing, and not kept.
+Each design failure met while building Gurmic, with its cause and its fix. Figures in notes 1 to 35
+come from ngspice runs of the schematic, at the corner named; "scratch" means a bench outside the
+repository, run once while designing, and not kept. Notes 36 to 41 come from the drawn core's DRC
+and LVS, and notes 42 on from the model's bench with the core extracted.
 
 ## Bias (cells/gurmic_bias.sp)
 
@@ -176,3 +177,25 @@ bench outside the repository, run once while designing, and not kept.
     x overlapped between the rows. Fix: four gate levels, each row's inputs on a pair of its own.
 41. The PMOS row's n-well was untied because the tie's Metal1 stopped short of the vdd via stack.
     Fix: the tie reaches the stack.
+
+## Model (model/gurmic_model.sv, benches/model_bench.py)
+
+42. The model bench's supply currents from operating points read 6.5 uA at tt and 18 uA at fast
+    too high, 1 uA at slow, with every core node right. Cause: the latch's set-reset pair, clocked
+    low with rst_n high, settled half on (q and qb at 0.58 V) after gmin stepping, and nodesets
+    did not move it. Fix: the model's deck holds the latch's rst_n low, which sets q = 0 and
+    leaves the input pair's load as it is.
+43. A parameter file that set only the time step gave 2.47 MOhm and 0.30 MHz. Cause: Icarus
+    mismatches a case statement on strings. Fix: an if chain.
+44. 200 model wake-ups took 68 s, an hour a corner for 10,000. Fix: the discretised matrices are
+    copied to scalars when cal changes, the trim characteristic is recomputed only when the code
+    changes, and the step is 10 ns (the trapezoidal rule gives the same codes, and settling times
+    within 0.01 us, as a 5 ns step). 10,000 wake-ups take about 4.5 minutes a corner.
+45. At fast the three-pole fit of the open-loop gain leaves an rms misfit of 0.063 (ln|A| and
+    phase) against 0.03 at tt, because the gain falls faster than one pole between 40 and 600 kHz
+    (3% low at 250 kHz). The bench accepts up to 0.1; with a loop gain of about 45 at 200 kHz this
+    moves tz by under 0.1%.
+46. The model's bandwidth is 3.4% high at tt and 3.2% at fast while tz agrees within 0.11%. With
+    the measured gain in place of the fit the bandwidth is still 1.711 MHz at tt, so the cause is
+    the lumped R_F and C_F at their 200 kHz values (R_F rises to 1.04 MOhm by 1 MHz) and no load
+    of the feedback network on the output. bw_mhz has no row.

@@ -25,7 +25,9 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
        steps, latch offset /11); three cycles a bit; SEARCH 18 cycles.
      - ``chan`` (found code, ``search_err_codes``, ``vos_cal_mv`` over 16 mismatch samples at every
        corner); planted fault ``search_short_wait`` (half a cycle instead of two and a half, caught
-       by the logic's bench). The model's step response is not built yet (pending).
+       by the logic's bench). The model carries the same step response through R_p;
+       ``tests/logic/tb_gurmic_model.sv`` (row ``logic_bench``) checks the found code across and
+       beyond the trim range.
    * - R2
      - The phase-margin budget had no room: C_F chosen for Q = 1 and non-dominant poles at 4.9 MHz give
        16 deg; realistic poles give 44 to 47 deg, R_F's own capacitance takes 3 to 4 deg more.
@@ -215,7 +217,11 @@ Review of the plan for the drawn core, the model and the flow
      - moderate
      - The model prints its own transimpedance and bandwidth; its fault is an R_F or C_F slip; the
        long statistics read CI's values in a make target.
-     - Not built yet: ``model`` and ``fault_model`` in ``signoff/pending``.
+     - ``model.tz_mohm`` and ``model.bw_mhz`` from the model's equations with parameters from block
+       runs at each corner, rows ``model_agreement`` and ``model_transimpedance``; planted fault
+       ``layout_rf_segment_length`` (R_F's fixed segments drawn at half length) caught by
+       ``model_transimpedance``; ``make model-stats`` reads the spreads from a sign-off run's
+       ``spec/values.csv`` (``doc/model_stats.md``).
    * - P5
      - Two fixes were to be proven on views that later work replaces (D4 on schematic loop breaks,
        D5 on the synthesised netlist).

@@ -83,6 +83,18 @@ class Table(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("missing", result.stderr)
 
+    # one column a corner
+    def test_corner_columns(self):
+        values = dt.read_values(write(self.folder, "values.csv", HEADER +
+                                      "tz,fast,1.7,MOhm,s\ntz,tt sample 1,2.1,MOhm,s\n"
+                                      "tz,tt sample 2,2.0,MOhm,s\ntz,slow,2.3,MOhm,s\n"))
+        row = dt.corner_table(self.rows, values, "run 1")[2]
+        self.assertEqual(row, "| tz | ac.tz_mohm | 1.5 to 2.5 | MOhm | extracted | 2 to 2.1 | 2.3 | 1.7 | met |")
+
+    def test_corner_miss(self):
+        values = dt.read_values(write(self.folder, "values.csv", HEADER + "tz,slow,2.6,MOhm,s\n"))
+        self.assertTrue(dt.corner_table(self.rows, values, "r")[2].endswith("| missed |"))
+
 
 if __name__ == "__main__":
     unittest.main()

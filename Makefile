@@ -1,6 +1,6 @@
-# Gurmic: build the logic for co-simulation, run the whole channel, run the project's tests and
-# the sign-off. `make` runs the whole channel at the typical corner and prints its figures;
-# `make test` is what CI runs.
+# ==================================================================================================
+# Makefile  Builds, tests and signs off the Gurmic channel
+# ==================================================================================================
 SHELL      := bash
 BUILD      := build
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -99,8 +99,35 @@ real-number model, "RTL" the logic in Icarus and "routed" the logic after the st
 
 ## 6. Typical curves
 
-The curves were made by `make curves` (doc/curves.py), which runs the project's benches with the
-TIA core extracted.
+The curves below were made by `make curves` (doc/curves.py), which runs the project's own ac, loop,
+noise and chan benches at the sign-off corners with the TIA core from its drawn and extracted
+layout and the other blocks as schematics.
+
+The transimpedance is flat up to about 1 MHz at every corner (2.01 MΩ at tt, 2.29 MΩ at slow and
+1.75 MΩ at fast), and its −3 dB point lies between 1.26 and 2.06 MHz.
+
+![transimpedance](gurmic_transimpedance.png)
+
+The differential loop gain crosses unity between 1.48 and 2.23 MHz with 58.2 to 58.5° of phase
+margin.
+
+![loop gain](gurmic_loop_gain.png)
+
+The input-referred noise current is 83 to 112 fA/√Hz at 200 kHz, mostly the thermal noise of the
+two R_F. ngspice has no periodic noise analysis, so this is a .noise estimate in the running state.
+
+![noise](gurmic_noise.png)
+
+A wake-up at tt shows the enable, the trim code through PRE and the six-bit search, the latch
+decisions, the release of the carrier and the differential output.
+
+![wake-up](gurmic_wakeup.png)
+
+The offset left after the trim is shown for 10,000 wake-ups a corner of the real-number model,
+with the raw offset, the latch offset and the DAC's unit mismatch drawn from the spreads of CI's
+transistor runs (doc/model_stats.md, `make model-stats`). These are model figures.
+
+![offset after trim](gurmic_offset_histogram.png)
 
 ## 7. Timing of a wake-up
 

@@ -19,7 +19,7 @@ KIT_MODELS := $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_
 # A recipe that fails leaves no half-written target behind.
 .DELETE_ON_ERROR:
 
-build: $(BUILD)/gurmic_ctrl.vvp $(BUILD)/gurmic_ctrl_syn.sp layout
+build: $(BUILD)/gurmic_ctrl.vvp $(BUILD)/gurmic_ctrl_syn.sp $(BUILD)/gurmic_ctrl_routed.sp layout
 
 # The drawn TIA core: Magic places the kit's generators, then the GDS gets the rhigh layers
 # that Magic leaves out.
@@ -55,6 +55,21 @@ $(BUILD)/gurmic_ctrl_syn.sp: $(BUILD)/gurmic_ctrl_syn.v flow/netlist_spice.py
 	python3 flow/netlist_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice vddl > $@.tmp
 	mv $@.tmp $@
 
+# ---- Stock flow ---------------------------------------------------------------------------------
+# The logic placed and routed by ORFS, and its final netlist in SPICE for pd and wake, which
+# include it when they load. Logs and reports stay in build/flow for the flow bench.
+FLOW_WORK    := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/gurmic_ctrl/base
+FLOW_SOURCES := rtl/gurmic_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
+CTRL_PORTS   := clk en car cmp rst_n d cal lclk run rdy
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
+	flow/run.sh $(FLOW_WORK)
+
+$(BUILD)/gurmic_ctrl_routed.sp: $(FLOW_RESULTS)/6_final.v flow/netlist_spice.py
+	python3 flow/netlist_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice vddl --ports "$(CTRL_PORTS)" > $@.tmp
+	mv $@.tmp $@
+
 # The whole channel at tt, from enable: wake-up, trim search, release. Not a sign-off.
 chan: build
 	signoff sim signoff/gurmic.toml chan --corner tt --samples 0
@@ -63,12 +78,14 @@ chan: build
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# The logic's self-checking bench in Icarus, on the RTL and on the synthesised netlist with the
-# kit's cell models. Both runs always run, and either one failing fails the target.
-logic: $(BUILD)/tb_gurmic_ctrl.vvp $(BUILD)/tb_gurmic_ctrl_gates.vvp
+# The logic's self-checking bench in Icarus, on the RTL, on the synthesised netlist and on the
+# routed one, both with the kit's cell models. Every run always runs, and any one failing fails
+# the target.
+logic: $(BUILD)/tb_gurmic_ctrl.vvp $(BUILD)/tb_gurmic_ctrl_gates.vvp $(BUILD)/tb_gurmic_ctrl_routed.vvp
 	@status=0; \
 	echo "rtl:"; vvp -n $(BUILD)/tb_gurmic_ctrl.vvp || status=1; \
 	echo "gates:"; vvp -n $(BUILD)/tb_gurmic_ctrl_gates.vvp +figure=x_outputs_gates || status=1; \
+	echo "routed:"; vvp -n $(BUILD)/tb_gurmic_ctrl_routed.vvp +figure=x_outputs_routed || status=1; \
 	exit $$status
 
 $(BUILD)/tb_gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv tests/logic/tb_gurmic_ctrl.sv
@@ -78,6 +95,10 @@ $(BUILD)/tb_gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv tests/logic/tb_gurmic_ctrl.sv
 # Icarus warns that it can't take the kit's scan flip-flops' ifnone edge paths. It ignores every
 # specify block without -gspecify, and those cells are not used, so that one warning is dropped.
 $(BUILD)/tb_gurmic_ctrl_gates.vvp: tests/logic/tb_gurmic_ctrl.sv $(BUILD)/gurmic_ctrl_syn.v $(KIT_MODELS)
+	set -o pipefail; $(IVERILOG) -g2012 -o $@ $^ 2>&1 \
+	    | { grep -v 'sorry: ifnone with an edge-sensitive path is not supported' || true; } >&2
+
+$(BUILD)/tb_gurmic_ctrl_routed.vvp: tests/logic/tb_gurmic_ctrl.sv $(FLOW_RESULTS)/6_final.v $(KIT_MODELS)
 	set -o pipefail; $(IVERILOG) -g2012 -o $@ $^ 2>&1 \
 	    | { grep -v 'sorry: ifnone with an edge-sensitive path is not supported' || true; } >&2
 

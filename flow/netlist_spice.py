@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""Writes a gate-level Verilog netlist of kit standard cells as a SPICE subcircuit.
-
-usage: netlist_spice.py NETLIST.v KIT_CELLS.spice SUPPLY > OUT.sp
+# ------------------------------------------------------------------------------------------------
+# netlist_spice.py  gate-level Verilog of kit cells as a SPICE subcircuit
+# ------------------------------------------------------------------------------------------------
+"""usage: netlist_spice.py NETLIST.v KIT_CELLS.spice SUPPLY [--ports "NAME ..."] > OUT.sp
 
 Each cell instance becomes an X line with its pins in the order of the kit's .subckt, VDD on the
-named supply net and VSS on vss; bus bits d[5] become d5; an `assign a = b;` joins two nets. The
-subcircuit's ports are the module's, bits written out MSB first, then the supply and vss. Anything
-that it can't read (a cell the kit lacks, an unconnected pin, a statement it doesn't know) is an error.
+named supply net and VSS on vss. Bus bits d[5] become d5, and `assign a = b;` joins two nets. The
+subcircuit's ports are the module's, buses MSB first, then the supply and vss. With --ports they
+follow the given order instead (a bus by its name), which must hold every port exactly once.
+Cells without signal pins (fill cells) are written too. Anything that it can't read is an error.
 """
+import argparse
 import re
 import sys
 
@@ -31,12 +34,25 @@ def kit_ports(path):
     return ports
 
 
+def bits(port, span):
+    return [f"{port}{bit}" for bit in range(span[0], span[1] - 1, -1)] if span else [port]
+
+
 def main(argv):
-    if len(argv) != 4:
-        fail("usage: netlist_spice.py NETLIST.v KIT_CELLS.spice SUPPLY")
-    text = re.sub(r"/\*.*?\*/|//[^\n]*", "", open(argv[1]).read(), flags=re.S)
-    kit = kit_ports(argv[2])
-    supply = argv[3]
+    parser = argparse.ArgumentParser(prog="netlist_spice.py")
+    parser.add_argument("netlist")
+    parser.add_argument("kit")
+    parser.add_argument("supply")
+    parser.add_argument("--ports")
+    try:
+        args = parser.parse_args(argv[1:])
+    except SystemExit:
+        fail("usage: netlist_spice.py NETLIST.v KIT_CELLS.spice SUPPLY [--ports \"NAME ...\"]")
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", "", open(args.netlist).read(), flags=re.S)
+    kit = kit_ports(args.kit)
+    supply = args.supply
+
+    # ---- Module and ports ----
     module = re.search(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule", text, re.S)
     if not module:
         fail("no module found")
@@ -45,12 +61,18 @@ def main(argv):
     for kind, msb, lsb, names in re.findall(r"\b(input|output)\s*(?:\[(\d+):(\d+)\])?\s*([^;]+);", body):
         for port in names.split(","):
             widths[port.strip()] = (int(msb), int(lsb)) if msb else None
-    ports = []
-    for port in (p.strip() for p in module[2].split(",")):
+    declared = [p.strip() for p in module[2].split(",")]
+    for port in declared:
         if port not in widths:
             fail(f"port {port} has no direction")
-        span = widths[port]
-        ports += [f"{port}{bit}" for bit in range(span[0], span[1] - 1, -1)] if span else [port]
+    order = declared
+    if args.ports is not None:
+        order = args.ports.split()
+        if sorted(order) != sorted(declared):
+            fail(f"--ports {' '.join(order)} is not the module's ports {' '.join(sorted(declared))}")
+    ports = [bit for port in order for bit in bits(port, widths[port])]
+
+    # ---- Aliases ----
     alias = {}
 
     def root(n):
@@ -62,20 +84,25 @@ def main(argv):
         a, b = net(left), net(right)
         if re.fullmatch(r"\d+'[bh][01xz]+", b):
             fail(f"constant in 'assign {left.strip()} = {right.strip()}': map it to a tie cell")
-        # keep port names as the surviving name; two ports joined would need a wire element
+        # Port names survive a join. Two ports joined would need a wire element.
         if root(a) in ports and root(b) in ports:
             fail(f"'assign {left.strip()} = {right.strip()}' joins two ports")
         if root(a) in ports:
             alias[root(b)] = root(a)
         else:
             alias[root(a)] = root(b)
-    lines = [f"* {name}: gate-level netlist of kit cells, written by flow/netlist_spice.py from {argv[1]}",
+
+    # ---- Cells ----
+    lines = [f"* {name}: gate-level netlist of kit cells, written by flow/netlist_spice.py from {args.netlist}",
              f".subckt {name} {' '.join(ports)} {supply} vss"]
     count = 0
     for cell, instance, pins in re.findall(r"\b(sg13g2_\w+)\s+(\\?\S+)\s*\((.*?)\)\s*;", body, re.S):
         if cell not in kit:
-            fail(f"{cell} is not in {argv[2]}")
+            fail(f"{cell} is not in {args.kit}")
         given = {pin: net(value) for pin, value in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", pins)}
+        unknown = sorted(set(given) - set(kit[cell]))
+        if unknown:
+            fail(f"{instance} ({cell}): pin {unknown[0]} is not in the kit's subcircuit")
         nodes = []
         for pin in kit[cell]:
             if pin == "VDD":

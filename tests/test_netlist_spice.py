@@ -1,4 +1,6 @@
-"""Known answers for flow/netlist_spice.py on a made-up two-cell netlist."""
+# ------------------------------------------------------------------------------------------------
+# test_netlist_spice.py  known answers for flow/netlist_spice.py
+# ------------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys
@@ -8,18 +10,42 @@ import unittest
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "flow", "netlist_spice.py")
 CASE = os.path.join(HERE, "cases", "two_cells.v")
-KIT = ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n.subckt sg13g2_nand2_1 Y A B VDD VSS\n.ends\n"
+ROUTED = os.path.join(HERE, "cases", "routed_cells.v")
+KIT = """.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nand2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+.subckt sg13g2_antennanp A VDD VSS
+.ends
+.subckt sg13g2_fill_2 VDD VSS
+.ends
+"""
 
 
-def run(netlist, kit=KIT):
+def run(netlist, kit=KIT, ports=None):
     folder = tempfile.mkdtemp()
     kit_path = os.path.join(folder, "kit.spice")
     with open(kit_path, "w") as stream:
         stream.write(kit)
-    return subprocess.run([sys.executable, SCRIPT, netlist, kit_path, "vddl"], capture_output=True, text=True)
+    command = [sys.executable, SCRIPT, netlist, kit_path, "vddl"]
+    if ports is not None:
+        command += ["--ports", ports]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def write(text):
+    path = os.path.join(tempfile.mkdtemp(), "netlist.v")
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
 
 
 class NetlistSpice(unittest.TestCase):
+    # ---- Synthesised netlist ----
     def test_pin_order_buses_and_alias(self):
         done = run(CASE)
         self.assertEqual(done.returncode, 0, done.stderr)
@@ -29,11 +55,8 @@ class NetlistSpice(unittest.TestCase):
         self.assertIn("x2 y n1 vddl vss sg13g2_inv_1", lines)         # m joined to the port y
 
     def test_two_ports_joined_fail(self):
-        folder = tempfile.mkdtemp()
-        path = os.path.join(folder, "ports.v")
-        with open(path, "w") as stream:
-            stream.write("module p(a, y);\n input a;\n output y;\n assign y = a;\n"
-                         " sg13g2_inv_1 _1_ (.A(a), .Y(y));\nendmodule\n")
+        path = write("module p(a, y);\n input a;\n output y;\n assign y = a;\n"
+                     " sg13g2_inv_1 _1_ (.A(a), .Y(y));\nendmodule\n")
         done = run(path)
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("joins two ports", done.stderr)
@@ -44,11 +67,38 @@ class NetlistSpice(unittest.TestCase):
         self.assertIn("sg13g2_nand2_1 is not in", done.stderr)
 
     def test_garbled_netlist_fails(self):
-        folder = tempfile.mkdtemp()
-        path = os.path.join(folder, "bad.v")
-        with open(path, "w") as stream:
-            stream.write("this is not verilog\n")
-        self.assertNotEqual(run(path).returncode, 0)
+        self.assertNotEqual(run(write("this is not verilog\n")).returncode, 0)
+
+    # ---- Routed netlist ----
+    def test_routed_cells(self):
+        done = run(ROUTED, ports="a q y")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        lines = done.stdout.strip().split("\n")
+        self.assertIn(".subckt routed a q1 q0 y vddl vss", lines)
+        self.assertIn("x1 q0 a vddl vss sg13g2_buf_1", lines)         # net1 joined to q[0]
+        self.assertIn("x2 q1 vddl vss sg13g2_tiehi", lines)
+        self.assertIn("x3 y q0 q1 vddl vss sg13g2_nand2_1", lines)    # escaped \r[0] joined to y
+        self.assertIn("x4 q0 vddl vss sg13g2_antennanp", lines)
+        self.assertIn("x5 vddl vss sg13g2_fill_2", lines)
+        self.assertEqual(len([line for line in lines if line.startswith("x")]), 5)
+
+    def test_declared_order_without_ports(self):
+        done = run(ROUTED)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn(".subckt routed y a q1 q0 vddl vss", done.stdout)
+
+    def test_ports_not_the_modules_fail(self):
+        for ports in ("a q", "a q y y", "a q y z", "a q1 q0 y"):
+            done = run(ROUTED, ports=ports)
+            self.assertNotEqual(done.returncode, 0, ports)
+            self.assertIn("is not the module's ports", done.stderr)
+
+    def test_pin_not_in_kit_fails(self):
+        path = write("module p(a, y);\n input a;\n output y;\n"
+                     " sg13g2_inv_1 _1_ (.A(a), .Z(y));\nendmodule\n")
+        done = run(path)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("pin Z is not in the kit's subcircuit", done.stderr)
 
 
 if __name__ == "__main__":

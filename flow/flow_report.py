@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# flow_report.py  router violations and worst slack of the routed logic
+# ------------------------------------------------------------------------------------------------
+"""usage: flow_report.py WORK_HOME
+
+Reads the stock flow's run under WORK_HOME: the router's violation count from 5_2_route.json, and
+the worst setup and hold path of each corner from the report_checks files that
+flow/corner_reports.tcl writes (6_setup_CORNER.rpt, 6_hold_CORNER.rpt; recovery and removal
+checks are in their path groups). Setup and hold slack are the worst over the corners, and must
+agree with the flow's own finish metrics within 1 ps. A missing file, field or corner, a line it
+does not read, or a slack whose sign contradicts MET or VIOLATED is an error (exit status 1).
+"""
+import json
+import os
+import re
+import sys
+
+CORNERS = ("slow", "fast")
+RUN = os.path.join("ihp-sg13g2", "gurmic_ctrl", "base")
+
+SLACK = re.compile(r"\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)")
+PATH_LINE = re.compile(r"\s*(-?\d+\.\d+\s+)?-?\d+\.\d+\s+\S.*")
+HEADER = re.compile(r"(Startpoint|Endpoint|Path Group|Path Type|Corner): (\S.*)")
+RULE = re.compile(r"-+")
+COLUMNS = re.compile(r"\s*Delay\s+Time\s+Description")
+
+
+class FlowError(Exception):
+    pass
+
+
+def read_json(path):
+    try:
+        with open(path) as stream:
+            return json.load(stream)
+    except OSError as error:
+        raise FlowError(f"{path}: {error.strerror}")
+    except ValueError as error:
+        raise FlowError(f"{path}: not JSON ({error})")
+
+
+def field(metrics, key, path):
+    if key not in metrics:
+        raise FlowError(f"{path}: no field {key}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowError(f"{path}: {key} is not a number ({value!r})")
+    return value
+
+
+def router_violations(path):
+    count = field(read_json(path), "detailedroute__route__drc_errors", path)
+    if count != int(count) or count < 0:
+        raise FlowError(f"{path}: detailedroute__route__drc_errors = {count} is not a count")
+    return int(count)
+
+
+def worst_slack(path, corner, path_type):
+    """Smallest slack in one corner's report_checks file, in ns."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise FlowError(f"{path}: {error.strerror}")
+    slacks = []
+    corner_lines = 0
+    for number, line in enumerate(lines, 1):
+        where = f"{path}:{number}"
+        if not line.strip() or RULE.fullmatch(line.strip()) or COLUMNS.fullmatch(line):
+            continue
+        header = HEADER.fullmatch(line)
+        if header:
+            if header[1] == "Corner":
+                corner_lines += 1
+                if header[2] != corner:
+                    raise FlowError(f"{where}: corner {header[2]}, expected {corner}")
+            if header[1] == "Path Type" and header[2] != path_type:
+                raise FlowError(f"{where}: path type {header[2]}, expected {path_type}")
+            continue
+        slack = SLACK.fullmatch(line)
+        if slack:
+            value = float(slack[1])
+            if (slack[2] == "MET") != (value >= 0):
+                raise FlowError(f"{where}: slack {value} marked {slack[2]}")
+            slacks.append(value)
+            continue
+        if PATH_LINE.fullmatch(line):
+            continue
+        raise FlowError(f"{where}: line not read: {line.strip()!r}")
+    if not slacks:
+        raise FlowError(f"{path}: no slack")
+    if corner_lines != len(slacks):
+        raise FlowError(f"{path}: {len(slacks)} slacks but {corner_lines} corner lines")
+    return min(slacks)
+
+
+def report(work):
+    logs = os.path.join(work, "logs", RUN)
+    reports = os.path.join(work, "reports", RUN)
+    figures = {"router_violations": router_violations(os.path.join(logs, "5_2_route.json"))}
+    finish_path = os.path.join(logs, "6_report.json")
+    finish = read_json(finish_path)
+    for check, path_type in (("setup", "max"), ("hold", "min")):
+        per_corner = {}
+        for corner in CORNERS:
+            path = os.path.join(reports, f"6_{check}_{corner}.rpt")
+            per_corner[corner] = worst_slack(path, corner, path_type)
+            figures[f"{check}_slack_{corner}_ns"] = per_corner[corner]
+        worst = min(per_corner.values())
+        metric = field(finish, f"finish__timing__{check}__ws", finish_path)
+        if abs(metric - worst) > 1e-3:
+            raise FlowError(f"{finish_path}: finish__timing__{check}__ws = {metric} against {worst} "
+                            f"from the corner reports")
+        figures[f"{check}_slack_ns"] = worst
+    return figures
+
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: flow_report.py WORK_HOME")
+    try:
+        figures = report(argv[1])
+    except FlowError as error:
+        sys.exit(f"flow_report: error: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

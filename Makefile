@@ -56,8 +56,9 @@ $(BUILD)/gurmic_ctrl_syn.sp: $(BUILD)/gurmic_ctrl_syn.v flow/netlist_spice.py
 	mv $@.tmp $@
 
 # ---- Stock flow ---------------------------------------------------------------------------------
-# The logic placed and routed by ORFS, and its final netlist in SPICE for pd and wake, which
-# include it when they load. Logs and reports stay in build/flow for the flow bench.
+# The logic placed and routed by ORFS, and its final netlist in SPICE with the extracted wire
+# capacitance, for pd and wake, which include it when they load. Logs and reports stay in
+# build/flow for the flow bench.
 FLOW_WORK    := $(BUILD)/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/gurmic_ctrl/base
 FLOW_SOURCES := rtl/gurmic_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
@@ -66,8 +67,11 @@ CTRL_PORTS   := clk en car cmp rst_n d cal lclk run rdy
 $(FLOW_RESULTS)/6_final.v: $(FLOW_SOURCES)
 	flow/run.sh $(FLOW_WORK)
 
-$(BUILD)/gurmic_ctrl_routed.sp: $(FLOW_RESULTS)/6_final.v flow/netlist_spice.py
-	python3 flow/netlist_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice vddl --ports "$(CTRL_PORTS)" > $@.tmp
+$(FLOW_RESULTS)/6_final.spef: $(FLOW_RESULTS)/6_final.v
+
+$(BUILD)/gurmic_ctrl_routed.sp: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef flow/netlist_spice.py
+	python3 flow/netlist_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice vddl --ports "$(CTRL_PORTS)" \
+	    --spef $(FLOW_RESULTS)/6_final.spef > $@.tmp
 	mv $@.tmp $@
 
 # The whole channel at tt, from enable: wake-up, trim search, release. Not a sign-off.

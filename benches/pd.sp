@@ -1,17 +1,21 @@
-* pd: power-down supply current, enable low, clock and carrier held low
+Gurmic pd bench
+* ==================================================================================================
+* pd.sp  Power-down supply current, enable low
+* ==================================================================================================
 * The whole channel as in chan, with the logic at transistor level on vddl behind the header: its
-* gate-level netlist of kit cells, synthesised from rtl/gurmic_ctrl.sv by `make build`
-* (flow/synth.ys, flow/netlist_spice.py -> build/gurmic_ctrl_syn.sp; 113 cells, 20 flip-flops).
-* It is the synthesised netlist, not yet the placed and routed one (which adds tap and fill cells
-* and buffers). Every input of the logic is low: en, clk, car, cmp, and rst_n from the analog top.
+* routed netlist of kit cells from the stock flow (build/gurmic_ctrl_routed.sp, written by make
+* build from the flow's 6_final.v), with the flow's clock tree, port and repair buffers. The flow
+* places fill cells only, which hold no devices. Every input of the logic is low: en, clk, car, cmp,
+* and rst_n from the analog top.
 .include ../cells/gurmic_afe.sp
 .include bridge.inc
 .include gain_trim.inc
-.include ../build/gurmic_ctrl_syn.sp
+.include ../build/gurmic_ctrl_routed.sp
 
-vdd vdd 0 {vdd}
-ven en0 0 0
-ren en0 en 1k
+* ---- fixture -------------------------------------------------------------------------------------
+vdd  vdd  0 {vdd}
+ven  en0  0 0
+ren  en0  en  1k
 vclk clk0 0 0
 rclk clk0 clk 1k
 vcar car0 0 0
@@ -23,6 +27,7 @@ xbr excp excn inp inn 0 gurmic_bridge delta=10f
 xld outp outn 0 gurmic_load
 xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl
 
+* ---- current from a transient --------------------------------------------------------------------
 .control
 tran 20n 20u
 meas tran ipd_avg avg i(vdd) from=15u to=20u

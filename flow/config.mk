@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 # config.mk  ORFS configuration of gurmic_ctrl on ihp-sg13g2
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
 GURMIC_FLOW := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME     = gurmic_ctrl
@@ -13,11 +13,11 @@ export SDC_FILE      = $(GURMIC_FLOW)/constraint.sdc
 # SDC_FILE is unset by the time CTS runs, so the post-tree hook reads it under this name.
 export GURMIC_SDC    = $(GURMIC_FLOW)/constraint.sdc
 
-# ---- Corners ------------------------------------------------------------------------------------
+# ---- corners -------------------------------------------------------------------------------------
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# ---- Floorplan ----------------------------------------------------------------------------------
+# ---- floorplan -----------------------------------------------------------------------------------
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(GURMIC_FLOW)/make_tracks.tcl
@@ -27,7 +27,7 @@ export FASTROUTE_TCL    = $(GURMIC_FLOW)/fastroute.tcl
 # would go uncounted in the power-down bench because the final netlist drops physical cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
-# ---- Clock tree ---------------------------------------------------------------------------------
+# ---- clock tree ----------------------------------------------------------------------------------
 # CTS_ARGS replaces every argument of the flow's call. Leaves are held to the Liberty fanout
 # limit of 8, and the dummy load, a buffer with an open output, is kept out.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
@@ -38,5 +38,5 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(GURMIC_FLOW)/post_cts.tcl
 
-# ---- Reports ------------------------------------------------------------------------------------
+# ---- reports -------------------------------------------------------------------------------------
 export POST_FINAL_REPORT_TCL = $(GURMIC_FLOW)/corner_reports.tcl

@@ -1,27 +1,27 @@
-# ------------------------------------------------------------------------------------------------
-# constraint.sdc  timing constraints of gurmic_ctrl
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# constraint.sdc  Timing constraints of gurmic_ctrl
+# ==================================================================================================
 source /opt/signoff/sdc.tcl
 
 current_design gurmic_ctrl
 
-# ---- Clock --------------------------------------------------------------------------------------
+# ---- clock ---------------------------------------------------------------------------------------
 set clk_period 500.0
 
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
-# ---- Derate -------------------------------------------------------------------------------------
+# ---- derate --------------------------------------------------------------------------------------
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# ---- Drive and load -----------------------------------------------------------------------------
+# ---- drive and load ------------------------------------------------------------------------------
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
-# ---- Port budgets -------------------------------------------------------------------------------
+# ---- port budgets --------------------------------------------------------------------------------
 # Before the tree this is -clock clk; read again after it, the delays count from the register
 # nearest the mean clock arrival.
 set inputs  [all_inputs -no_clocks]

@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# corner_reports.tcl  worst setup and hold path at each corner
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# corner_reports.tcl  Worst setup and hold path at each corner
+# ==================================================================================================
 foreach corner $::env(CORNERS) {
   foreach {check delay} {setup max hold min} {
     report_checks -corner $corner -path_delay $delay -format full -digits 4 \

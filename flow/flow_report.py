@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
-# flow_report.py  router violations and worst slack of the routed logic
-# ------------------------------------------------------------------------------------------------
-"""usage: flow_report.py WORK_HOME
-
-Reads the stock flow's run under WORK_HOME: the router's violation count from 5_2_route.json, and
-the worst setup and hold path of each corner from the report_checks files that
-flow/corner_reports.tcl writes (6_setup_CORNER.rpt, 6_hold_CORNER.rpt; recovery and removal
-checks are in their path groups). Setup and hold slack are the worst over the corners, and must
-agree with the flow's own finish metrics within 1 ps. A missing file, field or corner, a line it
-does not read, or a slack whose sign contradicts MET or VIOLATED is an error (exit status 1).
-"""
+# ==================================================================================================
+# flow_report.py  Router violations and worst slack of the routed logic
+# ==================================================================================================
 import json
 import os
 import re
@@ -56,10 +47,11 @@ def router_violations(path):
     return int(count)
 
 
+# Recovery and removal checks come in their own path group and count as setup and hold.
 def worst_slack(path, corner, path_type):
-    """Smallest slack in one corner's report_checks file, in ns."""
     try:
-        lines = open(path).read().splitlines()
+        with open(path) as stream:
+            lines = stream.read().splitlines()
     except OSError as error:
         raise FlowError(f"{path}: {error.strerror}")
     slacks = []
@@ -106,6 +98,7 @@ def report(work):
             path = os.path.join(reports, f"6_{check}_{corner}.rpt")
             per_corner[corner] = worst_slack(path, corner, path_type)
             figures[f"{check}_slack_{corner}_ns"] = per_corner[corner]
+        # The corner reports come from a hook of this project, so they must agree with the flow's own figure.
         worst = min(per_corner.values())
         metric = field(finish, f"finish__timing__{check}__ws", finish_path)
         if abs(metric - worst) > 1e-3:

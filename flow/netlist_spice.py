@@ -1,15 +1,7 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
-# netlist_spice.py  gate-level Verilog of kit cells as a SPICE subcircuit
-# ------------------------------------------------------------------------------------------------
-"""usage: netlist_spice.py NETLIST.v KIT_CELLS.spice SUPPLY [--ports "NAME ..."] > OUT.sp
-
-Each cell instance becomes an X line with its pins in the order of the kit's .subckt, VDD on the
-named supply net and VSS on vss. Bus bits d[5] become d5, and `assign a = b;` joins two nets. The
-subcircuit's ports are the module's, buses MSB first, then the supply and vss. With --ports they
-follow the given order instead (a bus by its name), which must hold every port exactly once.
-Cells without signal pins (fill cells) are written too. Anything that it can't read is an error.
-"""
+# ==================================================================================================
+# netlist_spice.py  Gate-level Verilog of kit cells as a SPICE subcircuit
+# ==================================================================================================
 import argparse
 import re
 import sys
@@ -34,6 +26,49 @@ def kit_ports(path):
     return ports
 
 
+def spef_caps(path):
+    """Total capacitance of each net in farads, by its Verilog name."""
+    units = {"PF": 1e-12, "FF": 1e-15}
+    scale = None
+    names = {}
+    caps = {}
+    in_map = False
+    with open(path) as stream:
+        text = stream.read().splitlines()
+    for number, line in enumerate(text, 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "*C_UNIT":
+            if len(words) != 3 or words[2] not in units:
+                fail(f"{path}:{number}: capacitance unit {' '.join(words[1:])} not read")
+            try:
+                scale = float(words[1]) * units[words[2]]
+            except ValueError:
+                fail(f"{path}:{number}: capacitance unit {' '.join(words[1:])} not read")
+        elif words[0] == "*NAME_MAP":
+            in_map = True
+        elif in_map and re.fullmatch(r"\*\d+", words[0]) and len(words) == 2:
+            names[words[0]] = words[1]
+        elif words[0] == "*D_NET":
+            in_map = False
+            if scale is None:
+                fail(f"{path}:{number}: *D_NET before *C_UNIT")
+            try:
+                value = float(words[2])
+            except (IndexError, ValueError):
+                fail(f"{path}:{number}: *D_NET without a total capacitance")
+            name = net(names.get(words[1], words[1]).replace("\\", ""))
+            if name in caps:
+                fail(f"{path}:{number}: net {name} given twice")
+            caps[name] = value * scale
+        elif words[0].startswith("*") and not words[0][1:].isdigit():
+            in_map = False
+    if not caps:
+        fail(f"{path}: no *D_NET")
+    return caps
+
+
 def bits(port, span):
     return [f"{port}{bit}" for bit in range(span[0], span[1] - 1, -1)] if span else [port]
 
@@ -44,15 +79,16 @@ def main(argv):
     parser.add_argument("kit")
     parser.add_argument("supply")
     parser.add_argument("--ports")
+    parser.add_argument("--spef")
     try:
         args = parser.parse_args(argv[1:])
     except SystemExit:
-        fail("usage: netlist_spice.py NETLIST.v KIT_CELLS.spice SUPPLY [--ports \"NAME ...\"]")
+        fail("usage: netlist_spice.py NETLIST.v KIT_CELLS.spice SUPPLY [--ports \"NAME ...\"] [--spef FILE]")
     text = re.sub(r"/\*.*?\*/|//[^\n]*", "", open(args.netlist).read(), flags=re.S)
     kit = kit_ports(args.kit)
     supply = args.supply
 
-    # ---- Module and ports ----
+    # ---- module and ports ------------------------------------------------------------------------
     module = re.search(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule", text, re.S)
     if not module:
         fail("no module found")
@@ -65,6 +101,7 @@ def main(argv):
     for port in declared:
         if port not in widths:
             fail(f"port {port} has no direction")
+    # The flow sorts the ports, so the benches' order is given on the command line.
     order = declared
     if args.ports is not None:
         order = args.ports.split()
@@ -72,7 +109,7 @@ def main(argv):
             fail(f"--ports {' '.join(order)} is not the module's ports {' '.join(sorted(declared))}")
     ports = [bit for port in order for bit in bits(port, widths[port])]
 
-    # ---- Aliases ----
+    # ---- aliases ---------------------------------------------------------------------------------
     alias = {}
 
     def root(n):
@@ -92,7 +129,7 @@ def main(argv):
         else:
             alias[root(a)] = root(b)
 
-    # ---- Cells ----
+    # ---- cells -----------------------------------------------------------------------------------
     lines = [f"* {name}: gate-level netlist of kit cells, written by flow/netlist_spice.py from {args.netlist}",
              f".subckt {name} {' '.join(ports)} {supply} vss"]
     count = 0
@@ -121,6 +158,18 @@ def main(argv):
         fail(f"statements it does not read: {sorted(set(unknown))[:5]}")
     if not count:
         fail("no cell instance")
+
+    # ---- wire capacitance ------------------------------------------------------------------------
+    # Each net's total from the extraction is lumped to vss, coupling included, because at 2 MHz
+    # the wires' RC delays are far below every cell delay.
+    if args.spef:
+        nodes = set(ports) | {node for line in lines[2:] for node in line.split()[1:-1]}
+        lines.append(f"* wire capacitance, each net's total from {args.spef}")
+        for index, (wire, farads) in enumerate(spef_caps(args.spef).items(), 1):
+            node = root(wire)
+            if node not in nodes:
+                fail(f"{args.spef}: net {wire} is not in {args.netlist}")
+            lines.append(f"cw{index} {node} vss {farads * 1e15:.4g}f")
     lines.append(f".ends {name}")
     print("\n".join(lines))
 

@@ -1,8 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# test_flow_report.py  known answers for flow/flow_report.py
-# ------------------------------------------------------------------------------------------------
-"""tests/cases/flow_run holds the corner reports and the two metric files of one flow run of
-gurmic_ctrl, trimmed to the fields that the parser reads."""
+# ==================================================================================================
+# test_flow_report.py  Known answers for flow/flow_report.py
+# ==================================================================================================
 import json
 import os
 import shutil
@@ -13,6 +11,7 @@ import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "flow", "flow_report.py")
+# Corner reports and metric files of one flow run of gurmic_ctrl, trimmed to the fields read.
 CASE = os.path.join(HERE, "cases", "flow_run")
 RUN = os.path.join("ihp-sg13g2", "gurmic_ctrl", "base")
 
@@ -41,7 +40,8 @@ def log_path(work, name):
 
 
 def replace(path, old, new):
-    text = open(path).read()
+    with open(path) as stream:
+        text = stream.read()
     assert old in text, f"{old!r} not in {path}"
     with open(path, "w") as stream:
         stream.write(text.replace(old, new))
@@ -49,7 +49,8 @@ def replace(path, old, new):
 
 def set_metric(work, name, key, value):
     path = log_path(work, name)
-    metrics = json.load(open(path))
+    with open(path) as stream:
+        metrics = json.load(stream)
     if value is None:
         del metrics[key]
     else:
@@ -59,7 +60,7 @@ def set_metric(work, name, key, value):
 
 
 class FlowReport(unittest.TestCase):
-    # ---- Known answers ----
+    # ---- known answers ---------------------------------------------------------------------------
     def test_known_answer(self):
         done, figures = run(CASE)
         self.assertEqual(done.returncode, 0, done.stderr)
@@ -78,7 +79,7 @@ class FlowReport(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual(figures["router_violations"], 7)
 
-    # ---- Worst of the corners, both orders ----
+    # ---- worst of the corners, both orders -------------------------------------------------------
     def test_worst_corner_swapped(self):
         work = copy_case()
         replace(report_path(work, "6_hold_slow.rpt"), "0.3469   slack (MET)", "0.0400   slack (MET)")
@@ -98,7 +99,7 @@ class FlowReport(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertAlmostEqual(figures["hold_slack_ns"], -0.05, places=4)
 
-    # ---- Missing or garbled input ----
+    # ---- missing or garbled input ----------------------------------------------------------------
     def assertFails(self, work, text):
         done, _ = run(work)
         self.assertNotEqual(done.returncode, 0)

@@ -1,6 +1,6 @@
-# ------------------------------------------------------------------------------------------------
-# test_netlist_spice.py  known answers for flow/netlist_spice.py
-# ------------------------------------------------------------------------------------------------
+# ==================================================================================================
+# test_netlist_spice.py  Known answers for flow/netlist_spice.py
+# ==================================================================================================
 import os
 import subprocess
 import sys
@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(HERE, "..", "flow", "netlist_spice.py")
 CASE = os.path.join(HERE, "cases", "two_cells.v")
 ROUTED = os.path.join(HERE, "cases", "routed_cells.v")
+SPEF = os.path.join(HERE, "cases", "routed_cells.spef")
 KIT = """.subckt sg13g2_inv_1 Y A VDD VSS
 .ends
 .subckt sg13g2_nand2_1 Y A B VDD VSS
@@ -26,7 +27,7 @@ KIT = """.subckt sg13g2_inv_1 Y A VDD VSS
 """
 
 
-def run(netlist, kit=KIT, ports=None):
+def run(netlist, kit=KIT, ports=None, spef=None):
     folder = tempfile.mkdtemp()
     kit_path = os.path.join(folder, "kit.spice")
     with open(kit_path, "w") as stream:
@@ -34,7 +35,14 @@ def run(netlist, kit=KIT, ports=None):
     command = [sys.executable, SCRIPT, netlist, kit_path, "vddl"]
     if ports is not None:
         command += ["--ports", ports]
+    if spef is not None:
+        command += ["--spef", spef]
     return subprocess.run(command, capture_output=True, text=True)
+
+
+def read(path):
+    with open(path) as stream:
+        return stream.read()
 
 
 def write(text):
@@ -45,7 +53,7 @@ def write(text):
 
 
 class NetlistSpice(unittest.TestCase):
-    # ---- Synthesised netlist ----
+    # ---- synthesised netlist ---------------------------------------------------------------------
     def test_pin_order_buses_and_alias(self):
         done = run(CASE)
         self.assertEqual(done.returncode, 0, done.stderr)
@@ -69,7 +77,7 @@ class NetlistSpice(unittest.TestCase):
     def test_garbled_netlist_fails(self):
         self.assertNotEqual(run(write("this is not verilog\n")).returncode, 0)
 
-    # ---- Routed netlist ----
+    # ---- routed netlist --------------------------------------------------------------------------
     def test_routed_cells(self):
         done = run(ROUTED, ports="a q y")
         self.assertEqual(done.returncode, 0, done.stderr)
@@ -99,6 +107,36 @@ class NetlistSpice(unittest.TestCase):
         done = run(path)
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("pin Z is not in the kit's subcircuit", done.stderr)
+
+    # ---- Wire capacitance ----
+    def test_spef_caps(self):
+        done = run(ROUTED, ports="a q y", spef=SPEF)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        lines = done.stdout.strip().split("\n")
+        self.assertIn("cw1 a vss 1.2f", lines)
+        self.assertIn("cw2 q0 vss 2.1f", lines)    # net1 joined to q[0]
+        self.assertIn("cw3 y vss 0.5f", lines)     # escaped r\[0\] joined to y
+        self.assertEqual(lines[-1], ".ends routed")
+
+    def test_spef_in_femtofarads(self):
+        text = read(SPEF).replace("*C_UNIT 1 PF", "*C_UNIT 1 FF").replace("*D_NET *1 0.0012", "*D_NET *1 1.2")
+        done = run(ROUTED, spef=write(text))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("cw1 a vss 1.2f", done.stdout)
+
+    def test_spef_faults_fail(self):
+        text = read(SPEF)
+        cases = {
+            "not in": text.replace("*3 r\\[0\\]", "*3 other"),
+            "before *C_UNIT": text.replace("*C_UNIT 1 PF\n", ""),
+            "unit": text.replace("*C_UNIT 1 PF", "*C_UNIT 1 KF"),
+            "given twice": text.replace("*D_NET *3 0.0005", "*D_NET *2 0.0005"),
+            "total capacitance": text.replace("*D_NET *2 0.0021", "*D_NET *2 lots"),
+        }
+        for message, broken in cases.items():
+            done = run(ROUTED, spef=write(broken))
+            self.assertNotEqual(done.returncode, 0, message)
+            self.assertIn(message, done.stderr)
 
 
 if __name__ == "__main__":

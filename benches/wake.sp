@@ -1,18 +1,26 @@
-* wake: repeated wake-ups of the logic at transistor level through the header
-* The analog top with the logic as its synthesised netlist of kit cells on vddl (build/gurmic_ctrl_syn.sp,
-* as in pd). EN rises at 1 us, falls at 5 us and rises again at 7 us; the clock runs at 2 MHz from the
-* start. At each EN rise the header charges vddl from zero, so the logic's flip-flops power up in
-* whatever state their devices favour; the always-on reset rst_n must hold them cleared until vddl is
-* up, so that every wake-up starts in PRE (cal rises within 2 us, with d = 32) and none wakes in RUN.
+Gurmic wake bench
+* ==================================================================================================
+* wake.sp  Repeated wake-ups of the routed logic through the header
+* ==================================================================================================
+* The analog top with the logic as its routed netlist of kit cells on vddl, with the extracted wire
+* capacitance (build/gurmic_ctrl_routed.sp, as in pd). EN rises at 1 us, falls at 5 us and rises
+* again at 7 us, and the clock runs at 2 MHz from the start. At each EN rise the header charges vddl
+* from zero, so the flip-flops power up in whatever state their devices favour. The always-on reset
+* rst_n must hold them cleared until vddl is up, so that every wake-up starts in PRE (cal rises
+* within 2 us, with d = 32) and none wakes in RUN.
 * Figures:
-*   bad_wakeups   wake-ups (of two) in which, within 3.5 us of EN: cal never rose, or d was not 32
-*                 when cal rose, or rdy or run rose (RUN needs 28 cycles after cal, 14 us)
+*   bad_wakeups            wake-ups (of two) in which, within 3.5 us of EN, cal never rose, or d was
+*                          not 32 when cal rose, or rdy or run rose (RUN needs 28 cycles after cal)
 *   t_cal1_us, t_cal2_us   EN to cal rising, each wake-up
+* Each control is judged where the analog receives it, after the always-on clamps (xafe.cal,
+* xafe.run, rdy, xafe.d5 to xafe.d0). While vddl ramps and rst_n is still low, the routed logic's
+* output buffers float near half the supply for about a nanosecond, which the clamps hide.
 .include ../cells/gurmic_afe.sp
 .include bridge.inc
 .include gain_trim.inc
-.include ../build/gurmic_ctrl_syn.sp
+.include ../build/gurmic_ctrl_routed.sp
 
+* ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 1u 0 1.002u {vdd} 5u {vdd} 5.002u 0 7u 0 7.002u {vdd})
 ren en0 en 1k
@@ -43,7 +51,7 @@ xafe vdd 0 en car inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 d5 d4 d3 d2 d1 d
 + cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy gurmic_afe
 xbr excp excn inp inn 0 gurmic_bridge delta=0
 xld outp outn 0 gurmic_load
-* estimated wire loads of the logic's inputs (no layout yet)
+* top-level wiring into the logic, estimated because the top is not drawn
 cwen en 0 5f
 cwclk clk 0 5f
 cwcar car 0 5f
@@ -52,15 +60,19 @@ cwrst rst_n 0 5f
 xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl
 
 .control
-save v(vdd) v(cal_l) v(run_l) v(rdy_l) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vddl) v(rst_n)
+save v(vdd) v(xafe.cal) v(xafe.run) v(rdy)
+save v(xafe.d5) v(xafe.d4) v(xafe.d3) v(xafe.d2) v(xafe.d1) v(xafe.d0)
 * The tighter truncation-error tolerance keeps the step short when rst_n releases the flip-flops,
 * which no source marks.
 option trtol=1
 tran 5n 10.5u 0 10n uic
+
+* ---- wake-ups and figures ------------------------------------------------------------------------
 let half = 0.5 * v(vdd)
-let code = 32*(v(d5) gt half) + 16*(v(d4) gt half) + 8*(v(d3) gt half) + 4*(v(d2) gt half) + 2*(v(d1) gt half) + (v(d0) gt half)
-let calx = v(cal_l) gt half
-let runx = (v(run_l) gt half) + (v(rdy_l) gt half)
+let code = 32*(v(xafe.d5) gt half) + 16*(v(xafe.d4) gt half) + 8*(v(xafe.d3) gt half)
+let code = code + 4*(v(xafe.d2) gt half) + 2*(v(xafe.d1) gt half) + (v(xafe.d0) gt half)
+let calx = v(xafe.cal) gt half
+let runx = (v(xafe.run) gt half) + (v(rdy) gt half)
 meas tran cal1 max calx from=1u to=4.5u
 meas tran cal2 max calx from=7u to=10.5u
 meas tran run1 max runx from=1u to=4.5u

@@ -92,6 +92,13 @@ def report(work):
     figures = {"router_violations": router_violations(os.path.join(logs, "5_2_route.json"))}
     finish_path = os.path.join(logs, "6_report.json")
     finish = read_json(finish_path)
+    electrical = 0
+    for check in ("max_slew", "max_cap", "max_fanout"):
+        count = field(finish, f"finish__timing__drv__{check}", finish_path)
+        if count != int(count) or count < 0:
+            raise FlowError(f"{finish_path}: finish__timing__drv__{check} = {count} is not a count")
+        electrical += int(count)
+    figures["electrical_violations"] = electrical
     for check, path_type in (("setup", "max"), ("hold", "min")):
         per_corner = {}
         for corner in CORNERS:

@@ -65,12 +65,21 @@ class FlowReport(unittest.TestCase):
         done, figures = run(CASE)
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual(figures["router_violations"], 0)
+        self.assertEqual(figures["electrical_violations"], 0)
         self.assertAlmostEqual(figures["setup_slack_slow_ns"], 247.2166, places=4)
         self.assertAlmostEqual(figures["setup_slack_fast_ns"], 247.5764, places=4)
         self.assertAlmostEqual(figures["hold_slack_slow_ns"], 0.3469, places=4)
         self.assertAlmostEqual(figures["hold_slack_fast_ns"], 0.1152, places=4)
         self.assertAlmostEqual(figures["setup_slack_ns"], 247.2166, places=4)  # slow is the worse
         self.assertAlmostEqual(figures["hold_slack_ns"], 0.1152, places=4)     # fast is the worse
+
+    def test_electrical_count(self):
+        work = copy_case()
+        set_metric(work, "6_report.json", "finish__timing__drv__max_slew", 2)
+        set_metric(work, "6_report.json", "finish__timing__drv__max_fanout", 3)
+        done, figures = run(work)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(figures["electrical_violations"], 5)
 
     def test_router_count(self):
         work = copy_case()
@@ -109,6 +118,11 @@ class FlowReport(unittest.TestCase):
         work = copy_case()
         os.remove(report_path(work, "6_setup_fast.rpt"))
         self.assertFails(work, "6_setup_fast.rpt")
+
+    def test_missing_electrical_field_fails(self):
+        work = copy_case()
+        set_metric(work, "6_report.json", "finish__timing__drv__max_cap", None)
+        self.assertFails(work, "no field finish__timing__drv__max_cap")
 
     def test_missing_route_field_fails(self):
         work = copy_case()

@@ -64,9 +64,9 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
      - serious
      - Logic on a gated supply vddl behind a stacked lv PMOS header off at en = 0; always-on clamps
        on every logic-to-analog control; small always-on bridge drivers; fill cells only in the flow.
-     - ``pd`` at every process corner at 85 C, with the logic synthesised to kit cells at transistor
-       level behind the header (the placed and routed netlist and the flow's decap check are not built
-       yet, pending).
+     - ``pd`` at every process corner at 85 C with the routed logic and its extracted wire
+       capacitance at transistor level behind the header; ``flow/run.sh`` fails when the final DEF
+       holds a decap cell.
    * - R7
      - The synchroniser releases 0.5 to 1 us after EN; PRE of 8 cycles ended 4.5 to 5 us after EN,
        which the 5 us bias row allows.
@@ -96,8 +96,8 @@ the fix; where that bench or run does not exist yet, the entry says so and the i
      - ``chan`` (the logic is reset by rst_n from the analog top at every wake-up; the latch's q is
        cleared by rst_n too), row ``settling_en_before_clock``, and the logic's Icarus bench (rst_n
        asynchronous). The ``wake`` bench (two wake-ups of the synthesised logic at transistor level
-       through the header, row ``wakeup_reset``): 0 bad wake-ups at tt, slow and fast; the routed
-       netlist is not built yet.
+       through the header, row ``wakeup_reset``): 0 bad wake-ups at tt, slow and fast on the routed
+       netlist.
 
 Review of the first cut
 -----------------------
@@ -158,8 +158,9 @@ found false; the cases below weakened what the rows prove or blocked a row.
      - serious
      - The bench's clock as a PWL with a corner every 0.1 ns on its edges, plus ``option trtol=1``
        (design note 29); a setting of the bench, not of the circuit.
-     - Row ``wakeup_reset``: ``wake.bad_wakeups`` = 0 at tt, slow and fast; every measure of the
-       bench succeeds (its may_fail list is gone).
+     - Row ``wakeup_reset``: ``wake.bad_wakeups`` = 0 at tt, slow and fast, on the synthesised netlist
+       first and now on the routed one with the same settings; every measure of the bench succeeds
+       (its may_fail list is gone).
    * - D6
      - The gate-level Icarus run of the logic's bench failed 306 of 751 checks through a race in the
        bench (a time read after ``wait`` that an ``always`` block wrote on the same event).
@@ -210,7 +211,8 @@ Review of the plan for the drawn core, the model and the flow
        comes too late on a clean clone.
      - moderate
      - The flow runs in ``make build``; the flow bench reads its reports.
-     - Not built yet: ``logic_flow`` in ``signoff/pending``.
+     - ``make build`` runs ``flow/run.sh``, and the ``flow`` bench reads its reports (rows
+       ``logic_routed``, ``logic_setup_slack``, ``logic_hold_slack``).
    * - P4
      - A DAC or latch slip moves no model figure, and a CI bench cannot read sigmas from other
        benches.
@@ -228,5 +230,6 @@ Review of the plan for the drawn core, the model and the flow
      - moderate
      - D4 after the loops are broken in the extracted core; wake rerun at three corners on the routed
        netlist before switching.
-     - D4: ``cal_op_settled`` on the extracted core. D5 on the routed netlist: not built yet
-       (``logic_netlist_pd``).
+     - D4: ``cal_op_settled`` on the extracted core. D5: wake on the routed netlist at tt, slow and
+       fast before switching (0, 1 and 0 bad wake-ups, the one at slow a port-buffer glitch behind
+       the clamps, design note 48), then 0 at each on the final deck.

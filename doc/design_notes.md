@@ -3,7 +3,8 @@
 Each design failure met while building Gurmic, with its cause and its fix. Figures in notes 1 to 35
 come from ngspice runs of the schematic, at the corner named; "scratch" means a bench outside the
 repository, run once while designing, and not kept. Notes 36 to 41 come from the drawn core's DRC
-and LVS, and notes 42 on from the model's bench with the core extracted.
+and LVS, notes 42 to 46 from the model's bench with the core extracted, and notes 47 and 48 from
+the stock flow and the wake bench on its routed netlist.
 
 ## Bias (cells/gurmic_bias.sp)
 
@@ -199,3 +200,17 @@ and LVS, and notes 42 on from the model's bench with the core extracted.
     the measured gain in place of the fit the bandwidth is still 1.711 MHz at tt, so the cause is
     the lumped R_F and C_F at their 200 kHz values (R_F rises to 1.04 MOhm by 1 MHz) and no load
     of the feedback network on the output. bw_mhz has no row.
+
+## Logic flow (flow/)
+
+47. The platform's fill list holds decap_4 and decap_8, and a flow run with it placed 327 decaps.
+    Their gate leakage would not reach pd, because 6_final.v leaves out physical cells. Fix:
+    FILL_CELLS holds fill_1 to fill_8 only, and flow/run.sh fails when the final DEF holds a decap
+    (the run with the platform's list failed there).
+48. On the routed netlist the wake bench counted the first wake-up at slow as bad (bad_wakeups = 1,
+    cal_l high 3.4 ns after EN with code 24, run and rdy high). Cause: while the header ramps vddl
+    and rst_n is still low, the routed logic's port buffers float at about half the supply for
+    about 1 ns, right at the bench's threshold. The clamps held cal, run and rdy at 0 and d at 32,
+    and the logic woke in PRE with d = 32 at 1.25 us. The synthesised netlist has no port buffers
+    and did not trip it. Fix: the bench judges each control after the always-on clamps, where the
+    analog receives it: bad_wakeups 0 at tt, slow and fast.

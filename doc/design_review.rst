@@ -167,8 +167,8 @@ found false; the cases below weakened what the rows prove or blocked a row.
      - moderate
      - The waiting task takes the time itself; ``make logic`` runs the bench on the RTL and on the
        synthesised netlist with the kit's cell models (design note 30).
-     - ``make logic`` in CI: 751 of 751 in both runs; planted fault ``search_short_wait`` fails
-       both.
+     - ``make logic`` in CI: 751 of 751 on the RTL, the synthesised and the routed netlist; planted
+       fault ``search_short_wait`` fails every run.
    * - X1
      - Corner crossings at 1.08 V (outside CI): headroom 31.5 mV on S3's tail at ss, 85 C, bcs
        passives, and 43.7 mV on S1's pair at ff, 85 C, wcs passives, against the project's 50 mV;

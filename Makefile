@@ -19,7 +19,7 @@ KIT_MODELS := $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_
 # A recipe that fails leaves no half-written target behind.
 .DELETE_ON_ERROR:
 
-build: $(BUILD)/gurmic_ctrl.vvp $(BUILD)/gurmic_ctrl_syn.sp $(BUILD)/gurmic_ctrl_routed.sp layout
+build: $(BUILD)/gurmic_ctrl.vvp $(BUILD)/gurmic_ctrl_syn.v $(BUILD)/gurmic_ctrl_routed.sp layout
 
 # The drawn TIA core: Magic places the kit's generators, then the GDS gets the rhigh layers
 # that Magic leaves out.
@@ -44,16 +44,11 @@ $(BUILD)/gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $<
 
-# The logic synthesised to kit cells, and that netlist written as SPICE for the transistor-level
-# power-down and wake-up benches.
+# The logic synthesised to kit cells, for the gate-level run of its bench
 $(BUILD)/gurmic_ctrl_syn.v: rtl/gurmic_ctrl.sv flow/synth.ys $(KIT_LIB)
 	@mkdir -p $(BUILD)
 	sed 's#{LIB}#$(KIT_LIB)#' flow/synth.ys > $(BUILD)/synth.ys
 	TMPDIR=/tmp yosys -q -s $(BUILD)/synth.ys
-
-$(BUILD)/gurmic_ctrl_syn.sp: $(BUILD)/gurmic_ctrl_syn.v flow/netlist_spice.py
-	python3 flow/netlist_spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice vddl > $@.tmp
-	mv $@.tmp $@
 
 # ---- Stock flow ---------------------------------------------------------------------------------
 # The logic placed and routed by ORFS, and its final netlist in SPICE with the extracted wire

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ================================================================================================
-# model_bench.py: model parameters from block runs, model against transistors
+# model_bench.py  Model parameters from block runs, model against transistors
 # ================================================================================================
 import cmath
 import math

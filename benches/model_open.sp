@@ -1,6 +1,6 @@
 Gurmic model parameters: open-loop gain, feedback network, input capacitance, trim step, currents
 * ------------------------------------------------------------------------------------------------
-* model_open.sp  block simulations that give model/gurmic_model.sv its parameters
+* model_open.sp  Block simulations that give model/gurmic_model.sv its parameters
 * ------------------------------------------------------------------------------------------------
 .include ../cells/gurmic_bias.sp
 .include ../cells/gurmic_tia.sp

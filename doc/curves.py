@@ -95,15 +95,18 @@ def finish(figure, path):
 
 # ---- transimpedance ----------------------------------------------------------------------------
 
-def plot_transimpedance(root, out):
-    figure, axes = plt.subplots(figsize=SIZE)
+def corner_curves(axes, root, bench, name, quantity, scale):
     for corner in CORNERS:
-        folder = run_folder(root, "ac", corner)
-        path = os.path.join(folder, "ac_tz.txt")
+        folder = run_folder(root, bench, corner)
+        path = os.path.join(folder, name)
         table = read_table(path)
         frequency = column(table, path, "frequency")
-        tz = [value / 1e6 for value in column(table, path, "z")]
-        axes.loglog(frequency, tz, color=COLOURS[corner], label=corner_label(folder, corner))
+        values = [value * scale for value in column(table, path, quantity)]
+        axes.loglog(frequency, values, color=COLOURS[corner], label=corner_label(folder, corner))
+
+def plot_transimpedance(root, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    corner_curves(axes, root, "ac", "ac_tz.txt", "z", 1e-6)
     for limit in (1.5, 2.5):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8,
                      label="limits 1.5, 2.5 M\u03a9" if limit == 1.5 else None)
@@ -144,13 +147,7 @@ def plot_loop_gain(root, out):
 
 def plot_noise(root, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        folder = run_folder(root, "noise", corner)
-        path = os.path.join(folder, "noise_in.txt")
-        table = read_table(path)
-        frequency = column(table, path, "frequency")
-        density = [value * 1e15 for value in column(table, path, "inoise_spectrum")]
-        axes.loglog(frequency, density, color=COLOURS[corner], label=corner_label(folder, corner))
+    corner_curves(axes, root, "noise", "noise_in.txt", "inoise_spectrum", 1e15)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise current (fA/\u221aHz)")
     axes.set_title("Input-referred differential noise current", fontsize=10)

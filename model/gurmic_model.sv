@@ -1,5 +1,5 @@
 // ================================================================================================
-// gurmic_model.sv: real-number model of the Gurmic channel
+// gurmic_model.sv  Real-number model of the Gurmic channel
 // ================================================================================================
 `timescale 1ns/1ps
 `default_nettype none

@@ -1,5 +1,5 @@
 // ================================================================================================
-// gurmic_model_run.sv: small-signal figures and wake-ups of the channel model
+// gurmic_model_run.sv  Small-signal figures and wake-ups of the channel model
 // ================================================================================================
 `timescale 1ns/1ps
 `default_nettype none

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ================================================================================================
-# model_stats.py: wake-up statistics of the channel model
+# model_stats.py  Wake-up statistics of the channel model
 # ================================================================================================
 import argparse
 import concurrent.futures

@@ -1,6 +1,5 @@
 # ------------------------------------------------------------------------------------------------
-# test_datasheet_table.py
-# Known answers for the datasheet's characteristics table
+# test_datasheet_table.py  Known answers for the datasheet's characteristics table
 # ------------------------------------------------------------------------------------------------
 import os
 import subprocess

@@ -1,5 +1,5 @@
 # ================================================================================================
-# test_model.py: known answers for the real-number model's equations
+# test_model.py  Known answers for the real-number model's equations
 # ================================================================================================
 import math
 import os

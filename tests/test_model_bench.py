@@ -1,5 +1,5 @@
 # ================================================================================================
-# test_model_bench.py: known answers for the model bench's parsing and fitting
+# test_model_bench.py  Known answers for the model bench's parsing and fitting
 # ================================================================================================
 import cmath
 import math

@@ -1,5 +1,5 @@
 # ================================================================================================
-# test_model_stats.py: known answers for the model statistics' readers and figures
+# test_model_stats.py  Known answers for the model statistics' readers and figures
 # ================================================================================================
 import math
 import os

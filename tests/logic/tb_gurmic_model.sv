@@ -1,5 +1,5 @@
 // ================================================================================================
-// tb_gurmic_model.sv: self-checking bench of gurmic_ctrl inside the channel model
+// tb_gurmic_model.sv  Self-checking bench of gurmic_ctrl inside the channel model
 // ================================================================================================
 `timescale 1ns/1ps
 `default_nettype none

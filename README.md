@@ -28,110 +28,58 @@ benches, synthesisable SystemVerilog for the logic, co-simulated in ngspice thro
                                                       +--> gurmic_latch (StrongARM) --> cmp
 ```
 
-Files: `cells/gurmic_bias.sp`, `gurmic_tia.sp`, `gurmic_dac.sp`, `gurmic_latch.sp`,
-`gurmic_pgate.sp`, `gurmic_aon.sp` (leaf blocks) and `gurmic_afe.sp` (the analog top);
-`layout/gurmic_tia.tcl` (the drawn TIA core, a Magic script from the kit's generators, with
-`mend_gds.py` and `plot_layout.py`); `rtl/gurmic_ctrl.sv` (logic); `benches/` (decks, the bridge and
-next-stage fixtures `bridge.inc`, the gain-trim code `gain_trim.inc`, the logic's co-simulation
-wrapper `ctrl.inc`, `chan_post.py`, which measures the whole channel's waveforms, and the crossing
-corners `crossings.toml` with their report `crossings_report.py`); `signoff/` (the channel's
-configuration, the drawn core's `gurmic_tia.toml`, the locked rows, the pending list); `tests/` (the
-measurements' tests, the logic's bench, planted faults); `doc/` (design review table, design notes,
-crossings, the layout picture).
+## Results
+
+The table below gives every row of `signoff/gurmic.toml` at the three locked corners: tt (tt,
+1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C).
+"extracted" means the TIA core simulated from its drawn and extracted layout with the other
+blocks as schematics, "schematic" schematics only (benches that probe the core's devices), "model"
+the real-number model, "RTL" the logic in Icarus and "routed" the logic after the stock flow. A
+range spans a corner's mismatch samples or its two supplies. The datasheet (`doc/datasheet.md`)
+gives the same rows as min, typical and max, with the curves.
+
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
 
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine. It is the project's sign-off: its last line is
   the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
   failed stands in `signoff/pending`.
-- ngspice 45 with the kit's OSDI models and d_cosim (ivlng), Icarus Verilog 13, Yosys (synthesis of
-  the logic to kit cells), Magic (the drawn core), Netgen and KLayout (the sign-off's LVS and DRC,
-  and the layout picture), GNU make, python3 with KLayout's module.
+- ngspice 45 with the kit's OSDI models and d_cosim (ivlng), Icarus Verilog 13, Yosys, the stock
+  OpenROAD flow (ORFS at `$FLOW_HOME`, with `openroad`), Magic (the drawn core), Netgen and KLayout
+  (the sign-off's LVS and DRC, and the layout picture), GNU make, python3 with KLayout's module.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- For the curves only (`make curves`, `make model-stats`, outside CI): matplotlib.
 
 ## Commands
 
-- `make` builds everything and runs the whole channel at the typical corner
-  (`signoff sim signoff/gurmic.toml chan --corner tt --samples 0`), printing its figures. Not a sign-off.
-- `make build` builds from source: the logic for co-simulation, its synthesised netlist as SPICE,
-  and the drawn core's GDS (`make layout`, a few seconds).
-- `make test` is the test command (CI runs it through `.ci/run`): it builds from source, runs the
-  project's own tests (the measurements against known answers, and the logic's self-checking
-  Icarus bench on the RTL and on the synthesised netlist with the kit's cell models), then
-  `signoff run` whole on each configuration in `signoff/`.
-- `make crossings` (outside CI, about 30 minutes on two cores) runs each block's shortest bench
-  once at the corners that cross the locked ones and writes `doc/crossings.md`; it fails while a
-  row is missed there. `make plot` remakes `doc/gurmic_tia_layout.png` from the built GDS.
+| command | what it does |
+|---|---|
+| `make` | builds and runs the whole channel at tt (`signoff sim ... chan --corner tt`); not a sign-off |
+| `make build` | the logic for co-simulation, its synthesised netlist, the logic through the stock flow (`flow/run.sh`, about a minute on one core) with its routed netlist as SPICE with the extracted wire capacitance, and the drawn core's GDS |
+| `make test` | the test command, which CI runs through `.ci/run`: build, the project's unit tests, `make logic`, then `signoff run` on each configuration in `signoff/` |
+| `make logic` | the logic's Icarus bench on the RTL, the synthesised and the routed netlist, and the bench around the channel model |
+| `make model-stats` | 10,000 model wake-ups a corner from a sign-off run's spreads (`doc/model_stats.md`, the offset histogram), outside CI |
+| `make curves` | the datasheet's curves from the benches at the three corners, outside CI, about 5 minutes on two cores |
+| `make crossings` | each block's shortest bench at the corners that cross the locked ones (`doc/crossings.md`), outside CI, about 30 minutes; it fails while a row is missed there |
+| `make plot` | the layout picture from the built GDS |
 
-## Results
+## Files
 
-The figures below are from the `.ci/run` of a clean clone on 2026-12-23 (its
-`build/signoff/gurmic/spec/values.csv`; verdict SIGNOFF OPEN on `signoff/gurmic.toml`, SIGNOFF PASS
-on `signoff/gurmic_tia.toml`). The TIA core is simulated from its drawn and extracted layout in
-every bench that instantiates it (ac, loop, noise, trim, dac, chan, pd, wake); the bias, DAC,
-latch, power gate, always-on cell and analog top are schematics. The column "view" says which:
-"extracted core" means the core extracted and the rest schematic, "schematic" a figure read on the
-core's schematic subcircuits. Each corner uses its gain-trim code from `benches/gain_trim.inc`
-(tt 9, slow 14, fast 0). Corners: tt (tt, 1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -20 C),
-fast (ff, bcs passives, 1.32 V, 85 C).
+The project's files are listed in the following table.
 
-| row | figure | limit | view | tt | slow | fast | status |
-|---|---|---|---|---|---|---|---|
-| transimpedance | ac.tz_mohm | 1.5 to 2.5 MOhm | extracted core | 2.014 | 2.293 | 1.746 | met |
-| bandwidth | ac.bw_mhz | >= 1 MHz | extracted core | 1.661 | 1.259 | 2.060 | met |
-| phase_margin | loop.pm_dm_deg | >= 45 deg | extracted core | 58.2 | 58.4 | 58.5 | met |
-| cm_phase_margin | loop.pm_cm_deg | >= 45 deg | extracted core | 82.1 | 84.3 | 79.7 | met |
-| cal_phase_margin | loop.pm_cal_deg | >= 45 deg | extracted core | 71.8 | 70.2 | 74.8 | met |
-| noise (stretch 150) | noise.in_fa | <= 250 fA/rtHz | extracted core | 95.6 | 83.0 | 111.5 | met, stretch met (.noise estimate) |
-| offset_calibrated | chan.vos_cal_mv, 16 samples | -15 to 15 mV | extracted core | -0.02 to 0.73 | -0.23 to 0.60 | -0.01 to 0.59 | met |
-| offset_raw (reported) | trim.vos_raw_mv, 40 samples | none | extracted core | -2.47 to 3.51 | -2.48 to 3.53 | -2.49 to 3.57 | reported |
-| settling, 1.08 / 1.32 V | chan.t_settle_us | <= 25 us | extracted core | 16.82 / 16.72 | 16.66 / 16.60 | 16.60 / 16.54 | met |
-| supply_current | chan.idd_ua | <= 160 uA at tt | extracted core | 126.3 | | | met |
-| powerdown_current, 85 C | pd.ipd_na | <= 200 nA | extracted core | 29.1 | 7.2 | 136.8 | met, synthesised (not routed) logic behind the header |
-| function_typical | chan.zq_mohm | 1.8 to 2.2 MOhm at tt | extracted core | 1.999 | | | met |
-| function | chan.zq_mohm | 1.5 to 2.5 MOhm | extracted core | 1.999 | 2.273 | 1.736 | met |
-| latch_offset_sigma | latch.vos_mv, 40 samples | sigma <= 3 mV | schematic | 1.38 | | | met |
-| trim_range | trim.vos_over_range, 40 samples | sigma <= 0.25 | extracted core | 0.104 | 0.120 | 0.085 | met |
-| trim_lsb | dac.lsb_mv | <= 3 mV | extracted core | 0.437 | 0.377 | 0.564 | met |
-| bias_startup, 1.08 / 1.32 V | start.t_bias_us | <= 5 us | schematic | 0.29 / 0.41 | 0.51 / 0.56 | 0.15 / 0.26 | met |
-| wakeup_reset (project row) | wake.bad_wakeups | 0 | extracted core | 0 | 0 | 0 | met, synthesised logic at transistor level |
-| headroom (project row), 1.08 / 1.32 V | op.headroom_mv | >= 50 mV | schematic | 76 / 106 | 89 / 123 | 61 / 92 | met |
-| settling_en_before_clock (project row) | chan.t_settle_us, EN 10 ns before a clock edge, 1.08 V | <= 25 us | extracted core | | 16.67 | | met |
-| cal_op_settled (project row) | loop.cal_op_err_mv | <= 1 mV | extracted core | 0.0005 | 0.0062 | 0.0004 | met |
-| search (project row) | chan.search_err_codes, 16 samples | -2.8 to 1.8 codes | extracted core | -1.56 to 0.02 | -1.79 to 0.37 | -1.12 to -0.03 | met |
-| search_typical (project row) | chan.search_err_codes | -2.8 to 1.8 codes at tt | extracted core | -0.49 | | | met |
-| latch_offset_sigma_corners (project row) | latch.vos_mv, 40 samples | sigma <= 3 mV | schematic | | 1.41 | 1.38 | met |
-| trim_dnl (project row) | dnl.dnl_lsb, 16 samples | -1 to 1 LSB | schematic | -0.39 to 0.43 | -0.54 to 0.58 | -0.25 to 0.29 | met |
-| logic_reset | logic.x_outputs | 0 | RTL in Icarus | 0 | | | met (the synthesised netlist too: x_outputs_gates 0) |
-| model_agreement | model.tz_err_pct | -3 to 3 % | | | | | pending: model not built |
-| logic_bench, logic_routed, setup and hold slack | logic.failures, flow.* | | | | | | pending: model bench and flow not built |
-
-What else the chan runs print (same CI run, over every chan run): the found code (31 without
-mismatch), the input common-mode error at the end of PRE (-9.6 to -0.6 mV), the bridge drivers'
-skew (`drv_skew_ns`, -0.11 to 0.18 ns) and the input common mode's largest excursion from V_CM over
-RUN (`cm_exc_mv`, -52 to +29 mV, the static common mode included). The offset after calibration
-leans positive: the search keeps a bit while the output is still positive, so it ends on the
-largest code that leaves a positive residual, between 0 and one step.
-
-The drawn core against its schematic (tt / slow / fast): the extracted figures are the CI run's
-above, the schematic ones come from `signoff sim signoff/gurmic.toml BENCH --corner C --schematic`
-run on the same commit.
-
-| figure | extracted core | schematic |
-|---|---|---|
-| ac.tz_mohm | 2.014 / 2.293 / 1.746 | 2.007 / 2.287 / 1.741 |
-| ac.bw_mhz | 1.661 / 1.259 / 2.060 | 1.616 / 1.238 / 1.947 |
-| loop.pm_dm_deg | 58.2 / 58.4 / 58.5 | 60.2 / 60.1 / 61.5 |
-| loop.pm_cm_deg | 82.1 / 84.3 / 79.7 | 78.7 / 81.1 / 77.6 |
-| loop.pm_cal_deg | 71.8 / 70.2 / 74.8 | 73.1 / 71.5 / 76.8 |
-| noise.in_fa | 95.6 / 83.0 / 111.5 | 95.4 / 82.8 / 111.3 |
-
-The extraction's wiring lowers the differential loop's crossover and costs 2 to 3 deg of its margin.
-
-Corner crossings (`doc/crossings.md`, `make crossings` on 2026-12-23, extracted core): every
-locked row is met at the six crossings at 1.08 V (least phase margin 53.2 deg at ss, 85 C, bcs
-passives); the project's headroom row is missed at two of them (31.5 and 43.7 mV against 50 mV,
-design note 32), and that stands in `signoff/pending`.
+| folder | contents |
+|---|---|
+| `cells/` | the leaf blocks `gurmic_bias`, `gurmic_tia`, `gurmic_dac`, `gurmic_latch`, `gurmic_pgate`, `gurmic_aon` and the analog top `gurmic_afe`, one SPICE subcircuit a file |
+| `layout/` | the drawn TIA core (`gurmic_tia.tcl`, Magic with the kit's generators), `mend_gds.py`, `plot_layout.py` |
+| `rtl/` | the logic `gurmic_ctrl.sv` |
+| `model/` | the real-number model `gurmic_model.sv` around the logic, its runner and `model_stats.py` |
+| `flow/` | the stock flow's configuration, `run.sh`, the flow bench's `flow_report.py`, the synthesis script and `netlist_spice.py` |
+| `benches/` | the decks, the bridge and load fixtures, the gain-trim codes, the logic's co-simulation wrapper, `chan_post.py`, the model bench, the crossing corners and their report |
+| `signoff/` | the channel's configuration, the drawn core's `gurmic_tia.toml`, the locked rows, the pending list |
+| `tests/` | unit tests of every measurement and report script, the logic's benches, planted faults, cases |
+| `doc/` | datasheet, design review table, design notes, crossings, model statistics, curves and their scripts |
 
 ## Layout
 
@@ -143,6 +91,22 @@ dummies, C_M as four matched cmim units a side, substrate rings around each pair
 wiring) and the transimpedance row on the extraction. The picture is made from the built GDS.
 
 ![drawn TIA core](doc/gurmic_tia_layout.png)
+
+The drawn core is compared with its schematic in the following table (tt / slow / fast). The
+extracted figures are from CI's clean-clone run of 2026-12-23 at commit f1dbbb6, the schematic ones
+from `signoff sim signoff/gurmic.toml BENCH --corner C --schematic` on that commit. The circuits
+have not changed since.
+
+| figure | extracted core | schematic |
+|---|---|---|
+| ac.tz_mohm | 2.014 / 2.293 / 1.746 | 2.007 / 2.287 / 1.741 |
+| ac.bw_mhz | 1.661 / 1.259 / 2.060 | 1.616 / 1.238 / 1.947 |
+| loop.pm_dm_deg | 58.2 / 58.4 / 58.5 | 60.2 / 60.1 / 61.5 |
+| loop.pm_cm_deg | 82.1 / 84.3 / 79.7 | 78.7 / 81.1 / 77.6 |
+| loop.pm_cal_deg | 71.8 / 70.2 / 74.8 | 73.1 / 71.5 / 76.8 |
+| noise.in_fa | 95.6 / 83.0 / 111.5 | 95.4 / 82.8 / 111.3 |
+
+The extraction's wiring lowers the differential loop's crossover and costs 2 to 3 deg of its margin.
 
 ## CI time
 
@@ -172,10 +136,10 @@ the current there.
 
 ## Open items
 
-`signoff/pending` lists every row not met and every part of the specification not built yet: the
-real-number model, its bench and its planted fault, the logic's flow and its routed netlist at
-transistor level (pd and wake hold the synthesised netlist meanwhile), and the headroom missed at
-two corner crossings. Four planted faults are in: a start-up slip in the bias (caught by `start`),
-the latch's inputs swapped in the analog top (caught by `search_typical`), a search that waits half
-a cycle instead of two and a half (caught by the logic's bench on the RTL and on the netlist), and
-one S3 finger strapped to the wrong output in the layout (caught by LVS).
+`signoff/pending` lists what is not met: the project's headroom row is missed at two corner
+crossings at 1.08 V (outside CI, design note 32), while every locked row holds there. Five planted
+faults are in, each caught in CI: a start-up slip in the bias (by `start`), the latch's inputs
+swapped in the analog top (by `search_typical`), a search that waits half a cycle instead of two
+and a half (by the logic's benches), R_F's fixed segments drawn at half length (by the model's own
+transimpedance, `model_transimpedance`), and in the drawn core's configuration one S3 finger
+strapped to the wrong output (by LVS).

@@ -141,15 +141,23 @@ A wake-up runs through the phases in the following table, at 0.5 µs a clock cyc
 | SEARCH | 18 | per bit, MSB first: trial bit set, lclk 2.5 cycles later, bit kept if cmp = 1 |
 | RUN | | cal = 0, code frozen, rdy = 1, run = 1 in the carrier's low phase |
 
-En falling at any time returns the channel to power-down. The clock may stop in RUN.
+The bias settles within 0.6 µs of en at every corner (row bias_startup), and cal rises 1.25 µs
+after en (wake bench, routed logic). RUN begins about 15 µs after en. The first released carrier
+pulse settles within 1% at 16.5 to 16.8 µs after en at the three corners (row settling), against
+25 µs. En falling at any time returns the channel to power-down, and the clock may stop in RUN.
+
+The logic wakes on a supply that the header has just brought up. An always-on reset holds it
+cleared until vddl is up, so every wake-up starts in PRE with d = 32 (row wakeup_reset, two
+wake-ups a corner with the routed logic at transistor level).
 
 ## 8. Power-down
 
 With en low the bias and every tail are off, the header cuts the logic's supply, and the always-on
 cell holds the analog controls at their power-down values. The flow places fill cells only, no
 decaps, because their gate leakage would count in power-down. The powerdown_current row is
-simulated with the routed logic at transistor level behind the header, at 85 °C at every process
-corner.
+simulated with the routed logic and its extracted wire capacitance at transistor level behind the
+header, at 85 °C at every process corner. The fast corner (ff, 1.32 V) gives the largest current,
+where the always-on cell and the MOS leakage of the analog dominate.
 
 ## 9. Layout
 
@@ -157,11 +165,32 @@ The TIA core is drawn in layout/gurmic_tia.tcl from the kit's device generators.
 cross-quad with dummies, S2 and the CMFB pair are ABBA, S3 is interleaved, the R_F strings are
 interleaved segment by segment with end dummies, and C_M is four cmim units a side. The core
 measures 23,984 µm² and holds 118 devices. `signoff run signoff/gurmic_tia.toml` finds no DRC
-error and an LVS match.
+error and an LVS match, and every bench that holds the core simulates its extraction (capacitance
+only). The rest of the channel (bias, DAC, latch, header, always-on cell, analog top) is not drawn.
 
 ![drawn TIA core](gurmic_tia_layout.png)
 
+The logic is placed and routed by the kit's stock OpenROAD flow (flow/): 165 cells with 412 fill
+cells and no decap, with the slow and fast Liberty corners and a 5% derate on every delay.
+
 ## 10. Verification status
 
-Every row of the characteristics table is judged by `signoff run` in CI. What is not met stands in
-signoff/pending.
+Every row of section 5 is judged by `signoff run` in CI at the tt, slow and fast corners, with
+fixed-seed mismatch where matching matters (16 whole-channel samples a corner, 40 for the raw and
+latch offsets). The planted faults in the following table check that the benches catch a
+designer's slip; each one is applied to a copy and must fail its row.
+
+| fault | slip | caught by |
+|---|---|---|
+| bias_no_startup | the start-up devices' gates on the wrong node of the bias cell | bias_startup |
+| latch_inputs_swapped | the latch's inputs swapped in the analog top | search_typical |
+| search_short_wait | the search decides half a cycle after its trial step | the logic's benches |
+| layout_rf_segment_length | R_F's fixed segments drawn at half length | model_transimpedance |
+| layout_s3_finger_swapped | one S3 finger strapped to the wrong output | LVS (drawn core) |
+
+The following limits of the verification are known. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the noise row is a .noise estimate in the running state and the
+search's own noise rests on a hand estimate. The core's extraction holds wiring capacitance only.
+Outside CI, `make crossings` runs every block's shortest bench at six corners that cross the locked
+ones; every locked row holds there, but the project's headroom row (50 mV) is missed at two of
+them (doc/crossings.md), and that stands in signoff/pending.

@@ -179,9 +179,9 @@ start) and never from the closed-loop figure. It then compares the model's trans
 
 `make model-stats` runs 10,000 model wake-ups a corner with the raw offset, latch offset and DAC
 unit mismatch drawn from the spreads of CI's transistor runs (rows offset_raw, latch_offset_sigma,
-latch_offset_sigma_corners and trim_dnl) and the trim step from the model bench. Every wake-up meets the calibrated-offset and
-settling limits at every corner (worst offset 1.01 mV), and one in 10,000 at slow lies outside the
-project's search bound (`doc/model_stats.md`, model figures, from the CI run at commit f1dbbb6).
+latch_offset_sigma_corners and trim_dnl) and the trim step from the model bench. Every wake-up
+meets the calibrated-offset and settling limits at every corner (worst offset 1.01 mV), and one in
+10,000 at slow lies outside the project's search bound (`doc/model_stats.md`, model figures, from the CI run at commit f1dbbb6).
 
 ## CI time
 

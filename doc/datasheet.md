@@ -7,8 +7,8 @@ Fully differential transimpedance front end for capacitive MEMS accelerometers, 
 Gurmic converts the differential charge of a capacitive sensor bridge into a differential voltage.
 Its core is a three-stage amplifier with two resistive feedback networks of 1 MΩ a side, which give
 2 MΩ of transimpedance and more than 1 MHz of bandwidth with 3 pF on each input (two bridge arms
-and 1 pF of parasitic). The channel draws
-126 µA at the typical corner and runs from 1.08 to 1.32 V over −20 to 85 °C.
+and 1 pF of parasitic). The channel draws 126 µA at the typical corner and runs from 1.08 to
+1.32 V over −20 to 85 °C.
 
 At every wake-up the channel trims its own offset. The inputs are tied to the common-mode reference
 through R_p, the carrier is held off, and a six-step successive-approximation search sets a 6-bit

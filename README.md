@@ -6,8 +6,11 @@ bridge into a differential voltage: 2 MOhm of transimpedance, at least 1 MHz of 
 160 uA, from 1.08 to 1.32 V and -20 to 85 C. At every wake-up it trims its own offset with a
 six-step successive-approximation search, then releases the carrier.
 
-Everything here is hand-written: SPICE subcircuits for the analog blocks, plain ngspice decks for the
-benches, synthesisable SystemVerilog for the logic, co-simulated in ngspice through d_cosim (Icarus).
+The analog blocks are hand-written SPICE subcircuits, and the TIA core is drawn in Magic from the
+kit's generators. The logic is synthesisable SystemVerilog, co-simulated in ngspice through d_cosim
+(Icarus) and placed and routed by the kit's stock OpenROAD flow. A real-number SystemVerilog model
+of the channel carries the long mismatch statistics. The full figures and curves are in the
+datasheet, `doc/datasheet.md`.
 
 ## Block diagram
 

@@ -192,7 +192,9 @@ meets the calibrated-offset and settling limits at every corner (worst offset 1.
 flow took about a minute of `make build`, the sign-off's spec check on `signoff/gurmic.toml`
 1282 s (381 runs, 8 at a time), its faults 78 s, and the drawn core's configuration about 20 s. The
 slowest single runs are the three wake runs (7.5 to 8.1 minutes each with every core busy); chan
-takes up to 1.5 minutes.
+takes up to 1.5 minutes. A second clean-clone run at commit 26d7f5e, after changes to documents,
+banners and an unused build step only, gave the same figures in 1424 s (SIGNOFF PASS on both
+configurations).
 
 ## Current table (tt, 1.2 V)
 

@@ -6,11 +6,11 @@
 
 Exit status 1 when a row is missed or a planned figure is missing, 2 when an input can't be read.
 """
-import csv
-import math
 import os
 import sys
 import tomllib
+
+import values_table
 
 COMMAND = "signoff sim {config} BENCH --corner CORNER --samples 0 -j 2"
 EXTREMES = {"slow", "fast"}
@@ -90,22 +90,10 @@ def read_values(runs, corner, bench):
     path = os.path.join(runs, corner, bench, "spec", "values.csv")
     if not os.path.exists(path):
         return None
-    found = []
-    with open(path, newline="") as stream:
-        table = csv.reader(stream)
-        if next(table, None) != ["row", "where", "value", "unit", "netlist"]:
-            raise Garbled(f"{path}: not a values table")
-        for number, fields in enumerate(table, 2):
-            if len(fields) != 5:
-                raise Garbled(f"{path}:{number}: {len(fields)} fields")
-            try:
-                value = float(fields[2])
-            except ValueError:
-                raise Garbled(f"{path}:{number}: {fields[2]!r} is no number") from None
-            if not math.isfinite(value):
-                raise Garbled(f"{path}:{number}: {fields[2]!r} is no number")
-            found.append((fields[0], fields[1], value, fields[4]))
-    return found
+    try:
+        return [(row, where, value, netlist) for row, where, value, _, netlist in values_table.read(path)]
+    except values_table.ValuesError as error:
+        raise Garbled(str(error)) from None
 
 
 def summary_line(runs, corner, bench):

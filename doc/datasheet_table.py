@@ -6,11 +6,13 @@
 
 Rewrites the lines between the markers in DOCUMENT.md: min, typ and max, or with --corners one
 column a corner."""
-import csv
 import os
 import re
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import values_table  # noqa: E402
 
 BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
@@ -61,19 +63,11 @@ def read_rows(config):
 
 def read_values(path):
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != ["row", "where", "value", "unit", "netlist"]:
-            raise TableError(f"{path}: unexpected header {header}")
-        for number, line in enumerate(reader, 2):
-            if len(line) != 5:
-                raise TableError(f"{path}:{number}: {len(line)} fields")
-            try:
-                value = float(line[2])
-            except ValueError:
-                raise TableError(f"{path}:{number}: value {line[2]!r}") from None
-            values.setdefault(line[0], []).append((line[1], value))
+    try:
+        for row, where, value, _, _ in values_table.read(path):
+            values.setdefault(row, []).append((where, value))
+    except values_table.ValuesError as error:
+        raise TableError(str(error)) from None
     return values
 
 

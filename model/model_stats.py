@@ -3,6 +3,7 @@
 # model_stats.py  Wake-up statistics of the channel model
 # ================================================================================================
 import argparse
+import collections
 import concurrent.futures
 import csv
 import math
@@ -12,6 +13,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import values_table  # noqa: E402
+
 SOURCES = ["rtl/gurmic_ctrl.sv", "model/gurmic_model.sv", "model/gurmic_model_run.sv"]
 CORNERS = {"tt": 1, "slow": 2, "fast": 3}   # fixed seed of each corner's draws
 VOS_LIMIT_MV = 15.0                          # offset_calibrated: -15 to 15 mV
@@ -30,24 +34,9 @@ class Failed(Exception):
 def read_values(path):
     """[(row, where, value)] of a sign-off run's spec/values.csv."""
     try:
-        with open(path, newline="") as stream:
-            rows = list(csv.reader(stream))
-    except OSError as error:
-        raise Failed(f"cannot read {path}: {error.strerror}") from None
-    if not rows or rows[0][:3] != ["row", "where", "value"]:
-        raise Failed(f"{path}: the header is not 'row,where,value,...'")
-    found = []
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) < 3:
-            raise Failed(f"{path} line {number}: fewer than three fields")
-        try:
-            value = float(row[2])
-        except ValueError:
-            raise Failed(f"{path} line {number}: {row[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise Failed(f"{path} line {number}: {row[2]!r} is not finite")
-        found.append((row[0], row[1], value))
-    return found
+        return [(row, where, value) for row, where, value, _, _ in values_table.read(path)]
+    except values_table.ValuesError as error:
+        raise Failed(str(error)) from None
 
 
 def samples(values, row, corner):
@@ -152,11 +141,10 @@ def histogram(per_corner, width=BIN_MV):
     everything = [w["vos_cal_mv"] for wakes in per_corner.values() for w in wakes]
     low = math.floor(min(everything) / width)
     high = math.floor(max(everything) / width)
-    bins = []
-    for k in range(low, high + 1):
-        counts = {corner: sum(1 for w in wakes if math.floor(w["vos_cal_mv"] / width) == k) for corner, wakes in per_corner.items()}
-        bins.append((k * width, (k + 1) * width, counts))
-    return bins
+    tallies = {corner: collections.Counter(math.floor(w["vos_cal_mv"] / width) for w in wakes)
+               for corner, wakes in per_corner.items()}
+    return [(k * width, (k + 1) * width, {corner: tally[k] for corner, tally in tallies.items()})
+            for k in range(low, high + 1)]
 
 
 # ---- report --------------------------------------------------------------------------------------------

@@ -40,11 +40,15 @@ def field(metrics, key, path):
     return value
 
 
-def router_violations(path):
-    count = field(read_json(path), "detailedroute__route__drc_errors", path)
+def count_field(metrics, key, path):
+    count = field(metrics, key, path)
     if count != int(count) or count < 0:
-        raise FlowError(f"{path}: detailedroute__route__drc_errors = {count} is not a count")
+        raise FlowError(f"{path}: {key} = {count} is not a count")
     return int(count)
+
+
+def router_violations(path):
+    return count_field(read_json(path), "detailedroute__route__drc_errors", path)
 
 
 # Recovery and removal checks come in their own path group and count as setup and hold.
@@ -92,13 +96,8 @@ def report(work):
     figures = {"router_violations": router_violations(os.path.join(logs, "5_2_route.json"))}
     finish_path = os.path.join(logs, "6_report.json")
     finish = read_json(finish_path)
-    electrical = 0
-    for check in ("max_slew", "max_cap", "max_fanout"):
-        count = field(finish, f"finish__timing__drv__{check}", finish_path)
-        if count != int(count) or count < 0:
-            raise FlowError(f"{finish_path}: finish__timing__drv__{check} = {count} is not a count")
-        electrical += int(count)
-    figures["electrical_violations"] = electrical
+    figures["electrical_violations"] = sum(count_field(finish, f"finish__timing__drv__{check}", finish_path)
+                                           for check in ("max_slew", "max_cap", "max_fanout"))
     for check, path_type in (("setup", "max"), ("hold", "min")):
         per_corner = {}
         for corner in CORNERS:

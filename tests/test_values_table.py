@@ -35,5 +35,39 @@ class Read(unittest.TestCase):
             values_table.read("/nonexistent/values.csv")
 
 
+class Points(unittest.TestCase):
+    def test_where(self):
+        self.assertEqual(values_table.parse_where("slow ten=2.4e-07 vdd=1.08"),
+                         {"corner": "slow", "statistic": None, "count": None, "sample": None,
+                          "at": {"ten": "2.4e-07", "vdd": "1.08"}})
+        self.assertEqual(values_table.parse_where("fast, sigma of 40 samples")["count"], 40)
+        self.assertEqual(values_table.parse_where("tt sample 7")["sample"], 7)
+
+    def test_garbled_where_fails(self):
+        for where in ("", "tt,", "tt sample", "tt vdd", "tt, sigma of 2 samples sample 1", "tt  vdd=1"):
+            with self.subTest(where=where), self.assertRaises(values_table.ValuesError):
+                values_table.parse_where(where)
+
+    def test_every_supply_point(self):
+        row = {"at": {"vdd": [1.08, 1.32], "temp": 85}}
+        self.assertEqual(values_table.missing_points(row, ["tt", "slow"], [
+            "tt temp=85 vdd=1.08", "tt temp=85 vdd=1.32", "slow temp=85 vdd=1.32"]), ["slow temp=85 vdd=1.08"])
+        self.assertEqual(values_table.missing_points(row, ["slow"], [
+            "slow temp=85 vdd=1.32", "slow temp=85.0 vdd=1.080"]), [])
+
+    def test_point_with_other_conditions_is_not_the_row_point(self):
+        self.assertEqual(values_table.missing_points({}, ["tt"], ["tt vdd=1.2"]), ["tt"])
+        self.assertEqual(values_table.missing_points({}, ["tt"], ["tt sample 1"]), ["tt"])
+
+    def test_samples(self):
+        row = {"samples": 3}
+        self.assertEqual(values_table.missing_points(row, ["tt"], ["tt sample 1", "tt sample 3", "tt sample 9"]),
+                         ["tt, 1 of 3 samples"])
+        row = {"samples": 3, "statistic": "sigma"}
+        self.assertEqual(values_table.missing_points(row, ["tt", "slow"], ["tt, sigma of 3 samples",
+                                                                           "slow, sigma of 2 samples"]),
+                         ["slow, sigma of 3 samples"])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -116,18 +116,22 @@ test: build unit logic signoff
 # ---- Crossings ----------------------------------------------------------------------------------
 # Each block's shortest bench at the corners that cross the locked ones, outside CI, one corner at
 # a time. pd's row holds it at 85 C, so it runs only at the hot crossings, and at 1.32 V as well.
-# The runs go to build/crossings; doc/crossings.md is written from them. A missed row is recorded
-# there and makes the target fail.
+# The runs go to build/crossings, each with its exit status, and the commit, date and command are
+# recorded there before the first run. doc/crossings.md and the crossings paragraph of the README
+# and the datasheet are written from them. A missed row, a missing figure or a failed run makes
+# the target fail.
 CROSS_CONFIG  := benches/crossings.toml
 CROSS_OUT     := $(BUILD)/crossings
 CROSS_CORNERS := slow ss_cold_bcs ff_hot_low ff_hot_low_wcs ss_hot_bcs ff_cold_wcs
 CROSS_BENCHES := ac loop noise op start dac dnl latch chan
 CROSS_PD      := slow ff_hot_low ff_hot_low_wcs ss_hot_bcs ss_hot_bcs_high ff_hot_wcs_high
+CROSS_DOC     := doc/crossings.md
+CROSS_SUMMARY := README.md doc/datasheet.md
 
 crossings: build
 	rm -rf $(CROSS_OUT)
 	mkdir -p $(CROSS_OUT)
-	date -u +%Y-%m-%d > $(CROSS_OUT)/started.txt
+	python3 benches/run_stamp.py $(CROSS_OUT) "make crossings$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 	  echo "$$corner $$bench"; done; done > $(CROSS_OUT)/plan.txt
 	for corner in $(CROSS_PD); do echo "$$corner pd"; done >> $(CROSS_OUT)/plan.txt
@@ -135,10 +139,12 @@ crossings: build
 	  mkdir -p $(CROSS_OUT)/$$corner; echo "crossing $$corner: $$bench"; \
 	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 -j 2 \
 	    --out $(CROSS_OUT)/$$corner/$$bench < /dev/null > $(CROSS_OUT)/$$corner/$$bench.txt 2>&1; \
+	  echo $$? > $(CROSS_OUT)/$$corner/$$bench.status; \
 	  grep -v '^Not a sign-off' $(CROSS_OUT)/$$corner/$$bench.txt || true; \
 	done < $(CROSS_OUT)/plan.txt
-	python3 benches/crossings_report.py $(CROSS_CONFIG) $(CROSS_OUT) > $(CROSS_OUT)/crossings.md; \
-	  status=$$?; [ $$status -le 1 ] && cp $(CROSS_OUT)/crossings.md doc/crossings.md; exit $$status
+	python3 benches/crossings_report.py $(CROSS_CONFIG) $(CROSS_OUT) \
+	    $(if $(strip $(CROSS_SUMMARY)),--summary $(CROSS_SUMMARY)) > $(CROSS_OUT)/crossings.md; \
+	  status=$$?; [ $$status -le 1 ] && cp $(CROSS_OUT)/crossings.md $(CROSS_DOC); exit $$status
 
 # ---- Model statistics ---------------------------------------------------------------------------
 # 10,000 wake-ups of the channel model a corner, outside CI. The model bench runs first at tt,

@@ -90,10 +90,12 @@ without mismatch), the input common-mode error at the end of PRE, the bridge dri
 The offset after calibration leans positive because the search keeps a bit while the output is
 still positive, so it ends on the largest code that leaves a positive residual.
 
+<!-- crossings: begin -->
 Corner crossings (`doc/crossings.md`, `make crossings` on 2026-12-23 at commit f1dbbb6, extracted
 core): every locked row is met at the six crossings at 1.08 V (least phase margin 53.2 deg at ss,
 85 C, bcs passives), and the project's headroom row is missed at two of them (31.5 and 43.7 mV
 against 50 mV, design note 32), which stands in `signoff/pending`.
+<!-- crossings: end -->
 
 ## Tools this project needs
 

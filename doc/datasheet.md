@@ -229,6 +229,9 @@ designer's slip; each one is applied to a copy and must fail its row.
 The following limits of the verification are known. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the noise row is a .noise estimate in the running state and the
 search's own noise rests on a hand estimate. The core's extraction holds wiring capacitance only.
+
+<!-- crossings: begin -->
 Outside CI, `make crossings` runs every block's shortest bench at six corners that cross the locked
 ones; every locked row holds there, but the project's headroom row (50 mV) is missed at two of
 them (doc/crossings.md), and that stands in signoff/pending.
+<!-- crossings: end -->

@@ -149,38 +149,82 @@ crossings: build
 # ---- Model statistics ---------------------------------------------------------------------------
 # 10,000 wake-ups of the channel model a corner, outside CI. The model bench runs first at tt,
 # slow and fast for the model's parameters; the offsets' spreads are the transistor figures of a
-# sign-off run (VALUES, the spec/values.csv that signoff run leaves). doc/model_stats.md and the
-# histogram doc/gurmic_offset_histogram.png are written from the result; the wake-up tables go to
+# sign-off run (VALUES, the spec/values.csv that signoff run leaves, with its run folders beside
+# it, and VALUES_SOURCE, the words that name that run). The commit, date and command are recorded
+# in build/model_stats before the first run. doc/model_stats.md and the histogram
+# doc/gurmic_offset_histogram.png are written from the result; the wake-up tables stay in
 # build/model_stats.
 VALUES        ?= $(BUILD)/signoff/gurmic/spec/values.csv
 VALUES_SOURCE ?= the spec/values.csv of a whole signoff run
 MODEL_WAKES   ?= 10000
+MODEL_OUT     := $(BUILD)/model_stats
+MODEL_DOC     := doc/model_stats.md
+MODEL_PNG     := doc/gurmic_offset_histogram.png
+MODEL_SHEET   := doc/datasheet.md
 
 model-stats: layout
 	@test -s $(VALUES) || { echo "model-stats: $(VALUES) is missing; run make signoff first" >&2; exit 1; }
-	signoff sim signoff/gurmic.toml model --corner tt,slow,fast -j 2
+	rm -rf $(MODEL_OUT)
+	python3 benches/run_stamp.py $(MODEL_OUT) "make model-stats$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
+	signoff sim signoff/gurmic.toml model --corner tt,slow,fast -j 2 --out $(MODEL_OUT)/params
 	python3 model/model_stats.py --values $(VALUES) --source "$(VALUES_SOURCE)" \
-	    --params $(BUILD)/signoff/gurmic.sim.model/spec/model --wakes $(MODEL_WAKES) \
-	    --out $(BUILD)/model_stats --doc doc/model_stats.md
-	python3 doc/curves.py --histogram $(BUILD)/model_stats/vos_cal_histogram.csv doc/gurmic_offset_histogram.png
+	    --params $(MODEL_OUT)/params/spec/model --wakes $(MODEL_WAKES) \
+	    --out $(MODEL_OUT) --doc $(MODEL_DOC)
+	python3 doc/curves.py --histogram $(MODEL_OUT)/vos_cal_histogram.csv $(MODEL_PNG) --datasheet $(MODEL_SHEET)
 
 clean:
 	rm -rf $(BUILD) spec
 
+# ---- Currents -----------------------------------------------------------------------------------
+# The README's current table from the start, op and chan benches at tt and 1.2 V, outside CI,
+# with the run's commit, date and command recorded in build/currents before the first run.
+CURRENTS_OUT := $(BUILD)/currents
+CURRENTS_DOC := README.md
+
+.PHONY: currents
+currents: build
+	rm -rf $(CURRENTS_OUT)
+	python3 benches/run_stamp.py $(CURRENTS_OUT) "make currents$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
+	@set -e; for bench in start op chan; do \
+	  echo "currents: $$bench at tt, 1.2 V"; \
+	  signoff sim signoff/gurmic.toml $$bench --corner tt --at vdd=1.2 --samples 0 -j 2 \
+	    --out $(CURRENTS_OUT)/$$bench < /dev/null > $(CURRENTS_OUT)/$$bench.txt 2>&1 \
+	    || { tail -20 $(CURRENTS_OUT)/$$bench.txt; exit 1; }; \
+	done
+	python3 doc/current_table.py signoff/gurmic.toml $(CURRENTS_OUT) $(CURRENTS_DOC)
+
+# ---- Flow cells ---------------------------------------------------------------------------------
+# The datasheet's cell counts of the routed logic, outside CI: the stock flow runs once more on
+# its own in build/flow_cells, after its commit, date and command are recorded there, so that the
+# counts name the run that made them.
+FLOW_CELLS_OUT := $(BUILD)/flow_cells
+FLOW_CELLS_DOC := doc/datasheet.md
+
+.PHONY: flow-cells
+flow-cells:
+	rm -rf $(FLOW_CELLS_OUT)
+	python3 benches/run_stamp.py $(FLOW_CELLS_OUT) "make flow-cells$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
+	flow/run.sh $(FLOW_CELLS_OUT)
+	python3 doc/flow_cells.py $(FLOW_CELLS_OUT) $(FLOW_CELLS_DOC)
+
 # ---- Curves -------------------------------------------------------------------------------------
 # The datasheet's curves from the project's own benches, outside CI: one bench at one corner at a
-# time, each in its own folder under build/curves, then doc/curves.py plots what the decks wrote.
-CURVES_OUT  := $(BUILD)/curves
-CURVES_RUNS := ac:tt ac:slow ac:fast loop:tt loop:slow loop:fast noise:tt noise:slow noise:fast chan:tt
+# time, each in its own folder under build/curves, then doc/curves.py plots what the decks wrote,
+# with the run's commit, date and command, recorded before the first run, in each footnote and in
+# the datasheet's caption.
+CURVES_OUT   := $(BUILD)/curves
+CURVES_RUNS  := ac:tt ac:slow ac:fast loop:tt loop:slow loop:fast noise:tt noise:slow noise:fast chan:tt
+CURVES_PNG   := doc
+CURVES_SHEET := doc/datasheet.md
 
 .PHONY: curves
 curves: build
 	rm -rf $(CURVES_OUT)
-	mkdir -p $(CURVES_OUT)
+	python3 benches/run_stamp.py $(CURVES_OUT) "make curves$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
 	@set -e; for run in $(CURVES_RUNS); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; echo "curves: $$bench at $$corner"; \
 	  signoff sim signoff/gurmic.toml $$bench --corner $$corner --samples 0 -j 2 \
 	    --out $(CURVES_OUT)/$$bench-$$corner < /dev/null > $(CURVES_OUT)/$$bench-$$corner.txt 2>&1 \
 	    || { tail -20 $(CURVES_OUT)/$$bench-$$corner.txt; exit 1; }; \
 	done
-	python3 doc/curves.py $(CURVES_OUT) doc
+	python3 doc/curves.py $(CURVES_OUT) $(CURVES_PNG) --datasheet $(CURVES_SHEET)

@@ -273,7 +273,7 @@ def summary(stamp, plan, results, outcomes):
             f"from its runs' decks): ")
     bad = [result for result in lockeds if result["status"] != "met"]
     if lockeds and not bad:
-        text += f"every locked row run there is met at the {crossings} crossings"
+        text += "every locked row run there is met at " + (f"the {crossings} crossings" if crossings > 1 else "the crossing")
     else:
         text += (f"of the {len(lockeds)} locked rows run there, {len(lockeds) - len(bad)} are met and "
                  f"{listing(result['row']['name'] + ' is ' + result['status'] for result in bad)}")

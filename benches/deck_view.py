@@ -150,10 +150,11 @@ def deck_view(folder, bench=None):
     top, cells, includes = read_netlist(deck)
     if not top:
         raise ViewError(f"{deck}: no subcircuit instance at the top level")
-    views = {}
+    views, included = {}, False
     for include in includes:
         if os.path.isabs(include):
             continue
+        included = True
         path = os.path.normpath(os.path.join(folder, include))
         found, marks = read_cells(path, bench)
         for name, body in found.items():
@@ -161,7 +162,7 @@ def deck_view(folder, bench=None):
                 raise ViewError(f"{deck}: the extracted subcircuit {name} is defined in the deck too")
             cells[name] = cells.get(name, []) + body
         views.update(marks)
-    if not views:
+    if not included:
         raise ViewError(f"{deck}: includes no cells.spice")
 
     reached, waiting = set(), list(top)

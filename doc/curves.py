@@ -7,27 +7,78 @@ import os
 import re
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import deck_view  # noqa: E402
+import run_stamp  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
 SIZE = (6.0, 3.6)
 DPI = 100
-CAPTION = ("TIA core simulated from its drawn and extracted layout (capacitance only); bias, trim "
-           "DAC, latch, glue and logic from their schematics")
+VIEW_NOTES = {deck_view.EXTRACTED: "TIA core extracted (capacitance only), other cells schematic",
+              deck_view.SCHEMATIC: "schematic cells only"}
+CURVES_MARKS = ("<!-- curves: begin -->", "<!-- curves: end -->")
+HISTOGRAM_MARKS = ("<!-- histogram: begin -->", "<!-- histogram: end -->")
 
 
 class Missing(Exception):
     pass
 
 
+def pyplot():
+    """matplotlib, imported only to plot, so that the readers and captions need none."""
+    try:
+        import matplotlib
+    except ImportError:
+        raise Missing("matplotlib is not installed (python3 -m pip install matplotlib)") from None
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 # ---- run folders and tables --------------------------------------------------------------------
 
 def run_folder(root, bench, corner):
     return os.path.join(root, f"{bench}-{corner}", "spec", bench, corner)
+
+
+def figure_view(root, bench, corners):
+    """The one view of a curve's runs, read from their decks."""
+    try:
+        views = {deck_view.deck_view(run_folder(root, bench, corner), bench) for corner in corners}
+    except deck_view.ViewError as error:
+        raise Missing(str(error)) from None
+    if len(views) != 1:
+        raise Missing(f"the {bench} runs disagree in their view ({', '.join(sorted(views))})")
+    return views.pop()
+
+
+def read_stamp(folder):
+    try:
+        return run_stamp.read(folder)
+    except run_stamp.StampError as error:
+        raise Missing(str(error)) from None
+
+
+def record(stamp):
+    """The run in a footnote's words."""
+    tree = "" if stamp["tree"] == "clean" else " with uncommitted changes"
+    return f"{stamp['command']}, commit {stamp['commit']}{tree}, {stamp['day']}"
+
+
+def rewrite(document, marks, text):
+    """Puts the text between the document's two markers."""
+    try:
+        with open(document) as stream:
+            content = stream.read()
+    except OSError as error:
+        raise Missing(f"{document}: {error.strerror}") from None
+    if content.count(marks[0]) != 1 or content.count(marks[1]) != 1:
+        raise Missing(f"{document}: the markers {marks[0]} and {marks[1]} are missing")
+    head, rest = content.split(marks[0])
+    _, tail = rest.split(marks[1])
+    with open(document, "w") as stream:
+        stream.write(head + marks[0] + "\n" + text + "\n" + marks[1] + tail)
 
 
 def corner_label(folder, corner):
@@ -83,10 +134,11 @@ def column(table, path, *names):
     raise Missing(f"{path} has no column {' or '.join(names)}")
 
 
-def finish(figure, path):
-    figure.tight_layout()
+def finish(figure, path, note):
+    figure.text(0.01, 0.005, note, fontsize=6, color="dimgrey", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    pyplot().close(figure)
     size = os.path.getsize(path)
     if size > 150_000:
         raise Missing(f"{path} is {size // 1000} kB, over the 150 kB allowed")
@@ -104,8 +156,9 @@ def corner_curves(axes, root, bench, name, quantity, scale):
         values = [value * scale for value in column(table, path, quantity)]
         axes.loglog(frequency, values, color=COLOURS[corner], label=corner_label(folder, corner))
 
-def plot_transimpedance(root, out):
-    figure, axes = plt.subplots(figsize=SIZE)
+def plot_transimpedance(root, out, stamp):
+    view = figure_view(root, "ac", CORNERS)
+    figure, axes = pyplot().subplots(figsize=SIZE)
     corner_curves(axes, root, "ac", "ac_tz.txt", "z", 1e-6)
     for limit in (1.5, 2.5):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8,
@@ -115,13 +168,15 @@ def plot_transimpedance(root, out):
     axes.set_title("Differential transimpedance", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    finish(figure, os.path.join(out, "gurmic_transimpedance.png"))
+    finish(figure, os.path.join(out, "gurmic_transimpedance.png"), f"{VIEW_NOTES[view]}. {record(stamp)}")
+    return view
 
 
 # ---- loop gain ---------------------------------------------------------------------------------
 
-def plot_loop_gain(root, out):
-    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
+def plot_loop_gain(root, out, stamp):
+    view = figure_view(root, "loop", CORNERS)
+    figure, (gain, phase) = pyplot().subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
     for corner in CORNERS:
         folder = run_folder(root, "loop", corner)
         path = os.path.join(folder, "loop_dm.txt")
@@ -140,25 +195,29 @@ def plot_loop_gain(root, out):
     for axes in (gain, phase):
         axes.grid(True, which="both", linewidth=0.3)
     gain.legend(fontsize=8)
-    finish(figure, os.path.join(out, "gurmic_loop_gain.png"))
+    finish(figure, os.path.join(out, "gurmic_loop_gain.png"), f"{VIEW_NOTES[view]}. {record(stamp)}")
+    return view
 
 
 # ---- input-referred noise ----------------------------------------------------------------------
 
-def plot_noise(root, out):
-    figure, axes = plt.subplots(figsize=SIZE)
+def plot_noise(root, out, stamp):
+    view = figure_view(root, "noise", CORNERS)
+    figure, axes = pyplot().subplots(figsize=SIZE)
     corner_curves(axes, root, "noise", "noise_in.txt", "inoise_spectrum", 1e15)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise current (fA/\u221aHz)")
     axes.set_title("Input-referred differential noise current", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    finish(figure, os.path.join(out, "gurmic_noise.png"))
+    finish(figure, os.path.join(out, "gurmic_noise.png"), f"{VIEW_NOTES[view]}. {record(stamp)}")
+    return view
 
 
 # ---- wake-up transient -------------------------------------------------------------------------
 
-def plot_wakeup(root, out, corner="tt"):
+def plot_wakeup(root, out, stamp, corner="tt"):
+    view = figure_view(root, "chan", [corner])
     folder = run_folder(root, "chan", corner)
     path = os.path.join(folder, "chan.txt")
     table = read_table(path)
@@ -172,7 +231,7 @@ def plot_wakeup(root, out, corner="tt"):
     code = [sum((bits[bit][i] > half) << bit for bit in range(6)) for i in range(len(time))]
     output = [p - n for p, n in zip(column(table, path, "v(outp)"), column(table, path, "v(outn)"))]
 
-    figure, panels = plt.subplots(6, 1, figsize=(6.0, 7.5), sharex=True,
+    figure, panels = pyplot().subplots(6, 1, figsize=(6.0, 7.5), sharex=True,
                                   gridspec_kw={"height_ratios": [1, 1.6, 1, 1, 1, 1.8]})
     panels[0].plot(time, column(table, path, "v(en)"), color="black")
     panels[0].set_ylabel("en (V)")
@@ -202,13 +261,15 @@ def plot_wakeup(root, out, corner="tt"):
         axes.grid(True, linewidth=0.3)
         axes.tick_params(labelsize=8)
         axes.yaxis.label.set_size(8)
-    finish(figure, os.path.join(out, "gurmic_wakeup.png"))
+    finish(figure, os.path.join(out, "gurmic_wakeup.png"), f"{VIEW_NOTES[view]}. {record(stamp)}")
+    return view
 
 
 # ---- offset histogram --------------------------------------------------------------------------
 
-def plot_histogram(path, out_path, title="Output offset after trim, model, 10,000 wake-ups a corner"):
-    """Step histograms from model-stats' CSV: low_mv, high_mv, then one count column a corner."""
+def read_histogram(path):
+    """Bin edges and {corner: counts} of model-stats' CSV: low_mv, high_mv, then one count column a
+    corner. Every corner must hold the same number of wake-ups."""
     try:
         with open(path) as stream:
             lines = [line.strip() for line in stream if line.strip()]
@@ -233,42 +294,86 @@ def plot_histogram(path, out_path, title="Output offset after trim, model, 10,00
             counts[corner].append(value)
     if len(edges) < 2:
         raise Missing(f"{path} holds fewer than two bins")
-    figure, axes = plt.subplots(figsize=SIZE)
+    totals = {corner: sum(column) for corner, column in counts.items()}
+    if len(set(totals.values())) != 1 or not all(totals.values()):
+        raise Missing(f"{path}: the corners hold different numbers of wake-ups ({totals})")
+    return edges, counts, int(next(iter(totals.values())))
+
+
+def plot_histogram(path, out_path, stamp):
+    edges, counts, wakes = read_histogram(path)
+    figure, axes = pyplot().subplots(figsize=SIZE)
     bounds = [low for low, _ in edges] + [edges[-1][1]]
     for corner, column in counts.items():
         axes.stairs(column, bounds, label=corner, color=COLOURS.get(corner, "grey"), linewidth=1.0)
     axes.set_xlabel("Calibrated output offset (mV)")
     axes.set_ylabel("Wake-ups a bin")
-    axes.set_title(title, fontsize=10)
+    axes.set_title(f"Output offset after trim, model, {wakes:,} wake-ups a corner", fontsize=10)
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=8)
-    finish(figure, out_path)
+    finish(figure, out_path, f"Real-number model. {record(stamp)}")
+    return wakes
 
 
-def main():
-    if len(sys.argv) == 4 and sys.argv[1] == "--histogram":
-        try:
-            plot_histogram(sys.argv[2], sys.argv[3])
-        except Missing as error:
-            print(f"curves: error: {error}", file=sys.stderr)
-            return 1
-        return 0
-    if len(sys.argv) != 3:
-        print("usage: curves.py RUNS_FOLDER PNG_FOLDER | curves.py --histogram CSV PNG",
-              file=sys.stderr)
-        return 2
-    root, out = sys.argv[1:]
+# ---- captions ----------------------------------------------------------------------------------
+
+def curves_caption(stamp, views):
+    """The datasheet's words on the curves and the runs that made them."""
+    text = (f"The curves below were made by {run_stamp.words(stamp)} (doc/curves.py), which ran the "
+            f"project's own ac, loop, noise and chan benches at the tt, slow and fast corners, the "
+            f"wake-up at tt only.")
+    if set(views.values()) == {deck_view.EXTRACTED}:
+        text += (" Every deck behind them simulates the TIA core from its drawn and extracted layout "
+                 "(capacitance only) with the other blocks as schematics, as read from each run's deck.")
+    else:
+        text += " As read from each run's deck, " + ", ".join(
+            f"the {bench} curves show the {view} view" for bench, view in views.items()) + "."
+    return text + " The footnote of each picture names the same run."
+
+
+def histogram_caption(stamp, wakes):
+    return (f"The offset left after the trim is shown for {wakes:,} wake-ups a corner of the real-number "
+            f"model, with the raw offset, the latch offset and the DAC's unit mismatch drawn from the "
+            f"spreads of transistor runs (doc/model_stats.md, {run_stamp.words(stamp)}). These are model "
+            f"figures.")
+
+
+USAGE = ("usage: curves.py RUNS_FOLDER PNG_FOLDER [--datasheet DOC] | "
+         "curves.py --histogram CSV PNG [--datasheet DOC]")
+
+
+def main(argv):
+    argv = list(argv)
+    datasheet = None
+    if "--datasheet" in argv:
+        at = argv.index("--datasheet")
+        if at + 2 != len(argv):
+            print(USAGE, file=sys.stderr)
+            return 2
+        datasheet = argv.pop()
+        argv.pop()
     try:
-        plot_transimpedance(root, out)
-        plot_loop_gain(root, out)
-        plot_noise(root, out)
-        plot_wakeup(root, out)
+        if len(argv) == 4 and argv[1] == "--histogram":
+            stamp = read_stamp(os.path.dirname(os.path.abspath(argv[2])))
+            wakes = plot_histogram(argv[2], argv[3], stamp)
+            caption, marks = histogram_caption(stamp, wakes), HISTOGRAM_MARKS
+        elif len(argv) == 3:
+            root, out = argv[1:]
+            stamp = read_stamp(root)
+            views = {"ac": plot_transimpedance(root, out, stamp), "loop": plot_loop_gain(root, out, stamp),
+                     "noise": plot_noise(root, out, stamp), "chan": plot_wakeup(root, out, stamp)}
+            caption, marks = curves_caption(stamp, views), CURVES_MARKS
+        else:
+            print(USAGE, file=sys.stderr)
+            return 2
+        print(f"caption: {caption}")
+        if datasheet:
+            rewrite(datasheet, marks, caption)
     except Missing as error:
         print(f"curves: error: {error}", file=sys.stderr)
         return 1
-    print(f"caption: {CAPTION}.")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

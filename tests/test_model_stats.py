@@ -1,14 +1,20 @@
 # ================================================================================================
 # test_model_stats.py  Known answers for the model statistics' readers and figures
 # ================================================================================================
+import contextlib
+import io
 import math
 import os
+import shutil
 import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import model_stats  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "run_folders")
 
 VALUES = """row,where,value,unit,netlist
 offset_raw,tt sample 1,1.0,mV,schematic
@@ -65,6 +71,61 @@ class Values(unittest.TestCase):
             model_stats.read_parameters(self.write("a0 445\n"))
         with self.assertRaises(model_stats.Failed):
             model_stats.read_parameters(self.write("a0 445 1\nlsb 1e-3\n"))
+
+
+class Views(unittest.TestCase):
+    """The draws' views, read from run folders beside values.csv that are copied from the cases."""
+
+    def setUp(self):
+        self.spec = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.spec)
+        with open(os.path.join(self.spec, "values.csv"), "w") as stream:
+            stream.write(VALUES)
+        self.copy("trim", "ac/tt", ["tt_sample_1", "tt_sample_2", "tt_sample_3", "slow_sample_1"])
+        self.copy("dnl", "latch/tt_sample_1", ["tt_sample_1", "tt_sample_2"])
+        self.copy("latch", "latch/tt_sample_1", [f"{corner}_sample_{k}" for corner in ("tt", "slow")
+                                                 for k in range(1, 41)])
+
+    def copy(self, bench, source, names):
+        for name in names:
+            target = os.path.join(self.spec, bench, name)
+            shutil.copytree(os.path.join(CASES, source), target)
+            path = os.path.join(target, "cells.spice")
+            with open(path) as stream:
+                lines = stream.read().splitlines(keepends=True)
+            with open(path, "w") as stream:
+                stream.writelines([f"* The cells of bench {bench}\n"] + lines[1:])
+
+    def test_known_views(self):
+        views = model_stats.draw_views(os.path.join(self.spec, "values.csv"), ["tt", "slow"])
+        self.assertEqual(views, {"offset_raw": "extracted", "latch_offset_sigma": "schematic",
+                                 "latch_offset_sigma_corners": "schematic", "trim_dnl": "schematic"})
+
+    def test_missing_run_fails(self):
+        shutil.rmtree(os.path.join(self.spec, "latch", "slow_sample_40"))
+        with self.assertRaises(model_stats.Failed):
+            model_stats.draw_views(os.path.join(self.spec, "values.csv"), ["tt", "slow"])
+        self.assertEqual(len(model_stats.draw_views(os.path.join(self.spec, "values.csv"), ["tt"])), 3)
+
+    def test_garbled_deck_fails(self):
+        with open(os.path.join(self.spec, "trim", "tt_sample_2", "run.sp"), "w") as stream:
+            stream.write("* run\n.include cells.spice\n.ends\n")
+        with self.assertRaises(model_stats.Failed):
+            model_stats.draw_views(os.path.join(self.spec, "values.csv"), ["tt"])
+
+
+class Run(unittest.TestCase):
+    def test_without_stamp_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            values = os.path.join(folder, "values.csv")
+            with open(values, "w") as stream:
+                stream.write(VALUES)
+            with contextlib.redirect_stderr(io.StringIO()) as err:
+                code = model_stats.main(["--values", values, "--params", folder, "--out", folder,
+                                         "--doc", os.path.join(folder, "stats.md"), "--source", "a run"])
+            self.assertEqual(code, 1)
+            self.assertIn("stamp.txt", err.getvalue())
+            self.assertFalse(os.path.exists(os.path.join(folder, "stats.md")))
 
 
 class Figures(unittest.TestCase):

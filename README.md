@@ -200,8 +200,10 @@ configurations).
 
 ## Current table (tt, 1.2 V)
 
-One table, as the design review's R8 asks. Block currents from `signoff sim signoff/gurmic.toml
-start --corner tt --at vdd=1.2` (bias) and `op` likewise (core, schematic subcircuits), the total
+One table, as the design review's R8 asks.
+
+<!-- currents: begin -->
+Block currents from `signoff sim signoff/gurmic.toml start --corner tt --at vdd=1.2` (bias) and `op` likewise (core, schematic subcircuits), the total
 from `chan.idd_ua` in the CI run (clock stopped, carrier running).
 
 | block | current |
@@ -211,6 +213,7 @@ from `chan.idd_ua` in the CI run (clock stopped, carrier running).
 | trim DAC (63 units of 0.114 uA) | 7.2 uA |
 | latch, logic, always-on cells | dynamic only (about 1 uA with the carrier running) |
 | whole channel, `chan.idd_ua` | 126.3 uA (limit 160) |
+<!-- currents: end -->
 
 At fast the bias currents, which are PTAT over an rhigh resistor at its bcs corner, are 1.9 times
 the typical ones, and the channel draws 246 uA (chan at fast, 1.32 V, same CI run); no row limits

@@ -137,9 +137,11 @@ Run: CI run of a clean clone at commit b2d9f15 on 2026-12-23 (.ci/run with an em
 
 ## 6. Typical curves
 
+<!-- curves: begin -->
 The curves below were made by `make curves` (doc/curves.py), which runs the project's own ac, loop,
 noise and chan benches at the sign-off corners with the TIA core from its drawn and extracted
 layout and the other blocks as schematics.
+<!-- curves: end -->
 
 The transimpedance is flat up to about 1 MHz at every corner (2.01 MΩ at tt, 2.29 MΩ at slow and
 1.75 MΩ at fast), and its −3 dB point lies between 1.26 and 2.06 MHz.
@@ -161,9 +163,11 @@ decisions, the release of the carrier and the differential output.
 
 ![wake-up](gurmic_wakeup.png)
 
+<!-- histogram: begin -->
 The offset left after the trim is shown for 10,000 wake-ups a corner of the real-number model,
 with the raw offset, the latch offset and the DAC's unit mismatch drawn from the spreads of CI's
 transistor runs (doc/model_stats.md, `make model-stats`). These are model figures.
+<!-- histogram: end -->
 
 ![offset after trim](gurmic_offset_histogram.png)
 
@@ -208,8 +212,12 @@ only). The rest of the channel (bias, DAC, latch, header, always-on cell, analog
 
 ![drawn TIA core](gurmic_tia_layout.png)
 
-The logic is placed and routed by the kit's stock OpenROAD flow (flow/): 165 cells with 412 fill
-cells and no decap, with the slow and fast Liberty corners and a 5% derate on every delay.
+The logic is placed and routed by the kit's stock OpenROAD flow (flow/), with the slow and fast
+Liberty corners and a 5% derate on every delay.
+
+<!-- flow cells: begin -->
+165 cells with 412 fill cells and no decap.
+<!-- flow cells: end -->
 
 ## 10. Verification status
 

@@ -214,3 +214,20 @@ the stock flow and the wake bench on its routed netlist.
     and the logic woke in PRE with d = 32 at 1.25 us. The synthesised netlist has no port buffers
     and did not trip it. Fix: the bench judges each control after the always-on clamps, where the
     analog receives it: bad_wakeups 0 at tt, slow and fast.
+
+## Records (results tables, crossings, generated documents)
+
+49. `signoff sim` exits 1 both when a row is missed and when a run prints no figure, and at the hot
+    crossings chan always exits 1 on supply_current (223 uA at ff, 85 C), a row held at tt only.
+    Failing on every non-zero status would fail every crossings run, and ignoring it let a sweep
+    with one supply missing read as met. Fix: a crossing run is complete only when every point of
+    every row of its bench is printed, and exit 1 counts as a miss only when a gating value lies
+    outside its limit; anything else is listed as a failed run and fails the target.
+50. The first view reader stopped on a `--schematic` run of ac: cells.spice holds gurmic_tia_amp,
+    gurmic_tia_fb and the wrapper under one `* gurmic_tia` line, and the deck repeats the first
+    two. Fix: a `* CELL` line opens a block that lasts to the next one, and a schematic subcircuit
+    may be defined in the deck and in cells.spice alike; an extracted one may not.
+51. model-stats on a values run made with `--corner tt,slow,fast` stopped with two latch sigmas at
+    tt. Cause: `--corner` replaces every row's corners, so latch_offset_sigma and
+    latch_offset_sigma_corners both ran at tt. Fix: the small values run leaves the corners to the
+    rows (`signoff sim signoff/gurmic.toml trim latch dnl --samples 2 -j 2`).

@@ -120,11 +120,11 @@ def table(figures, views, stamp, limit):
     branches = ", ".join(f"{label} {figures[name]:.1f}" for label, name in (
         ("S1", "i_s1_ua"), ("S2", "i_s2_ua"), ("S3", "i_s3_ua"), ("CMFB", "i_cm_ua"), ("V_CM generator", "i_rep_ua")))
     lines = [
-        f"Block currents at tt, 1.2 V and 27 C, from {run_stamp.words(stamp)}. The bias current is "
-        f"from the start bench ({views['start']}), the core's branches and the trim DAC from the op "
-        f"bench ({views['op']}, the core from its schematic subcircuits), and the whole channel from "
-        f"chan.idd_ua ({views['chan']}, clock stopped, carrier running). The latch, the logic and the "
-        f"always-on cells draw only while switching, and their share is what chan leaves over.",
+        f"Block currents at tt, 1.2 V and 27 C, from {run_stamp.words(stamp)}. The bias current comes "
+        f"from the start bench, the core's branches and the trim DAC from the op bench, and the whole "
+        f"channel from chan.idd_ua with the clock stopped and the carrier running. The view of each "
+        f"bench, read from its deck, is in the last column. The latch, the logic and the always-on "
+        f"cells draw current only while they switch, and their share is what chan leaves over.",
         "",
         "| block | current | bench | view |",
         "|---|---|---|---|",

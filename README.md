@@ -203,16 +203,15 @@ configurations).
 One table, as the design review's R8 asks.
 
 <!-- currents: begin -->
-Block currents from `signoff sim signoff/gurmic.toml start --corner tt --at vdd=1.2` (bias) and `op` likewise (core, schematic subcircuits), the total
-from `chan.idd_ua` in the CI run (clock stopped, carrier running).
+Block currents at tt, 1.2 V and 27 C, from `make currents` at commit e5becba (clean tree) on 2026-12-23. The bias current comes from the start bench, the core's branches and the trim DAC from the op bench, and the whole channel from chan.idd_ua with the clock stopped and the carrier running. The view of each bench, read from its deck, is in the last column. The latch, the logic and the always-on cells draw current only while they switch, and their share is what chan leaves over.
 
-| block | current |
-|---|---|
-| bias (beta multiplier, start-up, 6 outputs) | 11.2 uA |
-| TIA core: S1 42.2, S2 9.6, S3 40.4, CMFB 10.0, V_CM generator 4.6 | 106.9 uA |
-| trim DAC (63 units of 0.114 uA) | 7.2 uA |
-| latch, logic, always-on cells | dynamic only (about 1 uA with the carrier running) |
-| whole channel, `chan.idd_ua` | 126.3 uA (limit 160) |
+| block | current | bench | view |
+|---|---|---|---|
+| bias (beta multiplier, start-up, 6 outputs) | 11.2 uA | start | schematic |
+| TIA core: S1 42.2, S2 9.6, S3 40.4, CMFB 10.0, V_CM generator 4.6 | 106.9 uA | op | schematic |
+| trim DAC (63 units of 0.114 uA) | 7.2 uA | op | schematic |
+| latch, logic, always-on cells (chan less the above) | 1.1 uA | chan, op, start | mixed |
+| whole channel, chan.idd_ua | 126.3 uA (limit 160) | chan | extracted |
 <!-- currents: end -->
 
 At fast the bias currents, which are PTAT over an rhigh resistor at its bcs corner, are 1.9 times

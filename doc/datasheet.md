@@ -216,7 +216,18 @@ The logic is placed and routed by the kit's stock OpenROAD flow (flow/), with th
 Liberty corners and a 5% derate on every delay.
 
 <!-- flow cells: begin -->
-165 cells with 412 fill cells and no decap.
+The routed logic holds the cells in the following table, from the final report and DEF of `make flow-cells` at commit 2567615 (clean tree) on 2026-12-23. No decap cell is placed.
+
+| cells | count | area (um^2) |
+|---|---|---|
+| flip-flops | 20 | 979.8 |
+| multi-input gates | 101 | 929.0 |
+| inverters | 9 | 49.0 |
+| timing repair buffers | 29 | 246.8 |
+| clock buffers | 5 | 72.6 |
+| clock inverters | 1 | 5.4 |
+| all but fill | 165 | 2282.5 |
+| fill | 412 | 4233.0 |
 <!-- flow cells: end -->
 
 ## 10. Verification status

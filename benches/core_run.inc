@@ -5,6 +5,7 @@
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
 .include ../cells/gurmic_latch.sp
+.include ../cells/gurmic_afe_wires.sp
 .include bridge.inc
 .include gain_trim.inc
 
@@ -38,5 +39,8 @@ xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 xlatch vdd 0 outp outn 0 vdd q qb gurmic_latch
+* top-level wire loads
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 q vdd ib_s1 ib_s2 ib_s3 ib_cm ib_dac
++ ib_ref cal l1p l1n vcmfb d5 d4 d3 d2 d1 d0 0 gurmic_afe_wires
 xbr excp excn inp inn 0 gurmic_bridge delta=0
 xld outp outn 0 gurmic_load

@@ -3,6 +3,7 @@ Gurmic latch bench
 * latch.sp  StrongARM offset and decision time
 * ==================================================================================================
 .include ../cells/gurmic_latch.sp
+.include ../cells/gurmic_afe_wires.sp
 * ---- fixture -------------------------------------------------------------------------------------
 * inputs at V_CM = vdd - 0.5 V through 1 kOhm and 0.5 pF, as the TIA presents them
 .param vd = 0
@@ -19,6 +20,8 @@ cn inn 0 0.5p
 vck ck0 0 pulse(0 {vdd} 20n 1n 1n 249n 500n)
 xck clk ck0 vdd 0 sg13g2_buf_1
 xdut vdd 0 inp inn clk vdd q qb gurmic_latch
+* top-level wire loads of the core's outputs, lclk and cmp
+xwires 0 0 0 0 inp inn 0 0 0 0 q vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk gurmic_afe_wires
 .control
 * ---- offset, eleven halvings of +-50 mV ----------------------------------------------------------
 * each run is one reset and one evaluation; the mismatch draw survives alterparam and reset

@@ -23,21 +23,32 @@ class Failed(Exception):
 
 # ---- decks ----------------------------------------------------------------------------------------
 
-def compose(deck_text, header, netlist):
+def compose(deck_text, header, netlist, listed):
     """A bench deck as a command runs it: the corner's header and the cells from signoff, no
-    includes of the project's own cells, the other includes by absolute path."""
+    includes of the cells in listed (which the netlist holds), the other includes by absolute
+    path."""
     lines = deck_text.split("\n")
     if not lines or not lines[0].strip() or lines[0].startswith("."):
         raise Failed("a deck needs its title line")
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
-        if re.match(r"(?i)\.include\s+\S*\.\./cells/", line):
+        cell = re.match(r"(?i)\.include\s+['\"]?\S*\.\./cells/(\w+)\.sp", line)
+        if cell and cell[1] in listed:
             continue
         match = re.match(r"(?i)\.include\s+['\"]?([^'\"\s]+)", line)
         if match and not os.path.isabs(match[1]):
-            line = f'.include "{os.path.join(BENCHES, match[1])}"'
+            line = f'.include "{os.path.normpath(os.path.join(BENCHES, match[1]))}"'
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def listed_cells(netlist):
+    """Names of the subcircuits that signoff's netlist defines."""
+    with open(netlist) as stream:
+        names = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", stream.read()))
+    if not names:
+        raise Failed(f"{netlist} defines no subcircuit")
+    return names
 
 
 LOG_ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
@@ -254,9 +265,11 @@ def main():
         print(f"model bench: the signoff environment lacks {error}", file=sys.stderr)
         return 1
     try:
+        listed = listed_cells(netlist)
+
         def deck(name):
             with open(os.path.join(BENCHES, name)) as stream:
-                return compose(stream.read(), header, netlist)
+                return compose(stream.read(), header, netlist, listed)
 
         # block simulations
         opened = run_deck("model_open", deck("model_open.sp"), folder)

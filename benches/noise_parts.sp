@@ -6,6 +6,7 @@
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
 .include ../cells/gurmic_latch.sp
+.include ../cells/gurmic_afe_wires.sp
 .include bridge.inc
 .include gain_trim.inc
 
@@ -22,6 +23,9 @@ xfbb inn outp vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 xload outp outn 0 gurmic_load
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
+* top-level wire loads
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq vdd ib_s1 ib_s2 ib_s3 ib_cm ib_dac
++ ib_ref cal l1p l1n vcmfb d5 0 0 0 0 0 0 gurmic_afe_wires
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

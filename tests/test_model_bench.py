@@ -27,17 +27,39 @@ def write_gain(folder, points, header="frequency a_re a_im"):
 
 
 class Compose(unittest.TestCase):
+    LISTED = {"gurmic_tia", "gurmic_bias"}
+
     def test_cells_dropped_and_includes_absolute(self):
         deck = "Title line\n.include ../cells/gurmic_tia.sp\n.include bridge.inc\nr1 a 0 1k\n.end"
-        text = model_bench.compose(deck, "/h/header.spice", "/h/cells.spice").split("\n")
+        text = model_bench.compose(deck, "/h/header.spice", "/h/cells.spice", self.LISTED).split("\n")
         self.assertEqual(text[:3], ["Title line", '.include "/h/header.spice"', '.include "/h/cells.spice"'])
         self.assertNotIn("gurmic_tia.sp", "\n".join(text))
         self.assertIn(f'.include "{os.path.join(model_bench.BENCHES, "bridge.inc")}"', text)
         self.assertIn("r1 a 0 1k", text)
 
+    def test_unlisted_cell_kept_by_absolute_path(self):
+        deck = "Title line\n.include ../cells/gurmic_bias.sp\n.include ../cells/gurmic_afe_wires.sp\n.end"
+        text = model_bench.compose(deck, "h", "n", self.LISTED).split("\n")
+        wires = os.path.join(model_bench.ROOT, "cells", "gurmic_afe_wires.sp")
+        self.assertIn(f'.include "{wires}"', text)
+        self.assertNotIn("gurmic_bias.sp", "\n".join(text))
+
     def test_deck_without_title_fails(self):
         with self.assertRaises(model_bench.Failed):
-            model_bench.compose(".include bridge.inc\n.end", "h", "n")
+            model_bench.compose(".include bridge.inc\n.end", "h", "n", self.LISTED)
+
+    def test_listed_cells_read_from_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cells.spice")
+            with open(path, "w") as stream:
+                stream.write(".subckt gurmic_tia a b\nr1 a b 1k\n.ends\n.SUBCKT gurmic_dac c\n.ends\n")
+            self.assertEqual(model_bench.listed_cells(path), {"gurmic_tia", "gurmic_dac"})
+            with open(path, "w") as stream:
+                stream.write("r1 a b 1k\n")
+            with self.assertRaises(model_bench.Failed):
+                model_bench.listed_cells(path)
+            with self.assertRaises(OSError):
+                model_bench.listed_cells(os.path.join(folder, "missing.spice"))
 
 
 class Printed(unittest.TestCase):

@@ -6,13 +6,6 @@ Gurmic start bench
 .include ../cells/gurmic_dac.sp
 .include ../cells/gurmic_afe_wires.sp
 
-* ---- receiving block -----------------------------------------------------------------------------
-* diode and its n-unit mirror, the gate load that each output sees
-.subckt gurmic_rx in vdd vss n=1
-xd in in vss vss sg13_lv_nmos w=2u l=1u ng=1
-xm vdd in vss vss sg13_lv_nmos w={2u*n} l=1u ng={n}
-.ends gurmic_rx
-
 * ---- fixture -------------------------------------------------------------------------------------
 vdd vdd 0 {vdd}
 vib vdd vddb 0
@@ -27,12 +20,35 @@ vs3 o3 r3 0
 vs4 o4 r4 0
 vs5 o5 r5 0
 vs6 o6 r6 0
-* loads as the core's tails: S1, S2, S3, CMFB, V_CM reference; the real DAC at code 32
-xr1 r1 vdd 0 gurmic_rx n=40
-xr2 r2 vdd 0 gurmic_rx n=20
-xr3 r3 vdd 0 gurmic_rx n=40
-xr4 r4 vdd 0 gurmic_rx n=10
-xr6 r6 vdd 0 gurmic_rx n=4
+
+* ---- receivers, sized as gurmic_tia.sp and gurmic_dac.sp draw them --------------------------------
+* Each core output goes into its diode, the diode's power-down pull-down and the gates of its
+* mirror copies. The copies' drains go to vdd, which leaves their gate load as in the core.
+xmien_n enb en 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xmien_p enb en vdd vdd sg13_lv_pmos w=1u l=0.5u
+* S1 tail
+xmd1 r1 r1 0 0 sg13_lv_nmos w=2u l=1u
+xmpd1 r1 enb 0 0 sg13_lv_nmos w=1u l=0.13u
+xm1t vdd r1 0 0 sg13_lv_nmos w=70u l=1u ng=35
+* S2 tail
+xmd2 r2 r2 0 0 sg13_lv_nmos w=2u l=1u
+xmpd2 r2 enb 0 0 sg13_lv_nmos w=1u l=0.13u
+xm2t vdd r2 0 0 sg13_lv_nmos w=16u l=1u ng=8
+* S3 tail
+xmd3 r3 r3 0 0 sg13_lv_nmos w=2u l=1u
+xmpd3 r3 enb 0 0 sg13_lv_nmos w=1u l=0.13u
+xm3t vdd r3 0 0 sg13_lv_nmos w=74u l=1u ng=37
+* CMFB tail, its footer on
+xmdc r4 r4 0 0 sg13_lv_nmos w=2u l=1u
+xmpd4 r4 enb 0 0 sg13_lv_nmos w=1u l=0.13u
+xmct vdd r4 tcs 0 sg13_lv_nmos w=18u l=1u ng=9
+xmcf tcs en 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+* V_CM replica sinks
+xmdr r6 r6 0 0 sg13_lv_nmos w=2u l=1u
+xmpd5 r6 enb 0 0 sg13_lv_nmos w=1u l=0.13u
+xmrs1 vdd r6 0 0 sg13_lv_nmos w=2u l=1u
+xmrs2 vdd r6 0 0 sg13_lv_nmos w=6u l=1u ng=3
+* trim DAC at code 32, its own reference on ib_dac
 xdac vdd 0 r5 vdd 0 0 0 0 0 l1p l1n gurmic_dac
 * stand-ins for the stage-1 loads
 rl1p vdd l1p 10k

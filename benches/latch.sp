@@ -4,12 +4,15 @@ Gurmic latch bench
 * ==================================================================================================
 .include ../cells/gurmic_latch.sp
 .include ../cells/gurmic_afe_wires.sp
+
 * ---- fixture -------------------------------------------------------------------------------------
-* inputs at V_CM = vdd - 0.5 V through 1 kOhm and 0.5 pF, as the TIA presents them
+* Inputs through 1 kOhm and 0.5 pF, as the TIA presents them, at vdd - 0.4 V. The op bench puts the
+* core's output common mode (voc_mv) 0.376 to 0.434 V below vdd over tt, slow, fast and both supply
+* ends, so vdd - 0.4 V is within 35 mV of it at every corner.
 .param vd = 0
 .param vpre = 0
 vdd vdd 0 {vdd}
-vcm cm 0 {vdd - 0.5}
+vcm cm 0 {vdd - 0.4}
 vp sp cm pwl(0 {vpre/2} 300n {vpre/2} 310n {vd/2})
 vn sn cm pwl(0 {-vpre/2} 300n {-vpre/2} 310n {-vd/2})
 rp sp inp 1k
@@ -24,16 +27,21 @@ xdut vdd 0 inp inn clk vdd q qb gurmic_latch
 xwires 0 0 0 0 inp inn 0 0 0 0 q vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk gurmic_afe_wires
 .control
 * ---- offset, eleven halvings of +-50 mV ----------------------------------------------------------
-* each run is one reset and one evaluation; the mismatch draw survives alterparam and reset
+* Each run is one reset and two evaluations, and the second is read. The first after power-up starts
+* with the tail at its operating point, whereas in the search it has recovered for only 250 ns, which
+* moved the offset of single samples by up to 1.5 mV at slow. The first evaluation, 10 mV below,
+* clears q so that only the second can set it. A 0.5 ns step limit gives the same offsets as 20 ps.
+* The mismatch draw survives alterparam and reset.
 let lo = -50m
 let hi = 50m
 let k = 0
 while k < 11
   let mid = (lo + hi)/2
+  let below = mid - 10m
   alterparam vd = $&mid
-  alterparam vpre = $&mid
+  alterparam vpre = $&below
   reset
-  tran 20p 35n 0 20p
+  tran 20p 545n 0 500p
   let qv = v(q)[length(time) - 1]
   let vh = v(vdd)[0]/2
   if qv > vh
@@ -57,7 +65,7 @@ let vp0 = vos - 10m
 alterparam vd = $&vdec
 alterparam vpre = $&vp0
 reset
-tran 20p 540n 0 100p
+tran 20p 640n 0 100p
 let vh = v(vdd)[0]/2
 meas tran tclk when v(clk)=vh rise=2
 meas tran tq when v(q)=vh rise=1 td=500n

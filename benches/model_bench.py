@@ -247,6 +247,18 @@ def run_model(folder, params_path, arguments):
     return done.stdout
 
 
+def idle_currents(text):
+    """{i_pd, i_cal, i_run} in A from the idle deck's log; each must be a positive current drawn
+    from vdd, and a running state must draw more than power-down."""
+    currents = printed(text, ["i_pd", "i_cal", "i_run"])
+    for name, value in currents.items():
+        if value <= 0:
+            raise Failed(f"{name} is {value:g} A: no current drawn from vdd")
+    if min(currents["i_cal"], currents["i_run"]) <= currents["i_pd"]:
+        raise Failed(f"the running states draw no more than power-down: {currents}")
+    return currents
+
+
 def error_pct(model, transistors):
     if transistors <= 0:
         raise Failed(f"the transistors' transimpedance is {transistors:g}")
@@ -274,7 +286,8 @@ def main():
         # block simulations
         opened = run_deck("model_open", deck("model_open.sp"), folder)
         network = printed(opened, ["rf_ohm", "cf_farad", "cin_farad"])
-        trim = printed(opened, ["lsb_run_v", "cal_gain", "i_cal", "i_run", "i_pd"])
+        trim = printed(opened, ["lsb_run_v", "cal_gain"])
+        trim.update(idle_currents(run_deck("model_idle", deck("model_idle.sp"), folder)))
         gain_fit = fit_gain(read_gain(os.path.join(folder, "model_gain.txt")))
         if gain_fit[2] > FIT_LIMIT_RMS:
             raise Failed(f"three poles leave an rms misfit of {gain_fit[2]:.3f} on the open-loop gain")
@@ -311,6 +324,8 @@ def main():
         "lsb_mv": parameters["lsb"] * 1e3,
         "t_bias_us": t_bias_us,
         "i_run_ua": parameters["i_run"] * 1e6,
+        "i_cal_ua": parameters["i_cal"] * 1e6,
+        "i_pd_na": parameters["i_pd"] * 1e9,
         "wake_vos_raw_mv": WAKE_OFFSET_MV,
         "wake_vos_cal_mv": model["vos_cal_mv"],
         "wake_code": model["code"],

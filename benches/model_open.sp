@@ -1,4 +1,4 @@
-Gurmic model parameters: open-loop gain, feedback network, input capacitance, trim step, currents
+Gurmic model parameters: open-loop gain, feedback network, input capacitance, trim step
 * ------------------------------------------------------------------------------------------------
 * model_open.sp  Block simulations that give model/gurmic_model.sv its parameters
 * ------------------------------------------------------------------------------------------------
@@ -25,8 +25,8 @@ xtia vdd 0 en inp inn outp outn fbp fbn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n 
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 xload outp outn 0 gurmic_load
-* latch with rst_n low: its set-reset pair is bistable, and an operating point found it half on
-* (6.5 uA); rst_n = 0 holds q = 0 and leaves the input pair's load as it is
+* latch with rst_n low: its set-reset pair is bistable, and an operating point can leave it half on;
+* rst_n = 0 holds q = 0 and leaves the input pair's load as it is
 xlatch vdd 0 outp outn 0 0 lq lqb gurmic_latch
 * top-level wire loads
 xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq 0 ib_s1 ib_s2 ib_s3 ib_cm ib_dac
@@ -62,8 +62,6 @@ set wr_vecnames
 
 * ---- run 1: open-loop gain ----
 op
-let i_run = -i(vdd)
-print i_run
 let x = v(vdd)
 set vv = $&x
 ac dec 50 1k 1g
@@ -108,8 +106,6 @@ alter vcal dc=$vv
 op
 let x = v(outp) - v(outn)
 set s_v33_cal = $&x
-let x = -i(vdd)
-set s_i_cal = $&x
 alter vd5 dc=0
 alter vd4 dc=$vv
 alter vd3 dc=$vv
@@ -121,14 +117,6 @@ let x = v(outp) - v(outn)
 set s_v31_cal = $&x
 let lsb_run_v = ($s_v31 - $s_v33)/2
 let cal_gain = ($s_v31_cal - $s_v33_cal)/($s_v31 - $s_v33)
-let i_cal = $s_i_cal
-print lsb_run_v cal_gain i_cal
-
-* ---- power-down ----
-alter vcal dc=0
-alter ven dc=0
-op
-let i_pd = -i(vdd)
-print i_pd
+print lsb_run_v cal_gain
 .endc
 .end

@@ -138,6 +138,22 @@ class Parameters(unittest.TestCase):
             model_bench.model_parameters(self.FIT, self.NETWORK, dict(self.TRIM, cal_gain=0.5), 0.5, 1.2)
 
 
+class Currents(unittest.TestCase):
+    LOG = "Doing analysis\ni_pd = 2.5e-08\ni_cal = 1.19e-04\ni_run = 1.25e-04\n"
+
+    def test_known_answer(self):
+        found = model_bench.idle_currents(self.LOG)
+        self.assertEqual(found, {"i_pd": 2.5e-8, "i_cal": 1.19e-4, "i_run": 1.25e-4})
+
+    def test_sign_missing_or_swapped_state_fails(self):
+        for text in (self.LOG.replace("i_run = 1.25e-04", "i_run = -1.25e-04"),
+                     self.LOG.replace("i_pd = 2.5e-08\n", ""),
+                     self.LOG.replace("i_pd = 2.5e-08", "i_pd = 1.3e-04"),
+                     self.LOG.replace("i_cal = 1.19e-04", "i_cal = 1.0e-09")):
+            with self.subTest(text=text), self.assertRaises(model_bench.Failed):
+                model_bench.idle_currents(text)
+
+
 class Error(unittest.TestCase):
     def test_sign_and_size(self):
         self.assertAlmostEqual(model_bench.error_pct(2.04, 2.0), 2.0)

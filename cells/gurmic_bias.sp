@@ -1,5 +1,5 @@
 * ==================================================================================================
-* gurmic_bias.sp  PTAT beta-multiplier reference, six 1 uA outputs
+* gurmic_bias.sp  PTAT beta-multiplier reference, six current outputs
 * ==================================================================================================
 .subckt gurmic_bias vdd vss en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref
 
@@ -45,12 +45,17 @@ XMNCA na na vss vss sg13_lv_nmos w=10u l=1u ng=1
 XMNCB nc nc na vss sg13_lv_nmos w=2.5u l=1u ng=1
 XMO7 nc pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
 
-* ---- outputs, one 1 uA unit each -----------------------------------------------------------------
+* ---- outputs -------------------------------------------------------------------------------------
+* 1 uA units to S1, S2 and the V_CM reference. S3 and the CMFB get 0.75 uA together, so that their
+* currents keep the 4:1 ratio of the S3 loads to the CMFB diode. A lower S3 current lowers V_GS3 and
+* the tail's V_DSsat, which gives S3's tail its headroom at ss 85 C with bcs passives (31.5 mV at
+* 1 uA). The DAC's 0.75 uA lowers the S1 load drop, which gives S1's pair its headroom at ff 85 C
+* with wcs passives (42 mV at 1 uA).
 XMO1 ib_s1 pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
 XMO2 ib_s2 pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
-XMO3 ib_s3 pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
-XMO4 ib_cm pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
-XMO5 ib_dac pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
+XMO3 ib_s3 pb vdd vdd sg13_lv_pmos w=2.25u l=6u ng=1 $ 0.75 uA
+XMO4 ib_cm pb vdd vdd sg13_lv_pmos w=2.25u l=6u ng=1 $ 0.75 uA
+XMO5 ib_dac pb vdd vdd sg13_lv_pmos w=2.25u l=6u ng=1 $ 0.75 uA
 XMO6 ib_ref pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
 
 * ---- power-down clamps ---------------------------------------------------------------------------

@@ -214,3 +214,66 @@ the stock flow and the wake bench on its routed netlist.
     and the logic woke in PRE with d = 32 at 1.25 us. The synthesised netlist has no port buffers
     and did not trip it. Fix: the bench judges each control after the always-on clamps, where the
     analog receives it: bad_wakeups 0 at tt, slow and fast.
+
+## Wire loads, bench details and headroom
+
+Figures in notes 49 to 55 come from `signoff sim` runs on 2026-12-23, at the corners named. ac,
+loop, noise, dac, trim, chan and the model's block runs hold the extracted core with the other
+blocks as schematics; op, start, latch and dnl are schematic only.
+
+49. The schematic cells carried no wire capacitance, so their loads were too light. Fix: every
+    signal net of the bias, DAC, latch, header and always-on cell, and every net of the analog top,
+    gets C = 0.173 fF/um x 31.8 um x (pins - 1) to vss, written by `benches/wire_loads.py`. 0.173
+    fF/um is the signal-wire capacitance of the stock flow's ihp-sg13g2 platform (setRC.tcl), and
+    31.8 um a segment is the drawn core's own mean (1204 fF of signal wiring over 219 segments in its
+    extraction). A port counts as a pin. The top's nets that reach an analog block are one
+    subcircuit, `gurmic_afe_wires`, which the block benches instantiate. Moved by more than their
+    noise (commit 1d41d9a against b371b25, `--corner tt,slow,fast --samples 0`):
+
+    | figure | tt | slow | fast |
+    |---|---|---|---|
+    | loop.pm_dm_deg | 58.17 -> 57.78 | 58.43 -> 58.04 | 58.46 -> 58.05 |
+    | loop.pm_cal_deg | 71.76 -> 71.38 | 70.23 -> 69.84 | 74.84 -> 74.44 |
+    | ac.bw_mhz | 1.661 -> 1.665 | 1.259 -> 1.263 | 2.060 -> 2.066 |
+    | start.t_bias_us, 1.08 / 1.32 V | 0.289 / 0.414 -> 0.549 / 0.556 | 0.506 / 0.557 -> 0.676 / 0.664 | 0.153 / 0.265 -> 0.407 / 0.427 |
+    | latch.tdec_ns (six samples) | 3.79 to 3.95 -> 7.59 to 7.91 | 5.02 to 5.44 -> 10.91 to 11.76 | 3.71 to 3.84 -> 6.76 to 6.96 |
+
+    tz, noise, the trim step, op and pd did not move (pd at 85 C: 29.08, 7.23, 136.78 nA). chan at
+    tt: settling with EN 10 ns before a clock edge at 1.08 V 16.84 -> 17.10 us, idd 126.33 -> 126.39
+    uA, the rest within its last digit.
+
+50. With the wire loads the latch bench lost its decision time at slow in samples 9 and 16 of 40:
+    at 1 mV over the offset, q never rose after the second clock edge. Cause: the offset search
+    read the first evaluation after an operating point, with the tail node at 0.81 V, whereas the
+    decision test and the channel's search clock the latch every 500 ns, and in 250 ns of reset the
+    11 fF tail recovers only to 0.53 V. Read on the second evaluation, the offsets of samples 1, 9
+    and 16 at slow were -2.47, -0.27 and -2.27 mV against -2.42, -1.73 and -3.34 mV on the first;
+    without the wire loads (commit 1d41d9a) both agreed within 0.05 mV. Fix: every search step is
+    two evaluations, the first 10 mV below, and the second is read. A 0.5 ns step limit gives the
+    same offsets as 20 ps on those samples and takes 6 s for a step in place of 86 s.
+
+51. The latch was characterised at vdd - 0.5 V while the core's output common mode sits 0.376 to
+    0.434 V below vdd (op.voc_mv over tt, slow, fast at 1.08 and 1.32 V). Fix: the bench's inputs
+    at vdd - 0.4 V. With notes 49 and 50, 40 samples (commit 087e487): sigma 1.366 mV at tt, 1.401
+    at slow, 1.362 at fast (1.38, 1.413, 1.383 in the CI run at b2d9f15); tdec_ns 7.58 to 8.46, 10.39
+    to 12.49 and 6.84 to 7.45.
+
+52. The model's idle currents came from operating points. Fix: `benches/model_idle.sp` runs the
+    blocks from every node at zero through power-down (0 to 20 us), PRE (cal high, to 30 us) and RUN
+    (to 40 us), rst_n 0.5 us after en, and averages the supply current at the end of each state.
+    Operating point against transient (commits b371b25 and 087e487, model bench): i_run 125.27 ->
+    125.28, 67.02 -> 67.02, 244.53 -> 244.54 uA; i_cal 125.42 -> 125.38, 67.12 -> 67.02, 244.74 ->
+    244.73 uA; i_pd 4.54 -> 3.97, 0.21 -> 0.56, 85.2 -> 86.0 nA at tt, slow and fast. The running
+    states agree within 0.15%, since note 42 already held the latch cleared.
+
+53. The start bench loaded each bias output with a diode and a stand-in mirror of 20 to 80 um.
+    Fix: the core's own receivers, sized as `gurmic_tia.sp` draws them (diode, power-down
+    pull-down from the core's enable inverter, the mirror copies' gates; the CMFB tail behind its
+    footer), and the real DAC on ib_dac. t_bias_us moved by at most 3 ns (commit cd16f16), because
+    the outputs' own wire loads now set the start.
+
+54. The first try at note 32 gave S3 0.75 uA of bias in place of 1 uA (bias output XMO3 at
+    2.25 um): S3's tail rose to 59.0 mV at ss, 85 C, bcs, 1.08 V, but at ff, 85 C, wcs the S3 loads
+    fell to 27.0 mV and S1's pair to 12.9 mV. Cause: the S3 loads mirror the CMFB diode 4:1, so with
+    the CMFB tail still at 1 uA of bias the error pair had to unbalance to feed the loads, and the
+    output common mode, with the inputs behind it, rose. Fix: the CMFB's bias output scaled with S3's.

@@ -13,7 +13,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 MODEL_SOURCES = ["rtl/gurmic_ctrl.sv", "model/gurmic_model.sv", "model/gurmic_model_run.sv"]
 WAKE_OFFSET_MV = 1.0
-FIT_FLOOR = 0.25        # the gain fit keeps the sweep down to |A| = 0.25, past the loop's crossover
+# The gain fit keeps the sweep down to |A| = 2, where the loop gain (|A| times C_F/(C_F + C_in), about
+# 0.035) is below 0.1. Further out the gain falls faster than three poles can follow, and fitting it
+# there left 6 to 8% of error on |A| between 0.3 and 10 MHz.
+FIT_FLOOR = 2.0
 FIT_LIMIT_RMS = 0.1     # largest rms misfit of ln|A| and of the phase (rad) that is accepted
 
 
@@ -142,16 +145,16 @@ def solve(matrix, vector):
     return result
 
 
-def fit_gain(points):
+def fit_gain(points, floor=FIT_FLOOR):
     """(a0, [f1, f2, f3], rms misfit): A(f) = a0 / prod(1 + j f/fk), by Levenberg-Marquardt on
-    ln|A| and the unwrapped phase, over the points down to |A| = FIT_FLOOR."""
+    ln|A| and the unwrapped phase, over the points down to |A| = floor."""
     kept = []
     for frequency, gain in points:
-        if abs(gain) < FIT_FLOOR:
+        if abs(gain) < floor:
             break
         kept.append((frequency, gain))
     if len(kept) < 10:
-        raise Failed(f"the gain falls below {FIT_FLOOR} within {len(kept)} points")
+        raise Failed(f"the gain falls below {floor} within {len(kept)} points")
     frequencies = [f for f, _ in kept]
     magnitudes = [math.log(abs(g)) for _, g in kept]
     phases = unwrapped_phase([g for _, g in kept])
@@ -188,7 +191,10 @@ def fit_gain(points):
             normal[i][i] *= 1 + damping
         step = solve(normal, gradient)
         trial = [p + s for p, s in zip(params, step)]
-        trial_cost = sum(r * r for r in residuals(trial))
+        try:
+            trial_cost = sum(r * r for r in residuals(trial))
+        except (OverflowError, ZeroDivisionError):
+            trial_cost = math.inf
         if trial_cost < cost:
             params, damping = trial, damping / 3
             if cost - trial_cost < 1e-14 * max(cost, 1e-30):

@@ -100,11 +100,19 @@ class Gain(unittest.TestCase):
                 model_bench.read_gain(path)
 
     def test_fit_recovers_poles(self):
-        a0, poles, rms = model_bench.fit_gain(gain_points(400, [90e3, 30e6, 150e6]))
+        a0, poles, rms = model_bench.fit_gain(gain_points(400, [90e3, 30e6, 150e6]), floor=0.25)
         self.assertAlmostEqual(a0 / 400, 1, delta=0.005)
         for found, given in zip(poles, [90e3, 30e6, 150e6]):
             self.assertAlmostEqual(found / given, 1, delta=0.01)
         self.assertLess(rms, 1e-4)
+
+    def test_floor_keeps_the_band_before_a_far_pole(self):
+        points = [(f, g / complex(1, f / 60e6)) for f, g in gain_points(400, [90e3, 20e6, 40e6])]
+        a0, poles, rms = model_bench.fit_gain(points)
+        self.assertLess(rms, 0.02)
+        self.assertAlmostEqual(a0 / 400, 1, delta=0.005)
+        self.assertAlmostEqual(poles[0] / 90e3, 1, delta=0.01)
+        self.assertGreater(model_bench.fit_gain(points, floor=0.25)[2], 2 * rms)
 
     def test_inverted_gain_fails(self):
         with self.assertRaises(model_bench.Failed):

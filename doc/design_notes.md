@@ -277,3 +277,44 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     fell to 27.0 mV and S1's pair to 12.9 mV. Cause: the S3 loads mirror the CMFB diode 4:1, so with
     the CMFB tail still at 1 uA of bias the error pair had to unbalance to feed the loads, and the
     output common mode, with the inputs behind it, rose. Fix: the CMFB's bias output scaled with S3's.
+55. Note 32 is mended in the bias alone. S3 and the CMFB take 0.75 uA of bias each (bias outputs
+    XMO3 and XMO4 at 2.25 um), which lowers V_GS3 and the V_DSsat of S3's tail and loads. That gave
+    the tail 56.7 mV at ss, 85 C, bcs, but S1's pair kept 42.2 mV at ff, 85 C, wcs, where the input
+    common mode leaves it little room above the S1 load drop. The DAC then takes 0.75 uA too
+    (XMO5), so its always-flowing units add 25% less to the S1 load drop. Least margin of op.headroom_mv
+    (schematic op, worst of rest and +-0.18 V a side) at 1.08 V, commit 1d41d9a against
+    ba57838:
+
+    | corner | before | S3 and CMFB at 0.75 uA | and the DAC at 0.75 uA |
+    |---|---|---|---|
+    | tt | 75.8 (S3 pair) | 70.1 (S3 pair) | 72.4 (S3 pair) |
+    | slow | 89.2 (S3 pair) | 84.3 (S3 pair) | 86.2 (S3 pair) |
+    | fast | 61.0 (S3 pair) | 54.9 (S3 pair) | 57.7 (S3 pair) |
+    | ss, 85 C, bcs | 31.5 (S3 tail) | 56.7 (S3 tail) | 55.6 (S3 tail) |
+    | ff, 85 C, wcs | 43.7 (S1 pair) | 42.2 (S1 pair) | 53.2 (S2 pair, S1 pair 54.2) |
+
+    At 1.32 V the least is 108.7, 125.1 and 80.7 mV at tt, slow and fast, 120.2 and 62.4 mV at the
+    two crossings. The cost, same commits, extracted core where the bench holds it:
+
+    | figure | tt | slow | fast |
+    |---|---|---|---|
+    | loop.pm_dm_deg | 57.78 -> 56.68 | 58.04 -> 56.61 | 58.05 -> 57.16 |
+    | loop.pm_cm_deg | 82.05 -> 80.82 | 84.28 -> 83.19 | 79.55 -> 77.94 |
+    | loop.pm_cal_deg | 71.38 -> 70.39 | 69.84 -> 68.52 | 74.44 -> 73.70 |
+    | dac.lsb_mv | 0.437 -> 0.337 | 0.377 -> 0.290 | 0.564 -> 0.435 |
+    | chan.idd_ua | 126.4 -> 113.4 | | 246 -> 221.4 |
+
+    The least differential phase margin over the five crossings at 1.08 V is 51.9 deg (ss, 85 C,
+    bcs). The trim range is 25% smaller in units of the raw offset (trim_range sigma at slow over 8
+    samples 0.147 -> 0.191), and the search sees the latch's offset as 30% more codes: the search
+    row over 16 samples gave -1.65 to 0.38 codes at tt, -2.02 to 0.44 at slow and -1.46 to 0.11 at
+    fast, inside its -2.8 to 1.8, although that bound was worked out for a 0.38 mV step at slow. The
+    DAC now settles within 1% 1.14 us after en at slow, 1.08 V. The core's own comments still state
+    its currents at 1 uA of bias (S3 tail 40 uA, CMFB tail 10 uA, 3.5 uA of DAC a side).
+
+56. After note 55 the model bench stopped at fast: three poles left an rms misfit of 0.116 against
+    the accepted 0.1. Cause: the fit ran down to |A| = 0.25, far past the loop's crossover (|A|
+    about 29, with C_F/(C_F + C_in) about 0.035), where the gain falls faster than three poles, and
+    matching that region left 6 to 8% of error on |A| from 0.3 to 10 MHz. Fix: the fit stops at
+    |A| = 2, where the loop gain is below 0.1; misfit 0.007, 0.008 and 0.010 at tt, slow and fast,
+    tz_err_pct -0.042, -0.093 and -0.016 (commit 42f4307).

@@ -282,8 +282,8 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     the tail 56.7 mV at ss, 85 C, bcs, but S1's pair kept 42.2 mV at ff, 85 C, wcs, where the input
     common mode leaves it little room above the S1 load drop. The DAC then takes 0.75 uA too
     (XMO5), so its always-flowing units add 25% less to the S1 load drop. Least margin of op.headroom_mv
-    (schematic op, worst of rest and +-0.18 V a side) at 1.08 V, commit 1d41d9a against
-    ba57838:
+    (schematic op, worst of rest and +-0.18 V a side) at 1.08 V, before at commits 1d41d9a (locked
+    corners) and ed37c31 (crossings, `signoff sim benches/crossings.toml op`), after at ba57838:
 
     | corner | before | S3 and CMFB at 0.75 uA | and the DAC at 0.75 uA |
     |---|---|---|---|
@@ -294,7 +294,8 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     | ff, 85 C, wcs | 43.7 (S1 pair) | 42.2 (S1 pair) | 53.2 (S2 pair, S1 pair 54.2) |
 
     At 1.32 V the least is 108.7, 125.1 and 80.7 mV at tt, slow and fast, 120.2 and 62.4 mV at the
-    two crossings. The cost, same commits, extracted core where the bench holds it:
+    two crossings. The cost, b371b25 against ba57838, extracted core where the bench holds it (chan
+    at fast before: the CI run at b2d9f15):
 
     | figure | tt | slow | fast |
     |---|---|---|---|

@@ -306,8 +306,10 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     | chan.idd_ua | 126.4 -> 113.4 | | 246 -> 221.4 |
 
     The least differential phase margin over the five crossings at 1.08 V is 51.9 deg (ss, 85 C,
-    bcs). The trim range is 25% smaller in units of the raw offset (trim_range sigma at slow over 8
-    samples 0.147 -> 0.191), and the search sees the latch's offset as 30% more codes: the search
+    bcs). The trim range is 25% smaller in units of the raw offset: trim_range sigma over 40 samples
+    0.135, 0.156 and 0.110 at tt, slow and fast (0.104, 0.120 and 0.085 in the CI run at b2d9f15),
+    and trim_dnl over 16 samples -0.60 to 0.64 LSB. The search sees the latch's offset as 30% more
+    codes: the search
     row over 16 samples gave -1.65 to 0.38 codes at tt, -2.02 to 0.44 at slow and -1.46 to 0.11 at
     fast, inside its -2.8 to 1.8, although that bound was worked out for a 0.38 mV step at slow. The
     DAC now settles within 1% 1.14 us after en at slow, 1.08 V. The core's own comments still state

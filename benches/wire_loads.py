@@ -15,9 +15,6 @@ core's own mean: its extraction holds 1204 fF of signal wiring over 219 segments
 um a segment. The core is drawn and extracted, so it gets none here. The top's nets that reach an
 analog block go into the subcircuit gurmic_afe_wires, which the block benches instantiate on the
 same nets; the others stay as capacitors in the top itself. Every capacitor goes to vss.
-
-    python3 benches/wire_loads.py            rewrite the cells
-    python3 benches/wire_loads.py --check    fail if a cell differs from what the rule gives
 """
 import os
 import re

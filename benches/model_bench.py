@@ -13,7 +13,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 MODEL_SOURCES = ["rtl/gurmic_ctrl.sv", "model/gurmic_model.sv", "model/gurmic_model_run.sv"]
 WAKE_OFFSET_MV = 1.0
-FIT_FLOOR = 0.25        # the gain fit keeps the sweep down to |A| = 0.25, past the loop's crossover
+# The gain fit keeps the sweep down to |A| = 2, where the loop gain (|A| times C_F/(C_F + C_in), about
+# 0.035) is below 0.1. Further out the gain falls faster than three poles can follow, and fitting it
+# there left 6 to 8% of error on |A| between 0.3 and 10 MHz.
+FIT_FLOOR = 2.0
 FIT_LIMIT_RMS = 0.1     # largest rms misfit of ln|A| and of the phase (rad) that is accepted
 
 
@@ -23,21 +26,32 @@ class Failed(Exception):
 
 # ---- decks ----------------------------------------------------------------------------------------
 
-def compose(deck_text, header, netlist):
+def compose(deck_text, header, netlist, listed):
     """A bench deck as a command runs it: the corner's header and the cells from signoff, no
-    includes of the project's own cells, the other includes by absolute path."""
+    includes of the cells in listed (which the netlist holds), the other includes by absolute
+    path."""
     lines = deck_text.split("\n")
     if not lines or not lines[0].strip() or lines[0].startswith("."):
         raise Failed("a deck needs its title line")
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
-        if re.match(r"(?i)\.include\s+\S*\.\./cells/", line):
+        cell = re.match(r"(?i)\.include\s+['\"]?\S*\.\./cells/(\w+)\.sp", line)
+        if cell and cell[1] in listed:
             continue
         match = re.match(r"(?i)\.include\s+['\"]?([^'\"\s]+)", line)
         if match and not os.path.isabs(match[1]):
-            line = f'.include "{os.path.join(BENCHES, match[1])}"'
+            line = f'.include "{os.path.normpath(os.path.join(BENCHES, match[1]))}"'
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def listed_cells(netlist):
+    """Names of the subcircuits that signoff's netlist defines."""
+    with open(netlist) as stream:
+        names = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", stream.read()))
+    if not names:
+        raise Failed(f"{netlist} defines no subcircuit")
+    return names
 
 
 LOG_ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
@@ -131,16 +145,16 @@ def solve(matrix, vector):
     return result
 
 
-def fit_gain(points):
+def fit_gain(points, floor=FIT_FLOOR):
     """(a0, [f1, f2, f3], rms misfit): A(f) = a0 / prod(1 + j f/fk), by Levenberg-Marquardt on
-    ln|A| and the unwrapped phase, over the points down to |A| = FIT_FLOOR."""
+    ln|A| and the unwrapped phase, over the points down to |A| = floor."""
     kept = []
     for frequency, gain in points:
-        if abs(gain) < FIT_FLOOR:
+        if abs(gain) < floor:
             break
         kept.append((frequency, gain))
     if len(kept) < 10:
-        raise Failed(f"the gain falls below {FIT_FLOOR} within {len(kept)} points")
+        raise Failed(f"the gain falls below {floor} within {len(kept)} points")
     frequencies = [f for f, _ in kept]
     magnitudes = [math.log(abs(g)) for _, g in kept]
     phases = unwrapped_phase([g for _, g in kept])
@@ -177,7 +191,10 @@ def fit_gain(points):
             normal[i][i] *= 1 + damping
         step = solve(normal, gradient)
         trial = [p + s for p, s in zip(params, step)]
-        trial_cost = sum(r * r for r in residuals(trial))
+        try:
+            trial_cost = sum(r * r for r in residuals(trial))
+        except (OverflowError, ZeroDivisionError):
+            trial_cost = math.inf
         if trial_cost < cost:
             params, damping = trial, damping / 3
             if cost - trial_cost < 1e-14 * max(cost, 1e-30):
@@ -236,6 +253,18 @@ def run_model(folder, params_path, arguments):
     return done.stdout
 
 
+def idle_currents(text):
+    """{i_pd, i_cal, i_run} in A from the idle deck's log; each must be a positive current drawn
+    from vdd, and a running state must draw more than power-down."""
+    currents = printed(text, ["i_pd", "i_cal", "i_run"])
+    for name, value in currents.items():
+        if value <= 0:
+            raise Failed(f"{name} is {value:g} A: no current drawn from vdd")
+    if min(currents["i_cal"], currents["i_run"]) <= currents["i_pd"]:
+        raise Failed(f"the running states draw no more than power-down: {currents}")
+    return currents
+
+
 def error_pct(model, transistors):
     if transistors <= 0:
         raise Failed(f"the transistors' transimpedance is {transistors:g}")
@@ -254,14 +283,17 @@ def main():
         print(f"model bench: the signoff environment lacks {error}", file=sys.stderr)
         return 1
     try:
+        listed = listed_cells(netlist)
+
         def deck(name):
             with open(os.path.join(BENCHES, name)) as stream:
-                return compose(stream.read(), header, netlist)
+                return compose(stream.read(), header, netlist, listed)
 
         # block simulations
         opened = run_deck("model_open", deck("model_open.sp"), folder)
         network = printed(opened, ["rf_ohm", "cf_farad", "cin_farad"])
-        trim = printed(opened, ["lsb_run_v", "cal_gain", "i_cal", "i_run", "i_pd"])
+        trim = printed(opened, ["lsb_run_v", "cal_gain"])
+        trim.update(idle_currents(run_deck("model_idle", deck("model_idle.sp"), folder)))
         gain_fit = fit_gain(read_gain(os.path.join(folder, "model_gain.txt")))
         if gain_fit[2] > FIT_LIMIT_RMS:
             raise Failed(f"three poles leave an rms misfit of {gain_fit[2]:.3f} on the open-loop gain")
@@ -298,6 +330,8 @@ def main():
         "lsb_mv": parameters["lsb"] * 1e3,
         "t_bias_us": t_bias_us,
         "i_run_ua": parameters["i_run"] * 1e6,
+        "i_cal_ua": parameters["i_cal"] * 1e6,
+        "i_pd_na": parameters["i_pd"] * 1e9,
         "wake_vos_raw_mv": WAKE_OFFSET_MV,
         "wake_vos_cal_mv": model["vos_cal_mv"],
         "wake_code": model["code"],

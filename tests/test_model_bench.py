@@ -27,17 +27,39 @@ def write_gain(folder, points, header="frequency a_re a_im"):
 
 
 class Compose(unittest.TestCase):
+    LISTED = {"gurmic_tia", "gurmic_bias"}
+
     def test_cells_dropped_and_includes_absolute(self):
         deck = "Title line\n.include ../cells/gurmic_tia.sp\n.include bridge.inc\nr1 a 0 1k\n.end"
-        text = model_bench.compose(deck, "/h/header.spice", "/h/cells.spice").split("\n")
+        text = model_bench.compose(deck, "/h/header.spice", "/h/cells.spice", self.LISTED).split("\n")
         self.assertEqual(text[:3], ["Title line", '.include "/h/header.spice"', '.include "/h/cells.spice"'])
         self.assertNotIn("gurmic_tia.sp", "\n".join(text))
         self.assertIn(f'.include "{os.path.join(model_bench.BENCHES, "bridge.inc")}"', text)
         self.assertIn("r1 a 0 1k", text)
 
+    def test_unlisted_cell_kept_by_absolute_path(self):
+        deck = "Title line\n.include ../cells/gurmic_bias.sp\n.include ../cells/gurmic_afe_wires.sp\n.end"
+        text = model_bench.compose(deck, "h", "n", self.LISTED).split("\n")
+        wires = os.path.join(model_bench.ROOT, "cells", "gurmic_afe_wires.sp")
+        self.assertIn(f'.include "{wires}"', text)
+        self.assertNotIn("gurmic_bias.sp", "\n".join(text))
+
     def test_deck_without_title_fails(self):
         with self.assertRaises(model_bench.Failed):
-            model_bench.compose(".include bridge.inc\n.end", "h", "n")
+            model_bench.compose(".include bridge.inc\n.end", "h", "n", self.LISTED)
+
+    def test_listed_cells_read_from_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cells.spice")
+            with open(path, "w") as stream:
+                stream.write(".subckt gurmic_tia a b\nr1 a b 1k\n.ends\n.SUBCKT gurmic_dac c\n.ends\n")
+            self.assertEqual(model_bench.listed_cells(path), {"gurmic_tia", "gurmic_dac"})
+            with open(path, "w") as stream:
+                stream.write("r1 a b 1k\n")
+            with self.assertRaises(model_bench.Failed):
+                model_bench.listed_cells(path)
+            with self.assertRaises(OSError):
+                model_bench.listed_cells(os.path.join(folder, "missing.spice"))
 
 
 class Printed(unittest.TestCase):
@@ -78,11 +100,19 @@ class Gain(unittest.TestCase):
                 model_bench.read_gain(path)
 
     def test_fit_recovers_poles(self):
-        a0, poles, rms = model_bench.fit_gain(gain_points(400, [90e3, 30e6, 150e6]))
+        a0, poles, rms = model_bench.fit_gain(gain_points(400, [90e3, 30e6, 150e6]), floor=0.25)
         self.assertAlmostEqual(a0 / 400, 1, delta=0.005)
         for found, given in zip(poles, [90e3, 30e6, 150e6]):
             self.assertAlmostEqual(found / given, 1, delta=0.01)
         self.assertLess(rms, 1e-4)
+
+    def test_floor_keeps_the_band_before_a_far_pole(self):
+        points = [(f, g / complex(1, f / 60e6)) for f, g in gain_points(400, [90e3, 20e6, 40e6])]
+        a0, poles, rms = model_bench.fit_gain(points)
+        self.assertLess(rms, 0.02)
+        self.assertAlmostEqual(a0 / 400, 1, delta=0.005)
+        self.assertAlmostEqual(poles[0] / 90e3, 1, delta=0.01)
+        self.assertGreater(model_bench.fit_gain(points, floor=0.25)[2], 2 * rms)
 
     def test_inverted_gain_fails(self):
         with self.assertRaises(model_bench.Failed):
@@ -114,6 +144,22 @@ class Parameters(unittest.TestCase):
     def test_impossible_calibration_gain_fails(self):
         with self.assertRaises(model_bench.Failed):
             model_bench.model_parameters(self.FIT, self.NETWORK, dict(self.TRIM, cal_gain=0.5), 0.5, 1.2)
+
+
+class Currents(unittest.TestCase):
+    LOG = "Doing analysis\ni_pd = 2.5e-08\ni_cal = 1.19e-04\ni_run = 1.25e-04\n"
+
+    def test_known_answer(self):
+        found = model_bench.idle_currents(self.LOG)
+        self.assertEqual(found, {"i_pd": 2.5e-8, "i_cal": 1.19e-4, "i_run": 1.25e-4})
+
+    def test_sign_missing_or_swapped_state_fails(self):
+        for text in (self.LOG.replace("i_run = 1.25e-04", "i_run = -1.25e-04"),
+                     self.LOG.replace("i_pd = 2.5e-08\n", ""),
+                     self.LOG.replace("i_pd = 2.5e-08", "i_pd = 1.3e-04"),
+                     self.LOG.replace("i_cal = 1.19e-04", "i_cal = 1.0e-09")):
+            with self.subTest(text=text), self.assertRaises(model_bench.Failed):
+                model_bench.idle_currents(text)
 
 
 class Error(unittest.TestCase):

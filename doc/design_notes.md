@@ -231,3 +231,110 @@ the stock flow and the wake bench on its routed netlist.
     tt. Cause: `--corner` replaces every row's corners, so latch_offset_sigma and
     latch_offset_sigma_corners both ran at tt. Fix: the small values run leaves the corners to the
     rows (`signoff sim signoff/gurmic.toml trim latch dnl --samples 2 -j 2`).
+
+## Wire loads, bench details and headroom
+
+Figures in notes 52 to 58 come from `signoff sim` runs on 2026-12-23, at the corners named. ac,
+loop, noise, dac, trim, chan and the model's block runs hold the extracted core with the other
+blocks as schematics; op, start, latch and dnl are schematic only.
+
+52. The schematic cells carried no wire capacitance, so their loads were too light. Fix: every
+    signal net of the bias, DAC, latch, header and always-on cell, and every net of the analog top,
+    gets C = 0.173 fF/um x 31.8 um x (pins - 1) to vss, written by `benches/wire_loads.py`. 0.173
+    fF/um is the signal-wire capacitance of the stock flow's ihp-sg13g2 platform (setRC.tcl), and
+    31.8 um a segment is the drawn core's own mean (1204 fF of signal wiring over 219 segments in its
+    extraction). A port counts as a pin. The top's nets that reach an analog block are one
+    subcircuit, `gurmic_afe_wires`, which the block benches instantiate. Moved by more than their
+    noise (commit 1d41d9a against b371b25, `--corner tt,slow,fast --samples 0`):
+
+    | figure | tt | slow | fast |
+    |---|---|---|---|
+    | loop.pm_dm_deg | 58.17 -> 57.78 | 58.43 -> 58.04 | 58.46 -> 58.05 |
+    | loop.pm_cal_deg | 71.76 -> 71.38 | 70.23 -> 69.84 | 74.84 -> 74.44 |
+    | ac.bw_mhz | 1.661 -> 1.665 | 1.259 -> 1.263 | 2.060 -> 2.066 |
+    | start.t_bias_us, 1.08 / 1.32 V | 0.289 / 0.414 -> 0.549 / 0.556 | 0.506 / 0.557 -> 0.676 / 0.664 | 0.153 / 0.265 -> 0.407 / 0.427 |
+    | latch.tdec_ns (six samples) | 3.79 to 3.95 -> 7.59 to 7.91 | 5.02 to 5.44 -> 10.91 to 11.76 | 3.71 to 3.84 -> 6.76 to 6.96 |
+
+    tz, noise, the trim step, op and pd did not move (pd at 85 C: 29.08, 7.23, 136.78 nA). chan at
+    tt: settling with EN 10 ns before a clock edge at 1.08 V 16.84 -> 17.10 us, idd 126.33 -> 126.39
+    uA, the rest within its last digit.
+
+53. With the wire loads the latch bench lost its decision time at slow in samples 9 and 16 of 40:
+    at 1 mV over the offset, q never rose after the second clock edge. Cause: the offset search
+    read the first evaluation after an operating point, with the tail node at 0.81 V, whereas the
+    decision test and the channel's search clock the latch every 500 ns, and in 250 ns of reset the
+    11 fF tail recovers only to 0.53 V. Read on the second evaluation, the offsets of samples 1, 9
+    and 16 at slow were -2.47, -0.27 and -2.27 mV against -2.42, -1.73 and -3.34 mV on the first;
+    without the wire loads (commit 1d41d9a) both agreed within 0.05 mV. Fix: every search step is
+    two evaluations, the first 10 mV below, and the second is read. A 0.5 ns step limit gives the
+    same offsets as 20 ps on those samples and takes 6 s for a step in place of 86 s.
+
+54. The latch was characterised at vdd - 0.5 V while the core's output common mode sits 0.376 to
+    0.434 V below vdd (op.voc_mv over tt, slow, fast at 1.08 and 1.32 V). Fix: the bench's inputs
+    at vdd - 0.4 V. With notes 52 and 53, 40 samples (commit 087e487): sigma 1.366 mV at tt, 1.401
+    at slow, 1.362 at fast (1.38, 1.413, 1.383 in the CI run at b2d9f15); tdec_ns 7.58 to 8.46, 10.39
+    to 12.49 and 6.84 to 7.45.
+
+55. The model's idle currents came from operating points. Fix: `benches/model_idle.sp` runs the
+    blocks from every node at zero through power-down (0 to 20 us), PRE (cal high, to 30 us) and RUN
+    (to 40 us), rst_n 0.5 us after en, and averages the supply current at the end of each state.
+    Operating point against transient (commits b371b25 and 087e487, model bench): i_run 125.27 ->
+    125.28, 67.02 -> 67.02, 244.53 -> 244.54 uA; i_cal 125.42 -> 125.38, 67.12 -> 67.02, 244.74 ->
+    244.73 uA; i_pd 4.54 -> 3.97, 0.21 -> 0.56, 85.2 -> 86.0 nA at tt, slow and fast. The running
+    states agree within 0.15%, since note 42 already held the latch cleared.
+
+56. The start bench loaded each bias output with a diode and a stand-in mirror of 20 to 80 um.
+    Fix: the core's own receivers, sized as `gurmic_tia.sp` draws them (diode, power-down
+    pull-down from the core's enable inverter, the mirror copies' gates; the CMFB tail behind its
+    footer), and the real DAC on ib_dac. t_bias_us moved by at most 3 ns (commit cd16f16), because
+    the outputs' own wire loads now set the start.
+
+57. The first try at note 32 gave S3 0.75 uA of bias in place of 1 uA (bias output XMO3 at
+    2.25 um): S3's tail rose to 59.0 mV at ss, 85 C, bcs, 1.08 V, but at ff, 85 C, wcs the S3 loads
+    fell to 27.0 mV and S1's pair to 12.9 mV. Cause: the S3 loads mirror the CMFB diode 4:1, so with
+    the CMFB tail still at 1 uA of bias the error pair had to unbalance to feed the loads, and the
+    output common mode, with the inputs behind it, rose. Fix: the CMFB's bias output scaled with S3's.
+58. Note 32 is mended in the bias alone. S3 and the CMFB take 0.75 uA of bias each (bias outputs
+    XMO3 and XMO4 at 2.25 um), which lowers V_GS3 and the V_DSsat of S3's tail and loads. That gave
+    the tail 56.7 mV at ss, 85 C, bcs, but S1's pair kept 42.2 mV at ff, 85 C, wcs, where the input
+    common mode leaves it little room above the S1 load drop. The DAC then takes 0.75 uA too
+    (XMO5), so its always-flowing units add 25% less to the S1 load drop. Least margin of op.headroom_mv
+    (schematic op, worst of rest and +-0.18 V a side) at 1.08 V, before at commits 1d41d9a (locked
+    corners) and ed37c31 (crossings, `signoff sim benches/crossings.toml op`), after at ba57838:
+
+    | corner | before | S3 and CMFB at 0.75 uA | and the DAC at 0.75 uA |
+    |---|---|---|---|
+    | tt | 75.8 (S3 pair) | 70.1 (S3 pair) | 72.4 (S3 pair) |
+    | slow | 89.2 (S3 pair) | 84.3 (S3 pair) | 86.2 (S3 pair) |
+    | fast | 61.0 (S3 pair) | 54.9 (S3 pair) | 57.7 (S3 pair) |
+    | ss, 85 C, bcs | 31.5 (S3 tail) | 56.7 (S3 tail) | 55.6 (S3 tail) |
+    | ff, 85 C, wcs | 43.7 (S1 pair) | 42.2 (S1 pair) | 53.2 (S2 pair, S1 pair 54.2) |
+
+    At 1.32 V the least is 108.7, 125.1 and 80.7 mV at tt, slow and fast, 120.2 and 62.4 mV at the
+    two crossings. The cost, b371b25 against ba57838, extracted core where the bench holds it (chan
+    at fast before: the CI run at b2d9f15):
+
+    | figure | tt | slow | fast |
+    |---|---|---|---|
+    | loop.pm_dm_deg | 57.78 -> 56.68 | 58.04 -> 56.61 | 58.05 -> 57.16 |
+    | loop.pm_cm_deg | 82.05 -> 80.82 | 84.28 -> 83.19 | 79.55 -> 77.94 |
+    | loop.pm_cal_deg | 71.38 -> 70.39 | 69.84 -> 68.52 | 74.44 -> 73.70 |
+    | dac.lsb_mv | 0.437 -> 0.337 | 0.377 -> 0.290 | 0.564 -> 0.435 |
+    | chan.idd_ua | 126.4 -> 113.4 | | 246 -> 221.4 |
+
+    The least differential phase margin over the five crossings at 1.08 V is 51.9 deg (ss, 85 C,
+    bcs). The trim range is 25% smaller in units of the raw offset: trim_range sigma over 40 samples
+    0.135, 0.156 and 0.110 at tt, slow and fast (0.104, 0.120 and 0.085 in the CI run at b2d9f15),
+    and trim_dnl over 16 samples -0.60 to 0.64 LSB. The search sees the latch's offset as 30% more
+    codes: the search
+    row over 16 samples gave -1.65 to 0.38 codes at tt, -2.02 to 0.44 at slow and -1.46 to 0.11 at
+    fast, inside its -2.8 to 1.8, although that bound was worked out for a 0.38 mV step at slow. The
+    DAC now settles within 1% 1.14 us after en at slow, 1.08 V. The core's own comments still state
+    its currents at 1 uA of bias (S3 tail 40 uA, CMFB tail 10 uA, 3.5 uA of DAC a side).
+
+59. After note 58 the model bench stopped at fast: three poles left an rms misfit of 0.116 against
+    the accepted 0.1. Cause: the fit ran down to |A| = 0.25, far past the loop's crossover (|A|
+    about 29, with C_F/(C_F + C_in) about 0.035), where the gain falls faster than three poles, and
+    matching that region left 6 to 8% of error on |A| from 0.3 to 10 MHz. Fix: the fit stops at
+    |A| = 2, where the loop gain is below 0.1; misfit 0.007, 0.008 and 0.010 at tt, slow and fast,
+    tz_err_pct -0.042, -0.093 and -0.016 (commit 42f4307).

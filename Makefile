@@ -8,7 +8,7 @@ JOBS       ?= $(shell nproc)
 IVERILOG   ?= iverilog
 PYTHON_EXE ?= python3
 
-.PHONY: all build layout plot chan unit logic signoff test crossings model-stats clean
+.PHONY: all build layout plot pair-caps chan unit logic signoff test crossings model-stats clean
 
 all: chan
 
@@ -38,6 +38,13 @@ plot: doc/gurmic_tia_layout.png
 
 doc/gurmic_tia_layout.png: $(BUILD)/layout/gurmic_tia.gds layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@ -rd width=900
+
+# Capacitance of each differential pair of the drawn core, from the extraction that signoff
+# simulates, written into the README's layout block.
+pair-caps: layout
+	signoff extract signoff/gurmic_tia.toml gurmic_tia
+	$(PYTHON_EXE) layout/pair_caps.py build/extracted/gurmic_tia.spice --gds $(BUILD)/layout/gurmic_tia.gds \
+	    --schematic cells/gurmic_tia.sp --command "make pair-caps" --readme README.md
 
 # The logic as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
 $(BUILD)/gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv

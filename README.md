@@ -146,6 +146,9 @@ wiring) and the transimpedance row on the extraction. The picture is made from t
 
 ![drawn TIA core](doc/gurmic_tia_layout.png)
 
+<!-- layout: begin -->
+<!-- layout: end -->
+
 The drawn core is compared with its schematic in the following table (tt / slow / fast). The
 extracted figures are from CI's clean-clone run of 2026-12-23 at commit f1dbbb6, the schematic ones
 from `signoff sim signoff/gurmic.toml BENCH --corner C --schematic` on that commit. The circuits

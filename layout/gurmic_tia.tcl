@@ -256,7 +256,14 @@ proc pring {x1 y1 x2 y2} {
 set fb_step {0 0.8 1.6 2.8 3.6 4.4 5.2 6.0 6.8 7.6 8.4 9.2 10.0 10.8 11.6 12.4 13.2 14.0 14.8 15.6}
 proc fbx {p} {expr {[at strings x] - [lindex $::fb_step $p]}}
 proc tgx {dx} {expr {[at trim x] + $dx}}
-proc chx {k} {expr {[fbx 18] - 2.0 - 0.6 * $k}}   ;# channel, from the left dummies' rail
+
+# switched segments: rs3 above rf8 of its side, rs2..rs0 stacked beside it, dummies outside
+set sw_columns {da {18 -2.0} a {18 -1.2} rs3a {18 0.0} rs3b {17 0.0} b {17 1.2} db {17 2.0}}
+proc swx {column} {
+    lassign [dict get $::sw_columns $column] p dx
+    expr {[fbx $p] + $dx}
+}
+proc chx {k} {expr {[swx da] - 0.6 * $k}}        ;# trim channel, leftwards from the da rail
 
 #   route          Metal3 x                                         Metal4 y
 set tracks [subst {
@@ -280,10 +287,10 @@ set tracks [subst {
     s1a            {[chx 9]}                                        {}
     fbn            {[chx 10]}                                       {52.6}
 
-    vss.rails      {mirror:41.0 right:[fbx 0] left:[fbx 19] da:[chx 0]} {5.0}
+    vss.rails      {mirror:41.0 right:[fbx 0] left:[fbx 19] da:[swx da]} {5.0}
     vss.bottom     {mirror:41.0 control:109.8}                      {0.0 3.6}
     vss.cvcm       {control:109.8}                                  {cvcm:39.0}
-    vss.trim       {trim:[tgx 0.18] shield:[chx 11] da:[chx 0] db:[expr {[fbx 17] + 2.0}]} {136.0}
+    vss.trim       {trim:[tgx 0.18] shield:[chx 11] da:[swx da] db:[swx db]} {136.0}
     vdd.top        {trim:[tgx 2.98] loads:45.0 control:110.4}       {146.0}
     vdd.cmfb       {cmfb:84.6 control:110.4}                        {40.6}
     vddr           {s2load:@xr2b s1load:75.0 divider:85.0 control:109.2} {128.6}
@@ -406,12 +413,7 @@ set sw_y0 [expr {$fb_y0 + $rf_l + 0.86 + 5.3}]
 set gap   [expr {($rs3_l - $rs2_l - $rs1_l - $rs0_l - 1.72) / 2.0}]
 set sw_y1 [expr {$sw_y0 + $rs0_l + 0.86 + $gap}]
 set sw_y2 [expr {$sw_y1 + $rs1_l + 0.86 + $gap}]
-set xsw(rs3a) [fbx 18]
-set xsw(rs3b) [fbx 17]
-set xsw(a)    [expr {$xsw(rs3a) - 1.2}]
-set xsw(b)    [expr {$xsw(rs3b) + 1.2}]
-set xsw(da)   [x3 vss da]
-set xsw(db)   [x3 vss db]
+foreach column [dict keys $sw_columns] {set xsw($column) [swx $column]}
 res xrs3a $xsw(rs3a) $sw_y0 $rf_w $rs3_l
 res xrs3b $xsw(rs3b) $sw_y0 $rf_w $rs3_l
 foreach column {a b da db} {
@@ -734,9 +736,10 @@ lines [wire_mos xm1q2 {t1 t1 l1p t1 l1n t1 t1} {t1 inn inn inp inp t1} $levels] 
 # the ring's lower side is the mirrors' top tie
 set q_ring [list [expr {$q_x - 1.4}] [my 4 -0.18] [expr {$q_x + 6.76}] [expr {$q_top + 2.55}]]
 pring {*}$q_ring
-ptie [expr {[x3 vss mirror] - 0.25}] [lindex $q_ring 1] [expr {[lindex $q_ring 0] + 0.1}] [expr {[lindex $q_ring 1] + 0.36}]
-stack [x3 vss mirror] [expr {[lindex $q_ring 1] + 0.18}] 1 3
-pin vss [x3 vss mirror] [expr {[lindex $q_ring 1] + 0.18}]
+lassign $q_ring x1 y1
+ptie [expr {[x3 vss mirror] - 0.25}] $y1 [expr {$x1 + 0.1}] [expr {$y1 + 0.36}]
+stack [x3 vss mirror] [expr {$y1 + 0.18}] 1 3
+pin vss [x3 vss mirror] [expr {$y1 + 0.18}]
 
 # ---- Amplifier: S3 and S2 pairs ------------------------------------------------------------------
 # S3 interleaved A BB AA BB AA B in one diffusion. S2 is D AA BB D: each device's two fingers
@@ -755,12 +758,14 @@ set levels [dict create t3 [expr {$p_y - 0.55}] outn [expr {$p_y - 1.15}] outp [
     g:x2p [expr {$gtop + 0.55}] g:x2n [expr {$gtop + 1.15}] g:l1n [expr {$gtop + 0.55}] g:l1p [expr {$gtop + 1.15}]]
 lines [wire_mos xm3 {outn t3 outp t3 outn t3 outp t3 outn t3 outp} {x2p x2n x2n x2p x2p x2n x2n x2p x2p x2n} $levels] \
     $levels [dict create t3 [x3 t3] outn [x3 outn] outp [x3 outp] x2p [x3 x2p] x2n [x3 x2n]]
-lines [wire_mos xm2 {t2 t2 x2p t2 x2n t2 t2} {- l1n l1n l1p l1p -} $levels] $levels [dict create t2 [x3 t2 pair] x2p [x3 x2p] x2n [x3 x2n] l1n [x3 l1n] l1p [x3 l1p]]
+lines [wire_mos xm2 {t2 t2 x2p t2 x2n t2 t2} {- l1n l1n l1p l1p -} $levels] \
+    $levels [dict create t2 [x3 t2 pair] x2p [x3 x2p] x2n [x3 x2n] l1n [x3 l1n] l1p [x3 l1p]]
 set p_ring [list [expr {$p_x - 0.8}] [expr {$p_y - 2.5}] [expr {[get xm2 right] + 0.74}] [expr {$gtop + 1.85}]]
 pring {*}$p_ring
-ptie [expr {[x3 vss mirror] - 0.25}] [lindex $p_ring 1] [expr {[lindex $p_ring 0] + 0.3}] [expr {[lindex $p_ring 1] + 0.36}]
-stack [x3 vss mirror] [expr {[lindex $p_ring 1] + 0.18}] 1 3
-pin vss [x3 vss mirror] [expr {[lindex $p_ring 1] + 0.18}]
+lassign $p_ring x1 y1
+ptie [expr {[x3 vss mirror] - 0.25}] $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.36}]
+stack [x3 vss mirror] [expr {$y1 + 0.18}] 1 3
+pin vss [x3 vss mirror] [expr {$y1 + 0.18}]
 
 # ---- Amplifier: resistors ------------------------------------------------------------------------
 # Loads, replica and nulling resistors stand on one baseline above the pairs. A dummy is
@@ -989,7 +994,8 @@ mos xmcp nmos $c_x $c_y $cm_w $cm_l 6
 diode xmcp left; diode xmcp right
 set levels [dict create vdd [expr {$c_y - 0.55}] tc [expr {$c_y - 1.15}] vcmfb [expr {$c_y - 1.75}] \
     g:scm [expr {[get xmcp top] + 0.55}] g:vcm [expr {[get xmcp top] + 1.15}]]
-lines [wire_mos xmcp {tc tc vdd tc vcmfb tc tc} {- scm scm vcm vcm -} $levels] $levels [dict create vdd [x3 vdd cmfb] tc [x3 tc] vcmfb [x3 vcmfb cmfb] scm [x3 scm] vcm [x3 vcm cmfb]]
+lines [wire_mos xmcp {tc tc vdd tc vcmfb tc tc} {- scm scm vcm vcm -} $levels] \
+    $levels [dict create vdd [x3 vdd cmfb] tc [x3 tc] vcmfb [x3 vcmfb cmfb] scm [x3 scm] vcm [x3 vcm cmfb]]
 pring [expr {$c_x - 1.1}] [expr {$c_y - 2.8}] [expr {[get xmcp right] + 1.14}] [expr {[get xmcp top] + 2.0}]
 ptie [expr {[lindex $q_ring 2] - 0.36}] [expr {$c_y - 2.8}] [expr {$c_x - 0.8}] [expr {$c_y - 2.44}]
 

@@ -214,3 +214,38 @@ the stock flow and the wake bench on its routed netlist.
     and the logic woke in PRE with d = 32 at 1.25 us. The synthesised netlist has no port buffers
     and did not trip it. Fix: the bench judges each control after the always-on clamps, where the
     analog receives it: bad_wakeups 0 at tt, slow and fast.
+
+## Layout, symmetric redraw (layout/gurmic_tia.tcl)
+
+49. The first drawing left the core's differential nets up to 37% apart in extracted capacitance
+    (outp 69.4 against outn 60.5 fF, f8b 30.9 against f8a 21.2 fF, cpa 28.9 against cpb 21.7 fF).
+    Causes: the vss, vcm and scm tracks to C_s and the V_CM cap ran under outp's C_M block only;
+    f8b's vertical ran beside the feedback dummies' vss rail; R_p b reached inn over 11.6 um of a
+    third link level; cpa lay between cpb and a vss track; outn's PMOS drain line had the vdd line
+    beside it and outp did not; outp's sense tap came down a 36 um vertical that outn did not
+    have; za and zb met their C_M blocks on opposite sides. Fix: C_s and the V_CM cap stand left
+    of the two C_M blocks, whose tabs all face the gap between them, so no track passes under a
+    block; the trim channel is mirrored (side a left, side b right) between a vss shield and the
+    dummies' rail, with each pair's verticals of equal span; R_p a and R_p b stand together at the
+    row's right end and each reaches its first segment over two positions; cpa and cpb run
+    between two vss tracks 1.2 um apart; a second vdd line lies under the output lines; both sense
+    taps run left in Metal2 to the output verticals. Every pair is now within 2 fF
+    (`make pair-caps`, README).
+50. With the new tracks the trim rows' vss vertical joined the rest of vss only through the
+    substrate, and lvs refused the layout. Cause: the left dummy's rail, which used to carry vss
+    up to the trim rows, now ends at the fixed row. Fix: the dummies' rail beside the channel
+    joins the rails' Metal4 track at the bottom.
+51. Dummies at the ends of S2 and the CMFB pair, drawn D A B D beside each device's drain with
+    the gate on vss, stayed in lvs as extra devices, since netgen drops a dummy only when drain,
+    gate and source are one net. Shorted that way on x2p and x2n, they dropped out, but Magic then
+    gave each net's whole Metal1 area to one dummy as source junction (7.48 um^2 on x2p, 9.20 on
+    x2n), a false and unequal load on the S2 outputs. Fix: both pairs are D AA BB D, each
+    device's two fingers around one drain strip and the dummies on the tail. Magic puts the same
+    false junction on t1, t2, tc and vdd (45.7, 7.7, 9.7 and 90.3 um^2), where it is harmless.
+    The price is that S2 and the CMFB pair are no longer common-centroid: each device's centroid
+    lies two finger pitches (1.8 um in S2, 2.8 um in the CMFB pair) from the other's.
+52. What is left: s1b and s2b carry 1.6 and 1.2 fF more than s1a and s2a, because each s node
+    has two taps from the trim rows and one from the string, and in the mirrored channel side b's
+    row taps are the longer ones. The R_F string nodes f1 to f7 alternate by about 0.4 fF between
+    the sides, since ABBA gives one side the adjacent link and the other the long one at each
+    node.

@@ -256,16 +256,23 @@ def run_record(command):
 
 
 def table(rows, source, record, area_um2=None, counts=None):
-    lines = ["| pair | net a | net b | a (fF) | b (fF) | a − b (fF) | difference (%) | within 5% or 2 fF |",
+    lines = ["The table gives the extracted capacitance of each differential pair of the drawn core. A "
+             "net's capacitance is the sum of every extracted capacitor on it, to the substrate, the "
+             "supplies and the other nets, the pair's own coupling counted on both. The difference is "
+             "given in percent of the pair's mean, and the aim is 5% or 2 fF.",
+             "",
+             "| pair | net a | net b | a (fF) | b (fF) | a − b (fF) | difference (%) | within 5% or 2 fF |",
              "|---|---|---|---|---|---|---|---|"]
     for label, a, b, ca, cb, difference, percent, met in rows:
         lines.append(f"| {label} | {a} | {b} | {ca:.2f} | {cb:.2f} | {difference:+.2f} | {percent:.1f} | "
                      f"{'yes' if met else 'no'} |")
     missed = sum(not row[-1] for row in rows)
-    worst = max(rows, key=lambda row: row[6])
+    largest = max(rows, key=lambda row: abs(row[5]))
+    relative = max(rows, key=lambda row: row[6])
     lines.append("")
-    lines.append(f"{len(rows)} pairs, {missed} outside the aim; the largest difference is "
-                 f"{worst[0]} at {worst[6]:.1f}% ({worst[5]:+.2f} fF).")
+    lines.append(f"{len(rows)} pairs, {missed} outside the aim. The largest difference is "
+                 f"{largest[5]:+.2f} fF ({largest[0]}, {largest[6]:.1f}%), the largest in percent "
+                 f"{relative[6]:.1f}% ({relative[0]}, {relative[5]:+.2f} fF).")
     if area_um2 is not None or counts is not None:
         parts = []
         if area_um2 is not None:

@@ -86,6 +86,7 @@ class Measure(unittest.TestCase):
         lines = pair_caps.table(list(self.rows.values()), "x.spice", "`make pair-caps` at commit abc on 2026-01-01")
         self.assertIn("| out | outp | outn | 21.00 | 16.00 | +5.00 | 27.0 | no |", lines)
         self.assertTrue(lines[-1].startswith("Run: `make pair-caps` at commit abc"))
+        self.assertIn("The largest difference is +5.00 fF (out, 27.0%)", " ".join(lines))
 
 
 class Fails(unittest.TestCase):

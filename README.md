@@ -147,6 +147,42 @@ wiring) and the transimpedance row on the extraction. The picture is made from t
 ![drawn TIA core](doc/gurmic_tia_layout.png)
 
 <!-- layout: begin -->
+The table gives the extracted capacitance of each differential pair of the drawn core. A net's capacitance is the sum of every extracted capacitor on it, to the substrate, the supplies and the other nets, the pair's own coupling counted on both. The difference is given in percent of the pair's mean, and the aim is 5% or 2 fF.
+
+| pair | net a | net b | a (fF) | b (fF) | a − b (fF) | difference (%) | within 5% or 2 fF |
+|---|---|---|---|---|---|---|---|
+| inp / inn | inp | inn | 18.59 | 18.16 | +0.43 | 2.4 | yes |
+| outp / outn | outp | outn | 62.73 | 64.11 | -1.38 | 2.2 | yes |
+| fbp / fbn | fbp | fbn | 16.61 | 16.65 | -0.04 | 0.2 | yes |
+| l1p / l1n | l1p | l1n | 18.46 | 17.68 | +0.78 | 4.3 | yes |
+| x2p / x2n | xamp_x2p | xamp_x2n | 8.82 | 9.50 | -0.69 | 7.5 | yes |
+| za / zb | xamp_za | xamp_zb | 20.67 | 19.86 | +0.81 | 4.0 | yes |
+| cpa / cpb | xamp_cpa | xamp_cpb | 16.64 | 16.62 | +0.02 | 0.1 | yes |
+| f8a / f8b | xfba_f8 | xfbb_f8 | 26.62 | 27.34 | -0.72 | 2.7 | yes |
+| s3a / s3b | xfba_s3 | xfbb_s3 | 17.40 | 18.28 | -0.88 | 4.9 | yes |
+| s2a / s2b | xfba_s2 | xfbb_s2 | 14.66 | 15.89 | -1.23 | 8.0 | yes |
+| s1a / s1b | xfba_s1 | xfbb_s1 | 15.83 | 17.47 | -1.64 | 9.9 | yes |
+| g3b a / b | xfba_g3b | xfbb_g3b | 2.93 | 2.97 | -0.04 | 1.4 | yes |
+| g2b a / b | xfba_g2b | xfbb_g2b | 2.93 | 2.93 | -0.00 | 0.0 | yes |
+| g1b a / b | xfba_g1b | xfbb_g1b | 2.93 | 2.93 | +0.00 | 0.0 | yes |
+| g0b a / b | xfba_g0b | xfbb_g0b | 2.88 | 2.93 | -0.05 | 1.7 | yes |
+| f1a / f1b | net_34_55_6 | net_35_35_6 | 1.02 | 0.63 | +0.39 | 47.3 | yes |
+| f2a / f2b | net_33_75_36_31 | net_32_95_36_31 | 0.62 | 1.06 | -0.44 | 52.1 | yes |
+| f3a / f3b | net_31_35_6 | net_32_15_6 | 1.08 | 0.63 | +0.45 | 53.1 | yes |
+| f4a / f4b | net_30_55_36_31 | net_29_75_36_31 | 0.62 | 1.05 | -0.44 | 52.1 | yes |
+| f5a / f5b | net_28_15_6 | net_28_95_6 | 1.08 | 0.63 | +0.45 | 53.1 | yes |
+| f6a / f6b | net_27_35_36_31 | net_26_55_36_31 | 0.62 | 1.04 | -0.42 | 50.6 | yes |
+| f7a / f7b | net_24_95_6 | net_25_75_6 | 1.06 | 0.63 | +0.42 | 49.9 | yes |
+| sense1a / sense1b | net_73_55_71 | net_74_35_71 | 1.05 | 0.62 | +0.43 | 51.3 | yes |
+| sense2a / sense2b | net_75_95_122_88 | net_75_15_122_88 | 0.63 | 1.08 | -0.45 | 52.7 | yes |
+| sense3a / sense3b | net_76_75_71 | net_77_55_71 | 1.06 | 0.62 | +0.44 | 52.8 | yes |
+| sense4a / sense4b | net_79_15_122_88 | net_78_35_122_88 | 0.63 | 1.03 | -0.40 | 48.3 | yes |
+| sense5a / sense5b | net_79_95_71 | net_80_75_71 | 1.07 | 0.63 | +0.44 | 52.0 | yes |
+
+27 pairs, 0 outside the aim. The largest difference is -1.64 fF (s1a / s1b, 9.9%), the largest in percent 53.1% (f5a / f5b, +0.45 fF).
+The core: area 23,529 um^2 (bounding box), 124 schematic devices, drawn as 286 instances (each finger and resistor piece counted) of which 26 are dummies.
+
+Run: `make pair-caps` at commit a6ce377 on 2026-12-23, extracted layout (build/extracted/gurmic_tia.spice).
 <!-- layout: end -->
 
 The drawn core is compared with its schematic in the following table (tt / slow / fast). The

@@ -67,13 +67,13 @@ xmpd4 ib_cm enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the CMFB mirror off
 xmpd5 ib_ref enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds the replica mirrors off
 xmpde vcmfb en vdd vdd sg13_lv_pmos w=1u l=0.13u $ S3 loads and CMFB diode off at en = 0
 
-* ---- reference diodes, 1 uA each -----------------------------------------------------------------
+* ---- reference diodes, 1 uA each, 0.75 uA for S3 and the CMFB ------------------------------------
 * Every mirror uses 2 um fingers at L = 1 um in the diode and its copies alike. A 1 um diode
 * against 10 um fingers mirrored 1.9 times too much (narrow-width threshold shift).
 xmd1 ib_s1 ib_s1 vss vss sg13_lv_nmos w=2u l=1u $ diode of the S1 tail (40 uA)
 xmd2 ib_s2 ib_s2 vss vss sg13_lv_nmos w=2u l=1u $ diode of the S2 tail (10 uA)
-xmd3 ib_s3 ib_s3 vss vss sg13_lv_nmos w=2u l=1u $ diode of the S3 tail (40 uA)
-xmdc ib_cm ib_cm vss vss sg13_lv_nmos w=2u l=1u $ diode of the CMFB tail (10 uA)
+xmd3 ib_s3 ib_s3 vss vss sg13_lv_nmos w=2u l=1u $ diode of the S3 tail (32 uA)
+xmdc ib_cm ib_cm vss vss sg13_lv_nmos w=2u l=1u $ diode of the CMFB tail (8 uA)
 xmdr ib_ref ib_ref vss vss sg13_lv_nmos w=2u l=1u $ unit of the replica sinks
 
 * ---- S1 input pair, gain ~5 ----------------------------------------------------------------------
@@ -83,7 +83,7 @@ xm1t t1 ib_s1 vss vss sg13_lv_nmos w=70u l=1u ng=35 $ 40 uA tail, 35 fingers
 * W*L = 20 um^2 for ~1.2 mV pair sigma; 0.5 uA/um, weak inversion, gm1 0.52 mS at 21 uA
 xm1a l1n inp t1 vss sg13_lv_nmos w=40u l=0.5u ng=4 $ S1 pair, inp side
 xm1b l1p inn t1 vss sg13_lv_nmos w=40u l=0.5u ng=4 $ S1 pair, inn side
-* 20 uA + 3.5 uA of DAC at mid code into 13.2 kOhm: d1 ~0.31 V; W = 2 um for ~0.5 mV of mismatch
+* 21 uA + 2.8 uA of DAC at mid code into 13.2 kOhm: d1 ~0.31 V; W = 2 um for ~0.5 mV of mismatch
 xr1a vddr l1n vss rhigh w=2u l=18.56u b=0 $ S1 load, inp side
 xr1b vddr l1p vss rhigh w=2u l=18.56u b=0 $ S1 load, inn side
 
@@ -96,11 +96,11 @@ xr2a vddr x2p vss rhigh w=1u l=54.69u b=0 $ S2 load
 xr2b vddr x2n vss rhigh w=1u l=54.69u b=0 $ S2 load
 
 * ---- S3 output stage -----------------------------------------------------------------------------
-xm3t t3 ib_s3 vss vss sg13_lv_nmos w=74u l=1u ng=37 $ 40 uA tail, 37 fingers
-* 4 uA/um in 1 um fingers, moderate inversion for headroom, gm3 0.27 mS
+xm3t t3 ib_s3 vss vss sg13_lv_nmos w=74u l=1u ng=37 $ 32 uA tail, 37 fingers
+* 3.2 uA/um in 1 um fingers, moderate inversion for headroom
 xm3a outn x2p t3 vss sg13_lv_nmos w=5u l=0.5u ng=5
 xm3b outp x2n t3 vss sg13_lv_nmos w=5u l=0.5u ng=5
-* loads: 20 uA at 0.25 uA/um for a low V_SDsat, 4 x the CMFB diode; the kit's card holds to
+* loads: 16 uA at 0.2 uA/um for a low V_SDsat, 4 x the CMFB diode; the kit's card holds to
 * ~10 um a finger; L = 1 um leaks 10 nA a load off at ff 85 C
 xmpa outn vgl vdd vdd sg13_lv_pmos w=80u l=1u ng=8
 xmpb outp vgl vdd vdd sg13_lv_pmos w=80u l=1u ng=8
@@ -123,11 +123,11 @@ xrsa outp scm vss rhigh w=0.5u l=308.7u b=0
 xrsb outn scm vss rhigh w=0.5u l=308.7u b=0
 xcsa outp scm cap_cmim w=5.8u l=5.8u
 xcsb outn scm cap_cmim w=5.8u l=5.8u
-xmct tc ib_cm tcs vss sg13_lv_nmos w=18u l=1u ng=9 $ 10 uA tail, 9 fingers
+xmct tc ib_cm tcs vss sg13_lv_nmos w=18u l=1u ng=9 $ 8 uA tail, 9 fingers
 * Footer on the tail, not a PMOS switch at vcmfb: that switch starved the CMFB at ss -20 C 1.08 V
 * and latched the outputs low. It removes ~50 nA of leakage at ff 85 C and drops ~10 mV when on.
 xmcf tcs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ short channel, high threshold
-* error pair, 5 uA each at 1.25 uA/um
+* error pair, 4 uA each at 1 uA/um
 xmc1 vdd scm tc vss sg13_lv_nmos w=4u l=1u ng=2 $ output CM, drain on vdd
 xmc2 vcmfb vcm tc vss sg13_lv_nmos w=4u l=1u ng=2
 xmpd vcmfb vcmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ diode, 1:4 to the S3 loads
@@ -141,7 +141,7 @@ xrr1 nr1 nr2 vss rhigh w=1u l=54.69u b=0
 xrr2 nr2 nr3 vss rhigh w=1u l=54.69u b=0
 xrr3 nr3 nr vss rhigh w=1u l=54.69u b=0
 xmrs1 nr ib_ref vss vss sg13_lv_nmos w=2u l=1u $ 1.3 uA
-* one S3 finger at 2 uA against 4 uA in S3, the divider ratio taking up the difference
+* one S3 finger at 2 uA against 3.2 uA in S3, the divider ratio taking up the difference
 xmrep vddr nr ns vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmrs2 ns ib_ref vss vss sg13_lv_nmos w=6u l=1u ng=3 $ 2 uA replica + 1 uA divider
 * divider k = 0.54 above ns keeps 50 mV of headroom in every stage at ff 85 C 1.08 V

@@ -2,7 +2,6 @@
 # test_curves.py  Known answers for the curves' readers, views and captions
 # ------------------------------------------------------------------------------------------------
 import contextlib
-import importlib.util
 import io
 import os
 import shutil
@@ -17,7 +16,6 @@ import curves  # noqa: E402
 CASES = os.path.join(HERE, "cases", "run_folders")
 STAMP = "commit = 82e805f\ntree = clean\ndate = 2026-12-23 12:27 UTC\ncommand = make curves\n"
 HISTOGRAM = "low_mv,high_mv,tt,slow,fast\n-0.050,0.000,20,50,0\n0.000,0.050,120,100,150\n0.050,0.100,60,50,50\n"
-PLOTS = importlib.util.find_spec("matplotlib") is not None
 
 
 def put(path, text):
@@ -136,7 +134,6 @@ class Captions(Folder):
             self.stamp("commit = 82e805f\n")
 
 
-@unittest.skipUnless(PLOTS, "matplotlib is not installed; make curves needs it, CI does not")
 class Histogram(Folder):
     def test_picture_and_caption(self):
         put(os.path.join(self.root, "stamp.txt"), STAMP.replace("make curves", "make model-stats MODEL_WAKES=200"))

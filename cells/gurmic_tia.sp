@@ -89,8 +89,8 @@ xr1b vddr l1p vss rhigh w=2u l=18.56u b=0 $ S1 load, inn side
 
 * ---- S2, gain ~5 ---------------------------------------------------------------------------------
 xm2t t2 ib_s2 vss vss sg13_lv_nmos w=16u l=1u ng=8 $ 10 uA tail, 8 fingers
-xm2a x2p l1n t2 vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 1.25 uA/um for headroom, ABBA
-xm2b x2n l1p t2 vss sg13_lv_nmos w=4u l=0.5u ng=2 $ matched to xm2a
+xm2a x2p l1n t2 vss sg13_lv_nmos w=4u l=0.5u ng=4 $ 1.25 uA/um for headroom, common centroid
+xm2b x2n l1p t2 vss sg13_lv_nmos w=4u l=0.5u ng=4 $ matched to xm2a
 * 81 kOhm at 5 uA: d2 ~0.405 V, 0.09 V above d1 to keep S2 saturated; gm2 0.1 mS sets f_T with C_M
 xr2a vddr x2p vss rhigh w=1u l=54.69u b=0 $ S2 load
 xr2b vddr x2n vss rhigh w=1u l=54.69u b=0 $ S2 load
@@ -128,8 +128,8 @@ xmct tc ib_cm tcs vss sg13_lv_nmos w=18u l=1u ng=9 $ 8 uA tail, 9 fingers
 * and latched the outputs low. It removes ~50 nA of leakage at ff 85 C and drops ~10 mV when on.
 xmcf tcs en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ short channel, high threshold
 * error pair, 4 uA each at 1 uA/um
-xmc1 vdd scm tc vss sg13_lv_nmos w=4u l=1u ng=2 $ output CM, drain on vdd
-xmc2 vcmfb vcm tc vss sg13_lv_nmos w=4u l=1u ng=2
+xmc1 vdd scm tc vss sg13_lv_nmos w=4u l=1u ng=4 $ output CM, drain on vdd
+xmc2 vcmfb vcm tc vss sg13_lv_nmos w=4u l=1u ng=4
 xmpd vcmfb vcmfb vdd vdd sg13_lv_pmos w=20u l=1u ng=2 $ diode, 1:4 to the S3 loads
 
 * ---- V_CM ----------------------------------------------------------------------------------------

@@ -26,7 +26,7 @@ set invp_l    0.5
 # amplifier
 set s1_w      10.0    ;# xm1a/xm1b: 4 fingers each, as two 2-finger halves in a cross-quad
 set s1_l      0.5
-set s2_w      2.0     ;# xm2a/xm2b: 4 um each, as two 2 um fingers around one drain
+set s2_w      1.0     ;# xm2a/xm2b: 4 um each in four 1 um fingers, common centroid
 set s2_l      0.5
 set s3_w      1.0     ;# xm3a/xm3b: 5 fingers each, interleaved
 set s3_l      0.5
@@ -36,7 +36,7 @@ set load_w    10.0    ;# xmpa/xmpb 8 fingers, xmpd 2 fingers, L = 1
 set load_l    1.0
 set hdr_w     10.0    ;# xmhdr 4 fingers, L = 0.5
 set hdr_l     0.5
-set cm_w      2.0     ;# xmc1/xmc2: 4 um each, as two 2 um fingers around one drain
+set cm_w      1.0     ;# xmc1/xmc2: 4 um each in four 1 um fingers, common centroid
 set cm_l      1.0
 set cf_w      4.0     ;# xmcf footer
 set cf_l      0.13
@@ -74,7 +74,7 @@ set placement {
     mirrors    44.0     1.0     ;# left end of the rows, centre of the lowest tie
     quad       46.0     32.97
     pairs      46.0     63.5
-    cmfb       66.0     42.0
+    cmfb       77.0     42.0
     res        46.8     71.0    ;# centre line of the first strip, lower end of the row
     loads      46.0     131.55
     control    98.0     2.0     ;# NMOS column, lowest row
@@ -672,7 +672,8 @@ pin vss [x3 vss mirror] [my 4 0]
 foreach net {ib_s3 ib_s2 ib_cm ib_s1 ib_ref} {pin $net [x3 $net] [at ports y]}
 
 # Strips and gates of one device to their levels; levels maps a net (g:net for gates) to a
-# height. A "-" gate is a dummy's, tied by its own jumper.
+# height, and net/tag draws a second line of that net at a level of its own. A "-" gate is a
+# dummy's, tied by its own jumper.
 proc wire_mos {name strips gates levels} {
     set spans {}
     set i 0
@@ -696,7 +697,7 @@ proc wire_mos {name strips gates levels} {
 proc lines {spans levels reach} {
     dict for {key xs} $spans {
         set y [dict get $levels $key]
-        set net [string map {g: {}} $key]
+        set net [lindex [split [string map {g: {}} $key] /] 0]
         if {[dict exists $reach $net]} {
             set xv [dict get $reach $net]
             lappend xs $xv
@@ -709,6 +710,20 @@ proc lines {spans levels reach} {
 proc merge {a b} {
     dict for {key xs} $b {dict lappend a $key {*}$xs}
     return $a
+}
+
+# A pair drawn D AA BB BB AA D. A's outer halves take the lowest and the highest gate level and
+# meet on A's vertical, B takes the middle one. B's line is stretched to the length of A's two
+# lines together, so both gate nets carry the same Metal1 and Metal2; that holds only while
+# both verticals lie between A's halves.
+proc centroid_pair {name strips a b levels reach} {
+    foreach net [list $a $b] {
+        set x [dict get $reach $net]
+        if {$x < [gx $name 2] || $x > [gx $name 7]} {error "vertical of $net lies outside $name's middle"}
+    }
+    set spans [wire_mos $name $strips [list - $a/low $a/low $b $b $b $b $a/high $a/high -] $levels]
+    dict lappend spans g:$b [expr {[gx $name 1] - 0.15}] [expr {[gx $name 8] + 0.15}]
+    lines $spans $levels $reach
 }
 
 # ---- Amplifier: S1 cross-quad --------------------------------------------------------------------
@@ -742,25 +757,27 @@ stack [x3 vss mirror] [expr {$y1 + 0.18}] 1 3
 pin vss [x3 vss mirror] [expr {$y1 + 0.18}]
 
 # ---- Amplifier: S3 and S2 pairs ------------------------------------------------------------------
-# S3 interleaved A BB AA BB AA B in one diffusion. S2 is D AA BB D: each device's two fingers
-# share one drain strip, and the dummies sit on the tail t2 with their gates jumpered to it.
-# A dummy on a drain would have to be shorted drain to gate to drop out of LVS, and Magic then
-# gives that net's whole Metal1 area to the dummy as junction. Drains below, gates above.
+# S3 interleaved A BB AA BB AA B in one diffusion. S2 is D AA BB BB AA D in 1 um fingers, each
+# pair of fingers around a drain strip of its own, so both devices have two inner drains and one
+# centroid. The dummies sit on the tail t2 with their gates jumpered to it, because a dummy
+# beside a drain would have to be shorted drain to gate to drop out of LVS, and Magic then gives
+# that net's whole Metal1 area to the dummy as junction. Drains below, gates above.
 
 set p_x [at pairs x]
 set p_y [at pairs y]
 mos xm3 nmos $p_x $p_y $s3_w $s3_l 10
-mos xm2 nmos [expr {$p_x + 10.2}] $p_y $s2_w $s2_l 6
+mos xm2 nmos [expr {$p_x + 10.2}] $p_y $s2_w $s2_l 10
 diode xm2 left; diode xm2 right
 set gtop [expr {$p_y + $s2_w + 0.55}]
 set levels [dict create t3 [expr {$p_y - 0.55}] outn [expr {$p_y - 1.15}] outp [expr {$p_y - 1.75}] \
     t2 [expr {$p_y - 0.55}] x2p [expr {$p_y - 1.15}] x2n [expr {$p_y - 1.75}] \
-    g:x2p [expr {$gtop + 0.55}] g:x2n [expr {$gtop + 1.15}] g:l1n [expr {$gtop + 0.55}] g:l1p [expr {$gtop + 1.15}]]
+    g:x2p [expr {$gtop + 0.55}] g:x2n [expr {$gtop + 1.15}] \
+    g:l1n/low [expr {$gtop + 0.55}] g:l1p [expr {$gtop + 1.15}] g:l1n/high [expr {$gtop + 1.75}]]
 lines [wire_mos xm3 {outn t3 outp t3 outn t3 outp t3 outn t3 outp} {x2p x2n x2n x2p x2p x2n x2n x2p x2p x2n} $levels] \
     $levels [dict create t3 [x3 t3] outn [x3 outn] outp [x3 outp] x2p [x3 x2p] x2n [x3 x2n]]
-lines [wire_mos xm2 {t2 t2 x2p t2 x2n t2 t2} {- l1n l1n l1p l1p -} $levels] \
-    $levels [dict create t2 [x3 t2 pair] x2p [x3 x2p] x2n [x3 x2n] l1n [x3 l1n] l1p [x3 l1p]]
-set p_ring [list [expr {$p_x - 0.8}] [expr {$p_y - 2.5}] [expr {[get xm2 right] + 0.74}] [expr {$gtop + 1.85}]]
+centroid_pair xm2 {t2 t2 x2p t2 x2n t2 x2n t2 x2p t2 t2} l1n l1p $levels \
+    [dict create t2 [x3 t2 pair] x2p [x3 x2p] x2n [x3 x2n] l1n [x3 l1n] l1p [x3 l1p]]
+set p_ring [list [expr {$p_x - 0.8}] [expr {$p_y - 2.5}] [expr {[get xm2 right] + 0.74}] [expr {$gtop + 2.45}]]
 pring {*}$p_ring
 lassign $p_ring x1 y1
 ptie [expr {[x3 vss mirror] - 0.25}] $y1 [expr {$x1 + 0.3}] [expr {$y1 + 0.36}]
@@ -986,17 +1003,19 @@ rect nwell [expr {$cx_n + 2.4}] [expr {$cy0 - 0.4}] [expr {$cx_n + 5.7}] [expr {
 ntie $ctie_p $cy0 [expr {$ctie_p + 0.36}] [expr {$cy0 + 29.2}]
 
 # ---- Amplifier: CMFB pair ------------------------------------------------------------------------
-# D AA BB D around the shared tail tc, the dummies on tc as in S2.
+# D AA BB BB AA D around the shared tail tc as in S2 (A = xmc1 on vdd, B = xmc2 on vcmfb), the
+# dummies on tc, under the pair's own verticals.
 
 set c_x [at cmfb x]
 set c_y [at cmfb y]
-mos xmcp nmos $c_x $c_y $cm_w $cm_l 6
+mos xmcp nmos $c_x $c_y $cm_w $cm_l 10
 diode xmcp left; diode xmcp right
+set c_top [get xmcp top]
 set levels [dict create vdd [expr {$c_y - 0.55}] tc [expr {$c_y - 1.15}] vcmfb [expr {$c_y - 1.75}] \
-    g:scm [expr {[get xmcp top] + 0.55}] g:vcm [expr {[get xmcp top] + 1.15}]]
-lines [wire_mos xmcp {tc tc vdd tc vcmfb tc tc} {- scm scm vcm vcm -} $levels] \
-    $levels [dict create vdd [x3 vdd cmfb] tc [x3 tc] vcmfb [x3 vcmfb cmfb] scm [x3 scm] vcm [x3 vcm cmfb]]
-pring [expr {$c_x - 1.1}] [expr {$c_y - 2.8}] [expr {[get xmcp right] + 1.14}] [expr {[get xmcp top] + 2.0}]
+    g:scm/low [expr {$c_top + 0.55}] g:vcm [expr {$c_top + 1.15}] g:scm/high [expr {$c_top + 1.75}]]
+centroid_pair xmcp {tc tc vdd tc vcmfb tc vcmfb tc vdd tc tc} scm vcm $levels \
+    [dict create vdd [x3 vdd cmfb] tc [x3 tc] vcmfb [x3 vcmfb cmfb] scm [x3 scm] vcm [x3 vcm cmfb]]
+pring [expr {$c_x - 1.1}] [expr {$c_y - 2.8}] [expr {[get xmcp right] + 1.14}] [expr {$c_top + 2.6}]
 ptie [expr {[lindex $q_ring 2] - 0.36}] [expr {$c_y - 2.8}] [expr {$c_x - 0.8}] [expr {$c_y - 2.44}]
 
 # ---- C_M, C_s and the V_CM filter cap ------------------------------------------------------------

@@ -153,11 +153,11 @@ The table gives the extracted capacitance of each differential pair of the drawn
 
 | pair | net a | net b | a (fF) | b (fF) | a − b (fF) | difference (%) | within 5% or 2 fF |
 |---|---|---|---|---|---|---|---|
-| inp / inn | inp | inn | 18.59 | 18.16 | +0.43 | 2.4 | yes |
-| outp / outn | outp | outn | 62.73 | 64.11 | -1.38 | 2.2 | yes |
+| inp / inn | inp | inn | 18.59 | 18.15 | +0.44 | 2.4 | yes |
+| outp / outn | outp | outn | 62.74 | 64.11 | -1.38 | 2.2 | yes |
 | fbp / fbn | fbp | fbn | 16.61 | 16.65 | -0.04 | 0.2 | yes |
-| l1p / l1n | l1p | l1n | 18.46 | 17.68 | +0.78 | 4.3 | yes |
-| x2p / x2n | xamp_x2p | xamp_x2n | 8.82 | 9.50 | -0.69 | 7.5 | yes |
+| l1p / l1n | l1p | l1n | 19.86 | 19.47 | +0.39 | 2.0 | yes |
+| x2p / x2n | xamp_x2p | xamp_x2n | 10.19 | 9.75 | +0.44 | 4.4 | yes |
 | za / zb | xamp_za | xamp_zb | 20.67 | 19.86 | +0.81 | 4.0 | yes |
 | cpa / cpb | xamp_cpa | xamp_cpb | 16.64 | 16.62 | +0.02 | 0.1 | yes |
 | f8a / f8b | xfba_f8 | xfbb_f8 | 26.62 | 27.34 | -0.72 | 2.7 | yes |
@@ -182,9 +182,9 @@ The table gives the extracted capacitance of each differential pair of the drawn
 | sense5a / sense5b | net_79_95_71 | net_80_75_71 | 1.07 | 0.63 | +0.44 | 52.0 | yes |
 
 27 pairs, 0 outside the aim. The largest difference is -1.64 fF (s1a / s1b, 9.9%), the largest in percent 53.1% (f5a / f5b, +0.45 fF).
-The core: area 23,529 um^2 (bounding box), 124 schematic devices, drawn as 286 instances (each finger and resistor piece counted) of which 26 are dummies.
+The core: area 23,529 um^2 (bounding box), 124 schematic devices, drawn as 294 instances (each finger and resistor piece counted) of which 26 are dummies.
 
-Run: `make pair-caps` at commit a6ce377 on 2026-12-23, extracted layout (build/extracted/gurmic_tia.spice).
+Run: `make pair-caps` at commit d75dda5 on 2026-12-23, extracted layout (build/extracted/gurmic_tia.spice).
 <!-- layout: end -->
 
 The drawn core is compared with its schematic in the following table (tt / slow / fast). The

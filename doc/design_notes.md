@@ -373,3 +373,41 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     row taps are the longer ones. The R_F string nodes f1 to f7 alternate by about 0.4 fF between
     the sides, since ABBA gives one side the adjacent link and the other the long one at each
     node.
+64. The drawing of note 62 put the centroids of the two devices 1.8 um apart in S2 and 2.8 um
+    apart in the CMFB pair, so a gradient along either diffusion would appear as offset. Fix: both
+    pairs are D AA BB BB AA D in 1 um fingers. Each device keeps W = 4 um in four fingers (ng=4
+    in the schematic, in place of two of 2 um), and each two of its fingers share a drain strip
+    of their own. Each drain net then has two inner strips with the same junction (0.19 um^2 a
+    finger in the extraction), the two centroids meet on the middle tail strip, and no dummy
+    touches a drain. The dummies keep every terminal on the tail, which still carries Magic's
+    false junction (7.3 um^2 on t2, 9.6 on tc). The first device's gate lines take the lowest
+    and the highest level and meet on its vertical, and the second device's line, on the middle
+    level, is stretched to their total length, so both gate nets carry the same Metal1 and
+    Metal2. That holds only while both verticals lie between the first device's halves, which
+    the script checks, so the CMFB pair moved right under its own verticals. The bounding box is
+    unchanged (23,529 um^2), and the core is drawn as 294 instances.
+
+    The nets that the redraw touches moved as follows (`make pair-caps`, extracted):
+
+    | pair | before (fF) | after (fF) |
+    |---|---|---|
+    | l1p / l1n | 18.46 / 17.68 | 19.86 / 19.47 |
+    | x2p / x2n | 8.82 / 9.50 | 10.19 / 9.75 |
+
+    The core's rows, before at 7635bef and after at b321f2d, from `signoff sim signoff/gurmic.toml
+    ac loop noise --corner tt,slow,fast --samples 0` on the extracted core and the same command
+    with op on the schematic, are given below. The differential phase margin lost up to 0.22 deg
+    with the 1.4 and 1.8 fF added on l1p and l1n. In op only the finger width acts, and S2's own
+    margin grew by 2.1 to 10.4 mV with the narrower fingers. cal_op_err_mv stayed within 0.0004 to
+    0.0006 mV.
+
+    | figure | tt | slow | fast |
+    |---|---|---|---|
+    | ac.tz_mohm | 2.012 -> 2.013 | 2.292 -> 2.293 | 1.745 -> 1.745 |
+    | ac.bw_mhz | 1.662 -> 1.661 | 1.270 -> 1.267 | 2.043 -> 2.043 |
+    | loop.pm_dm_deg | 57.25 -> 57.07 | 57.04 -> 56.83 | 58.10 -> 57.96 |
+    | loop.pm_cm_deg | 80.67 -> 80.83 | 83.01 -> 83.30 | 77.94 -> 77.99 |
+    | loop.pm_cal_deg | 70.71 -> 70.58 | 68.82 -> 68.70 | 74.27 -> 74.18 |
+    | noise.in_fa | 95.52 -> 95.52 | 82.97 -> 82.97 | 111.44 -> 111.43 |
+    | op.headroom_mv, 1.08 V | 72.4 -> 71.4 (S3 pair) | 86.2 -> 84.2 (S3 pair) | 57.7 -> 57.6 (S3 pair) |
+    | op.headroom_mv, 1.32 V | 108.7 -> 108.5 (S3 load) | 125.1 (S3 load) -> 124.0 (S3 pair) | 80.7 -> 83.1 (S2 pair) |

@@ -233,3 +233,112 @@ Review of the plan for the drawn core, the model and the flow
      - D4: ``cal_op_settled`` on the extracted core. D5: wake on the routed netlist at tt, slow and
        fast before switching (0, 1 and 0 bad wake-ups, the one at slow a port-buffer glitch behind
        the clamps, design note 48), then 0 at each on the final deck.
+
+Review of the drawn core, the model and the flow (after they landed)
+--------------------------------------------------------------------
+
+The landed core, model and flow were read again as a design review, with reruns. No met row was
+found false; the findings below made rows weaker than they read or left a requirement unshown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The results tables took each figure's view from a fixed dictionary, and its test fed a
+       "schematic" netlist and expected "extracted"; signoff's values.csv says "schematic" for any
+       deck with a schematic cell in it.
+     - serious
+     - The view of every figure is read from the run that made it (``benches/deck_view.py``): a
+       deck is extracted when its instance hierarchy reaches a cell that the run's cells.spice holds
+       as Magic's extraction. A missing or garbled deck, or runs of one row that disagree, fail.
+     - ``tests/test_deck_view.py`` and ``tests/test_datasheet_table.py`` on hand-written run
+       folders (both views, a missing and a garbled deck); the README and datasheet tables and
+       ``doc/crossings.md`` are generated that way.
+   * - E2
+     - Only cal, lclk and cmp carried 5 fF; bias, DAC, latch, header, always-on cell and the
+       inter-block nets carried none. 30 fF on l1p/l1n, 20 fF on outp/outn and 10 fF on fbp/fbn
+       moved pm_dm at slow from 58.43 to 58.12 deg.
+     - serious
+     - One rule, C = 0.173 fF/um x 31.8 um x (pins - 1), the signal-wire capacitance of the flow
+       platform's setRC.tcl over the drawn core's own mean segment length, written into every
+       schematic cell and into ``cells/gurmic_afe_wires.sp`` by ``benches/wire_loads.py``; the block
+       benches instantiate that subcircuit on the nets they join (design note 52).
+     - ``tests/test_wire_loads.py`` (the committed cells match the rule, every bench wires every
+       port); every row rerun: pm_dm -0.4 deg, bias start-up +0.17 to +0.26 us, latch decision
+       time about doubled, all rows met.
+   * - E3
+     - The locked power-down row ran at tt, ss and ff only; sf and fs never ran.
+     - serious
+     - ``signoff/gurmic_leak.toml`` runs pd (whole channel, extracted core, routed logic at
+       transistor level) at sf and fs, 85 C, 1.08 and 1.32 V, against the locked
+       ``gurmic_leak.limits.toml``.
+     - Locked row ``powerdown_current_mixed`` in CI.
+   * - E4
+     - Both circuit faults (bias start-up, latch inputs) were caught by transistor rows; the fault
+       that moved a model figure was in the layout.
+     - moderate
+     - Project row ``model_supply_current`` (``model.i_run_ua`` at most 160 uA at tt, the model's
+       own supply current in RUN) and planted fault ``bias_rb_half_length`` (R_B drawn at half
+       length in ``cells/gurmic_bias.sp``).
+     - The fault in CI's fault check; on a patched copy the row reads 196.8 uA against 112.3 uA
+       clean (``signoff sim ... model --corner tt``).
+   * - E5
+     - Documents named runs that cannot have made them, or none (crossings, model statistics,
+       curves, current table, area and cell counts).
+     - moderate
+     - Every generating target writes the commit, tree state, date and command into its run
+       folder before its first run (``benches/run_stamp.py``), and the document reads it from
+       there: ``make crossings``, ``make model-stats``, ``make curves``, ``make currents``,
+       ``make flow-cells``, ``make pair-caps``.
+     - ``tests/test_run_stamp.py`` and the generators' tests; the documents regenerated in this
+       landing.
+   * - E6
+     - ``make crossings`` discarded each run's exit status; a row read met when one supply point
+       printed; rows not run vanished; the datasheet marked a row met on one corner's value.
+     - moderate
+     - Each run's status is kept and a failed run fails the target; every sweep point must print;
+       rows not run are listed by name; the wording is "every locked row run there"; a row with a
+       corner or supply point missing is "incomplete".
+     - ``tests/test_crossings_report.py``, ``tests/test_datasheet_table.py``; ``doc/crossings.md``.
+   * - E7
+     - Extracted pair capacitances up to 37% apart: outp 69.4 against outn 60.5 fF (three Metal4
+       tracks under outp's C_M block only), f8b beside a vss rail for 86 um (30.9 against
+       21.2 fF), R_p b far from its string (cpa 28.9 against cpb 21.7 fF).
+     - moderate
+     - Core redrawn: C_s and the V_CM cap beside the C_M blocks so that no track passes under
+       them, outputs mirrored about one gap, the R_F channel mirrored between a shield and the
+       dummies' rail, R_p a and b both at the fixed row's end, cpa/cpb between vss tracks
+       (design notes 60 to 64).
+     - ``make pair-caps`` (README, layout section): 27 pairs, none outside 5% or 2 fF (7 before);
+       the core's rows rerun on the new extraction.
+   * - E8
+     - S2 and the CMFB pair had no end dummies; x2p carried both end drain strips (1.36 against
+       0.76 um^2).
+     - minor
+     - Both pairs drawn D AA BB BB AA D in 1 um fingers: common centroid, each drain net on two
+       inner strips, the dummies on the tail (design note 64).
+     - LVS in ``signoff/gurmic_tia.toml``; the extraction gives every S2 drain finger 0.19 um^2.
+   * - E9
+     - The layout script wired with about forty bare coordinates over three track helpers, and one
+       conditional had identical branches.
+     - minor
+     - ``layout/gurmic_tia.tcl`` rewritten around one placement table and one track table (net to
+       Metal3 x and Metal4 y); the script stops on a pin off its track or two tracks too close.
+     - ``make layout`` in CI; DRC and LVS in ``signoff/gurmic_tia.toml``.
+   * - E10
+     - Latch characterised at vdd - 0.5 V against the core's vdd - 0.39 V; the model's idle
+       currents from operating points; the start bench's loads not the core's receivers; the
+       layout fault's patch comment false; flow.electrical_violations held by no row.
+     - minor
+     - Latch inputs at vdd - 0.4 V (the op bench's output common mode spans 0.376 to 0.434 V below
+       vdd), the second of two evaluations read; ``benches/model_idle.sp``, a 40 us transient from
+       power-up; the core's diodes and pull-downs and the real DAC on the bias outputs; the patch
+       comment from LVS of the patched copy; locked row ``logic_electrical``.
+     - Rows ``latch_offset_sigma`` and ``latch_offset_sigma_corners``, ``model_agreement``,
+       ``bias_startup``, ``logic_electrical``; the patch's comment (design notes 53 to 56).

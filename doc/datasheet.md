@@ -138,7 +138,7 @@ Run: CI run of a clean clone at commit b2d9f15 on 2026-12-23 (.ci/run with an em
 ## 6. Typical curves
 
 <!-- curves: begin -->
-The curves below were made by `make curves` at commit 1f9702c (clean tree) on 2026-12-23 (doc/curves.py), which ran the project's own ac, loop, noise and chan benches at the tt, slow and fast corners, the wake-up at tt only. Every deck behind them simulates the TIA core from its drawn and extracted layout (capacitance only) with the other blocks as schematics, as read from each run's deck. The footnote of each picture names the same run.
+The curves below were made by `make curves` at commit e180314 (clean tree) on 2026-12-23 (doc/curves.py), which ran the project's own ac, loop, noise and chan benches at the tt, slow and fast corners, the wake-up at tt only. Every deck behind them simulates the TIA core from its drawn and extracted layout (capacitance only) with the other blocks as schematics, as read from each run's deck. The footnote of each picture names the same run.
 <!-- curves: end -->
 
 The transimpedance is flat up to about 1 MHz at every corner (2.01 MΩ at tt, 2.29 MΩ at slow and

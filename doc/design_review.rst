@@ -174,9 +174,11 @@ found false; the cases below weakened what the rows prove or blocked a row.
        passives, and 43.7 mV on S1's pair at ff, 85 C, wcs passives, against the project's 50 mV;
        every locked row met at every crossing, the loop's least margin 53.2 deg (ss, 85 C, bcs).
      - moderate
-     - None yet: the bias spread over the rhigh corners leaves the S3 stack no room to trade at
-       1.08 V (design note 32).
-     - ``make crossings`` (``doc/crossings.md``); pending row ``crossings_headroom``.
+     - The bias gives S3, the CMFB and the DAC 0.75 uA in place of 1 uA (outputs XMO3 to XMO5 at
+       2.25 um), so S3's tail and the S3 stack keep their room at bcs; a first try on S3 alone
+       starved S1's pair through the CMFB (design notes 32, 57 and 58).
+     - ``make crossings`` (``doc/crossings.md``): headroom 53.8 mV at worst (ff, 85 C, wcs,
+       1.08 V, schematic op), every locked row run there met.
 
 Review of the plan for the drawn core, the model and the flow
 -------------------------------------------------------------

@@ -91,10 +91,7 @@ The offset after calibration leans positive because the search keeps a bit while
 still positive, so it ends on the largest code that leaves a positive residual.
 
 <!-- crossings: begin -->
-Corner crossings (`doc/crossings.md`, `make crossings` on 2026-12-23 at commit f1dbbb6, extracted
-core): every locked row is met at the six crossings at 1.08 V (least phase margin 53.2 deg at ss,
-85 C, bcs passives), and the project's headroom row is missed at two of them (31.5 and 43.7 mV
-against 50 mV, design note 32), which stands in `signoff/pending`.
+Corner crossings (`doc/crossings.md`, `make crossings` at commit 7699d90 (clean tree) on 2026-12-23, each row's view as read from its runs' decks): every locked row run there is met at the 8 crossings. The rows that are not run at the crossings are listed there.
 <!-- crossings: end -->
 
 ## Tools this project needs
@@ -106,7 +103,8 @@ against 50 mV, design note 32), which stands in `signoff/pending`.
   OpenROAD flow (ORFS at `$FLOW_HOME`, with `openroad`), Magic (the drawn core), Netgen and KLayout
   (the sign-off's LVS and DRC, and the layout picture), GNU make, python3 with KLayout's module.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- For the curves only (`make curves`, `make model-stats`, outside CI): matplotlib.
+- matplotlib, for the curves (`make curves`, `make model-stats`) and their unit tests; `.ci/run`
+  installs it from PyPI where it is missing.
 
 ## Commands
 
@@ -120,6 +118,9 @@ against 50 mV, design note 32), which stands in `signoff/pending`.
 | `make curves` | the datasheet's curves from the benches at the three corners, outside CI, about 5 minutes on two cores |
 | `make crossings` | each block's shortest bench at the corners that cross the locked ones (`doc/crossings.md`), outside CI, about 30 minutes; it fails while a row is missed there |
 | `make plot` | the layout picture from the built GDS |
+| `make pair-caps` | the extracted capacitance of each differential pair of the drawn core, with its area and device count, into the README's layout section |
+| `make currents` | the current table below from the start, op and chan benches at tt, 1.2 V |
+| `make flow-cells` | the routed logic's cell counts for the datasheet, from a flow run of its own |
 
 ## Files
 
@@ -127,24 +128,27 @@ The project's files are listed in the following table.
 
 | folder | contents |
 |---|---|
-| `cells/` | the leaf blocks `gurmic_bias`, `gurmic_tia`, `gurmic_dac`, `gurmic_latch`, `gurmic_pgate`, `gurmic_aon` and the analog top `gurmic_afe`, one SPICE subcircuit a file |
-| `layout/` | the drawn TIA core (`gurmic_tia.tcl`, Magic with the kit's generators), `mend_gds.py`, `plot_layout.py` |
+| `cells/` | the leaf blocks `gurmic_bias`, `gurmic_tia`, `gurmic_dac`, `gurmic_latch`, `gurmic_pgate`, `gurmic_aon`, the analog top `gurmic_afe` and its estimated wire loads `gurmic_afe_wires`, one SPICE subcircuit a file |
+| `layout/` | the drawn TIA core (`gurmic_tia.tcl`, Magic with the kit's generators), `mend_gds.py`, `plot_layout.py`, `pair_caps.py` |
 | `rtl/` | the logic `gurmic_ctrl.sv` |
 | `model/` | the real-number model `gurmic_model.sv` around the logic, its runner and `model_stats.py` |
 | `flow/` | the stock flow's configuration, `run.sh`, the flow bench's `flow_report.py`, the synthesis script and `netlist_spice.py` |
 | `benches/` | the decks, the bridge and load fixtures, the gain-trim codes, the logic's co-simulation wrapper, `chan_post.py`, the model bench, the crossing corners and their report |
-| `signoff/` | the channel's configuration, the drawn core's `gurmic_tia.toml`, the locked rows, the pending list |
+| `signoff/` | the channel's configuration, the power-down configuration at the mixed process corners `gurmic_leak.toml`, the drawn core's `gurmic_tia.toml`, the locked rows, the pending list |
 | `tests/` | unit tests of every measurement and report script, the logic's benches, planted faults, cases |
 | `doc/` | datasheet, design review table, design notes, crossings, model statistics, curves and their scripts |
 
 ## Layout
 
-The TIA core (amplifier and both feedback networks, 118 devices) is drawn by hand placement of the
-kit's generators in `layout/gurmic_tia.tcl`: S1's pair as a cross-quad with dummies, S2 and the
-CMFB pair ABBA, S3 interleaved, the two R_F strings interleaved segment by segment with end
-dummies, C_M as four matched cmim units a side, substrate rings around each pair. It measures
-23,984 um^2; `signoff run signoff/gurmic_tia.toml` passes DRC, LVS and extraction (1,254 fF of
-wiring) and the transimpedance row on the extraction. The picture is made from the built GDS.
+The TIA core (amplifier and both feedback networks, 124 schematic devices) is drawn by hand
+placement of the kit's generators in `layout/gurmic_tia.tcl`, around one placement table and one
+track table (net to Metal3 x and Metal4 y). S1's pair is a cross-quad with dummies, S2 and the
+CMFB pair are D AA BB BB AA D in 1 um fingers with their dummies on the tail, S3 is interleaved,
+the two R_F strings are interleaved segment by segment between a shield and the dummies' rail,
+and C_M is four matched cmim units a side. The two outputs and their C_M blocks are mirrored about
+one gap, with C_s and the V_CM capacitor beside them so that no track passes under either block.
+`signoff run signoff/gurmic_tia.toml` passes DRC, LVS and extraction and the transimpedance row on
+the extraction. The picture is made from the built GDS.
 
 ![drawn TIA core](doc/gurmic_tia_layout.png)
 
@@ -259,10 +263,11 @@ the current there.
 
 ## Open items
 
-`signoff/pending` lists what is not met: the project's headroom row is missed at two corner
-crossings at 1.08 V (outside CI, design note 32), while every locked row holds there. Five planted
-faults are in, each caught in CI: a start-up slip in the bias (by `start`), the latch's inputs
-swapped in the analog top (by `search_typical`), a search that waits half a cycle instead of two
-and a half (by the logic's benches), R_F's fixed segments drawn at half length (by the model's own
-transimpedance, `model_transimpedance`), and in the drawn core's configuration one S3 finger
-strapped to the wrong output (by LVS).
+`signoff/pending` lists no unmet row. It holds one part not built yet, the baseband path (a
+synchronous demodulator and a low-pass filter behind the TIA), which the specification leaves to
+later work. Six planted faults are in, each caught in CI: a start-up slip in the bias (by
+`start`), R_B drawn at half length in the bias (by the model's own supply current,
+`model_supply_current`), the latch's inputs swapped in the analog top (by `search_typical`), a
+search that waits half a cycle instead of two and a half (by the logic's benches), R_F's fixed
+segments drawn at half length (by the model's own transimpedance, `model_transimpedance`), and in
+the drawn core's configuration one S3 finger strapped to the wrong output (by LVS).

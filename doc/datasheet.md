@@ -248,7 +248,5 @@ devices are silent in transient, so the noise row is a .noise estimate in the ru
 search's own noise rests on a hand estimate. The core's extraction holds wiring capacitance only.
 
 <!-- crossings: begin -->
-Outside CI, `make crossings` runs every block's shortest bench at six corners that cross the locked
-ones; every locked row holds there, but the project's headroom row (50 mV) is missed at two of
-them (doc/crossings.md), and that stands in signoff/pending.
+Corner crossings (`doc/crossings.md`, `make crossings` at commit 7699d90 (clean tree) on 2026-12-23, each row's view as read from its runs' decks): every locked row run there is met at the 8 crossings. The rows that are not run at the crossings are listed there.
 <!-- crossings: end -->

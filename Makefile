@@ -173,7 +173,7 @@ model-stats: layout
 	@test -s $(VALUES) || { echo "model-stats: $(VALUES) is missing; run make signoff first" >&2; exit 1; }
 	rm -rf $(MODEL_OUT)
 	python3 benches/run_stamp.py $(MODEL_OUT) "make model-stats$(if $(MAKEOVERRIDES), $(MAKEOVERRIDES))"
-	signoff sim signoff/gurmic.toml model --corner tt,slow,fast -j 2 --out $(MODEL_OUT)/params
+	signoff sim signoff/gurmic.toml model -j 3 --out $(MODEL_OUT)/params
 	python3 model/model_stats.py --values $(VALUES) --source "$(VALUES_SOURCE)" \
 	    --params $(MODEL_OUT)/params/spec/model --wakes $(MODEL_WAKES) \
 	    --out $(MODEL_OUT) --doc $(MODEL_DOC)

@@ -22,7 +22,7 @@ datasheet, `doc/datasheet.md`.
         ^ rst_n, cmp                                      |                       | excp = run.car
         |                                                 v                       | excn = !(run.car)
   EN -> gurmic_pgate (header vdd -> vddl)        gurmic_dac (6-bit trim)          v
-  EN -> gurmic_bias (beta multiplier, 6 x 1 uA)       | l1p/l1n            bridge: 4 x 1 pF +- delta,
+  EN -> gurmic_bias (beta multiplier, 6 outputs)     | l1p/l1n            bridge: 4 x 1 pF +- delta,
                  | ib_*                               v                    1 pF parasitic a side,
                  +------------------------> gurmic_tia (S1-S2-S3, R_F 1 MOhm   2 kOhm electrodes
                                             a side, C_F, gain trim g[3:0],  <-- inp/inn
@@ -44,41 +44,43 @@ gives the same rows as min, typical and max, with the curves.
 <!-- characteristics: begin -->
 | row | figure | limit | unit | view | tt | slow | fast | status |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | ac.tz_mohm | 1.5 to 2.5 | MOhm | extracted | 2.014 | 2.293 | 1.746 | met |
-| bandwidth | ac.bw_mhz | ≥ 1 | MHz | extracted | 1.661 | 1.259 | 2.06 | met |
-| phase_margin | loop.pm_dm_deg | ≥ 45 | deg | extracted | 58.17 | 58.43 | 58.46 | met |
-| noise | noise.in_fa | ≤ 250 | fA/rtHz | extracted | 95.59 | 83.03 | 111.5 | met |
-| noise_stretch | noise.in_fa | ≤ 150 | fA/rtHz | extracted | 95.59 | 83.03 | 111.5 | met (stretch) |
-| offset_calibrated | chan.vos_cal_mv | -15 to 15 | mV | extracted | -0.02201 to 0.7306 | -0.2309 to 0.5992 | -0.01408 to 0.5944 | met |
-| offset_raw | trim.vos_raw_mv | none | mV | extracted | -2.47 to 3.51 | -2.476 to 3.526 | -2.494 to 3.574 | reported |
-| settling | chan.t_settle_us | ≤ 25 | us | extracted | 16.72 to 16.82 | 16.6 to 16.66 | 16.54 to 16.6 | met |
-| supply_current | chan.idd_ua | ≤ 160 | uA | extracted | 126.3 |  |  | met |
-| powerdown_current | pd.ipd_na | ≤ 200 | nA | extracted | 29.08 | 7.23 | 136.8 | met |
-| model_agreement | model.tz_err_pct | -3 to 3 | % | model | -0.0638 | -0.1077 | -0.05619 | met |
+| transimpedance | ac.tz_mohm | 1.5 to 2.5 | MOhm | extracted | 2.013 | 2.293 | 1.745 | met |
+| bandwidth | ac.bw_mhz | ≥ 1 | MHz | extracted | 1.66 | 1.267 | 2.043 | met |
+| phase_margin | loop.pm_dm_deg | ≥ 45 | deg | extracted | 57.07 | 56.83 | 57.96 | met |
+| noise | noise.in_fa | ≤ 250 | fA/rtHz | extracted | 95.52 | 82.97 | 111.4 | met |
+| noise_stretch | noise.in_fa | ≤ 150 | fA/rtHz | extracted | 95.52 | 82.97 | 111.4 | met (stretch) |
+| offset_calibrated | chan.vos_cal_mv | -15 to 15 | mV | extracted | 0.04087 to 0.3716 | -0.07218 to 0.395 | -0.005107 to 0.4322 | met |
+| offset_raw | trim.vos_raw_mv | none | mV | extracted | -5.267 to 2.273 | -5.094 to 2.168 | -5.786 to 2.785 | reported (stretch) |
+| settling | chan.t_settle_us | ≤ 25 | us | extracted | 16.7 to 16.82 | 18.84 to 18.92 | 16.52 to 16.6 | met |
+| supply_current | chan.idd_ua | ≤ 160 | uA | extracted | 113.4 |  |  | met |
+| powerdown_current | pd.ipd_na | ≤ 200 | nA | extracted | 29.04 | 7.213 | 136.7 | met |
+| model_agreement | model.tz_err_pct | -3 to 3 | % | model | -0.1413 | -0.1513 | -0.1133 | met |
 | function_typical | chan.zq_mohm | 1.8 to 2.2 | MOhm | extracted | 1.999 |  |  | met |
 | function | chan.zq_mohm | 1.5 to 2.5 | MOhm | extracted | 1.999 | 2.273 | 1.736 | met |
-| latch_offset_sigma | latch.vos_mv (sigma) | ≤ 3 | mV | schematic | 1.38 |  |  | met |
-| trim_range | trim.vos_over_range (sigma) | ≤ 0.25 |  | extracted | 0.1042 | 0.1196 | 0.08479 | met |
-| trim_lsb | dac.lsb_mv | ≤ 3 | mV | extracted | 0.4374 | 0.3769 | 0.5639 | met |
-| cm_phase_margin | loop.pm_cm_deg | ≥ 45 | deg | extracted | 82.15 | 84.34 | 79.7 | met |
-| cal_phase_margin | loop.pm_cal_deg | ≥ 45 | deg | extracted | 71.76 | 70.23 | 74.84 | met |
-| bias_startup | start.t_bias_us | ≤ 5 | us | schematic | 0.2887 to 0.4141 | 0.5059 to 0.5569 | 0.1531 to 0.2646 | met |
+| latch_offset_sigma | latch.vos_mv (sigma) | ≤ 3 | mV | schematic | 1.366 |  |  | met |
+| trim_range | trim.vos_over_range (sigma) | ≤ 0.25 |  | extracted | 0.14 | 0.1541 | 0.1203 | met |
+| trim_lsb | dac.lsb_mv | ≤ 3 | mV | extracted | 0.3366 | 0.2895 | 0.4348 | met |
+| cm_phase_margin | loop.pm_cm_deg | ≥ 45 | deg | extracted | 80.83 | 83.3 | 77.99 | met |
+| cal_phase_margin | loop.pm_cal_deg | ≥ 45 | deg | extracted | 70.58 | 68.7 | 74.18 | met |
+| bias_startup | start.t_bias_us | ≤ 5 | us | schematic | 0.5243 to 0.5251 | 0.6266 to 0.6414 | 0.3922 to 0.406 | met |
 | logic_bench | logic.failures | ≤ 0 |  | RTL | 0 |  |  | met |
 | logic_reset | logic.x_outputs | ≤ 0 |  | RTL | 0 |  |  | met |
 | logic_routed | flow.router_violations | ≤ 0 |  | routed | 0 |  |  | met |
+| logic_electrical | flow.electrical_violations | ≤ 0 |  | routed | 0 |  |  | met |
 | logic_setup_slack | flow.setup_slack_ns | ≥ 0 | ns | routed | 247.2 |  |  | met |
 | logic_hold_slack | flow.hold_slack_ns | ≥ 0 | ns | routed | 0.1152 |  |  | met |
-| headroom | op.headroom_mv | ≥ 50 | mV | schematic | 75.84 to 105.8 | 89.16 to 123.3 | 61.04 to 91.98 | met |
-| settling_en_before_clock | chan.t_settle_us | ≤ 25 | us | extracted |  | 16.67 |  | met |
-| cal_op_settled | loop.cal_op_err_mv | ≤ 1 | mV | extracted | 0.0005 | 0.0062 | 0.0004 | met |
-| search | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -1.556 to 0.02138 | -1.789 to 0.367 | -1.122 to -0.02941 | met |
-| search_typical | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -0.4903 |  |  | met |
+| headroom | op.headroom_mv | ≥ 50 | mV | schematic | 71.41 to 108.5 | 84.22 to 124 | 57.62 to 83.14 | met |
+| settling_en_before_clock | chan.t_settle_us | ≤ 25 | us | extracted |  | 19.18 |  | met |
+| cal_op_settled | loop.cal_op_err_mv | ≤ 1 | mV | extracted | 0.0005 | 0.0005 | 0.0005 | met |
+| search | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -1.01 to -0.1659 | -1.404 to 0.3511 | -1.08 to 0.04047 | met |
+| search_typical | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -0.4919 |  |  | met |
 | wakeup_reset | wake.bad_wakeups | ≤ 0 |  | extracted | 0 | 0 | 0 | met |
-| latch_offset_sigma_corners | latch.vos_mv (sigma) | ≤ 3 | mV | schematic |  | 1.413 | 1.383 | met |
-| trim_dnl | dnl.dnl_lsb | -1 to 1 | LSB | schematic | -0.3896 to 0.4256 | -0.5373 to 0.5829 | -0.252 to 0.2912 | met |
-| model_transimpedance | model.tz_mohm | 1.5 to 2.5 | MOhm | model | 2.013 | 2.29 | 1.745 | met |
+| latch_offset_sigma_corners | latch.vos_mv (sigma) | ≤ 3 | mV | schematic |  | 1.401 | 1.362 | met |
+| trim_dnl | dnl.dnl_lsb | -1 to 1 | LSB | schematic | -0.4394 to 0.467 | -0.6008 to 0.6384 | -0.2888 to 0.3198 | met |
+| model_transimpedance | model.tz_mohm | 1.5 to 2.5 | MOhm | model | 2.01 | 2.289 | 1.743 | met |
+| model_supply_current | model.i_run_ua | ≤ 160 | uA | model | 112.3 |  |  | met |
 
-Run: CI run of a clean clone at commit b2d9f15 on 2026-12-23 (.ci/run with an empty HOME, exit 0, SIGNOFF PASS). Generated by doc/datasheet_table.py from that run's spec/values.csv; a range spans the mismatch samples or the supplies of a corner.
+Run: CI run of a clean clone at commit 99ad408 on 2026-12-23 (.ci/run with an empty HOME, exit 0, 1503 s, SIGNOFF PASS on every configuration). Generated by doc/datasheet_table.py from that run's spec/values.csv; a range spans the mismatch samples or the supplies of a corner. Each view is read from the decks of the row's own runs.
 <!-- characteristics: end -->
 
 The logic and flow rows are one run each, which signoff files under tt: the slack is the worst of
@@ -192,20 +194,21 @@ Run: `make pair-caps` at commit d75dda5 on 2026-12-23, extracted layout (build/e
 <!-- layout: end -->
 
 The drawn core is compared with its schematic in the following table (tt / slow / fast). The
-extracted figures are from CI's clean-clone run of 2026-12-23 at commit f1dbbb6, the schematic ones
-from `signoff sim signoff/gurmic.toml BENCH --corner C --schematic` on that commit. The circuits
-have not changed since.
+extracted figures are from CI's clean-clone run at commit 99ad408 (below), the schematic ones from
+`signoff sim signoff/gurmic.toml BENCH --corner tt,slow,fast --samples 0 --schematic` at commit
+e180314 on 2026-12-23, whose circuits and layout are those of 99ad408.
 
 | figure | extracted core | schematic |
 |---|---|---|
-| ac.tz_mohm | 2.014 / 2.293 / 1.746 | 2.007 / 2.287 / 1.741 |
-| ac.bw_mhz | 1.661 / 1.259 / 2.060 | 1.616 / 1.238 / 1.947 |
-| loop.pm_dm_deg | 58.2 / 58.4 / 58.5 | 60.2 / 60.1 / 61.5 |
-| loop.pm_cm_deg | 82.1 / 84.3 / 79.7 | 78.7 / 81.1 / 77.6 |
-| loop.pm_cal_deg | 71.8 / 70.2 / 74.8 | 73.1 / 71.5 / 76.8 |
-| noise.in_fa | 95.6 / 83.0 / 111.5 | 95.4 / 82.8 / 111.3 |
+| ac.tz_mohm | 2.013 / 2.293 / 1.745 | 2.008 / 2.289 / 1.741 |
+| ac.bw_mhz | 1.660 / 1.267 / 2.043 | 1.632 / 1.254 / 1.966 |
+| loop.pm_dm_deg | 57.1 / 56.8 / 58.0 | 58.6 / 58.1 / 60.1 |
+| loop.pm_cm_deg | 80.8 / 83.3 / 78.0 | 78.7 / 81.3 / 77.0 |
+| loop.pm_cal_deg | 70.6 / 68.7 / 74.2 | 71.6 / 69.8 / 75.6 |
+| noise.in_fa | 95.5 / 83.0 / 111.4 | 95.4 / 82.8 / 111.3 |
 
-The extraction's wiring lowers the differential loop's crossover and costs 2 to 3 deg of its margin.
+The extraction's wiring lowers the differential loop's crossover and costs 1.3 to 2.2 deg of its
+margin.
 
 ## Real-number model
 
@@ -216,14 +219,16 @@ the bias start as a delay and the supply current by state. Its command bench
 (`benches/model_bench.py`) takes every parameter from block runs at the same corner (the core's
 loop broken at its feedback ports, the feedback network, the trim step in both states, the bias
 start) and never from the closed-loop figure. It then compares the model's transimpedance at
-200 kHz with the ac deck's, as the following table gives (CI run above, extracted core).
+200 kHz with the ac deck's, as the following table gives (CI run above, extracted core). The
+model's idle currents come from a 40 us transient from power-up (`benches/model_idle.sp`).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| model.tz_mohm (model) | 2.013 | 2.290 | 1.745 |
-| ac.tz_mohm (extracted) | 2.014 | 2.293 | 1.746 |
-| model.tz_err_pct | -0.064 | -0.108 | -0.056 |
-| model.bw_mhz (model) against ac.bw_mhz | 1.717 / 1.661 | 1.258 / 1.259 | 2.127 / 2.060 |
+| model.tz_mohm (model) | 2.010 | 2.289 | 1.743 |
+| ac.tz_mohm (extracted) | 2.013 | 2.293 | 1.745 |
+| model.tz_err_pct | -0.141 | -0.151 | -0.113 |
+| model.bw_mhz (model) against ac.bw_mhz | 1.696 / 1.660 | 1.266 / 1.267 | 2.066 / 2.043 |
+| model.i_run_ua (model), the supply current in RUN | 112.3 | 59.8 | 220.0 |
 
 `make model-stats` runs 10,000 model wake-ups a corner with the raw offset, latch offset and DAC
 unit mismatch drawn from the spreads of CI's transistor runs (rows offset_raw, latch_offset_sigma,
@@ -233,33 +238,33 @@ meets the calibrated-offset and settling limits at every corner (worst offset 1.
 
 ## CI time
 
-`.ci/run` in a clean clone on this machine's 8 cores at commit b2d9f15: 1469 s wall in all. The
-flow took about a minute of `make build`, the sign-off's spec check on `signoff/gurmic.toml`
-1282 s (381 runs, 8 at a time), its faults 78 s, and the drawn core's configuration about 20 s. The
-slowest single runs are the three wake runs (7.5 to 8.1 minutes each with every core busy); chan
-takes up to 1.5 minutes. A second clean-clone run at commit 26d7f5e, after changes to documents,
-banners and an unused build step only, gave the same figures in 1424 s (SIGNOFF PASS on both
-configurations).
+`.ci/run` in a clean clone with an empty HOME on this machine's 8 cores at commit 99ad408 on
+2026-12-23: 1503 s wall in all, exit 0, SIGNOFF PASS on `signoff/gurmic.toml`,
+`signoff/gurmic_leak.toml` and `signoff/gurmic_tia.toml`. The flow took about a minute of
+`make build`, the spec check on `signoff/gurmic.toml` 1269 s (381 runs, 8 at a time), its six
+faults 79 s, the power-down configuration 43 s and the drawn core's configuration about 20 s. The
+slowest single runs are the three wake runs (7.0 to 7.4 minutes each with every core busy); chan
+takes about 1.3 minutes.
 
 ## Current table (tt, 1.2 V)
 
 One table, as the design review's R8 asks.
 
 <!-- currents: begin -->
-Block currents at tt, 1.2 V and 27 C, from `make currents` at commit e5becba (clean tree) on 2026-12-23. The bias current comes from the start bench, the core's branches and the trim DAC from the op bench, and the whole channel from chan.idd_ua with the clock stopped and the carrier running. The view of each bench, read from its deck, is in the last column. The latch, the logic and the always-on cells draw current only while they switch, and their share is what chan leaves over.
+Block currents at tt, 1.2 V and 27 C, from `make currents` at commit 99ad408 (clean tree) on 2026-12-23. The bias current comes from the start bench, the core's branches and the trim DAC from the op bench, and the whole channel from chan.idd_ua with the clock stopped and the carrier running. The view of each bench, read from its deck, is in the last column. The latch, the logic and the always-on cells draw current only while they switch, and their share is what chan leaves over.
 
 | block | current | bench | view |
 |---|---|---|---|
-| bias (beta multiplier, start-up, 6 outputs) | 11.2 uA | start | schematic |
-| TIA core: S1 42.2, S2 9.6, S3 40.4, CMFB 10.0, V_CM generator 4.6 | 106.9 uA | op | schematic |
-| trim DAC (63 units of 0.114 uA) | 7.2 uA | op | schematic |
+| bias (beta multiplier, start-up, 6 outputs) | 10.5 uA | start | schematic |
+| TIA core: S1 42.3, S2 9.6, S3 31.8, CMFB 7.9, V_CM generator 4.6 | 96.2 uA | op | schematic |
+| trim DAC (63 units of 0.088 uA) | 5.6 uA | op | schematic |
 | latch, logic, always-on cells (chan less the above) | 1.1 uA | chan, op, start | mixed |
-| whole channel, chan.idd_ua | 126.3 uA (limit 160) | chan | extracted |
+| whole channel, chan.idd_ua | 113.4 uA (limit 160) | chan | extracted |
 <!-- currents: end -->
 
 At fast the bias currents, which are PTAT over an rhigh resistor at its bcs corner, are 1.9 times
-the typical ones, and the channel draws 246 uA (chan at fast, 1.32 V, same CI run); no row limits
-the current there.
+the typical ones, and the channel draws 221 uA (chan at fast, 1.32 V, CI run at 99ad408); no row
+limits the current there.
 
 ## Open items
 

@@ -29,7 +29,7 @@ hold every control at its power-down value. The whole channel leaks at most 137 
         ^ rst_n, cmp                  |                    | excp = run.car
         |                             v                    | excn = !(run.car)
   EN -> gurmic_pgate (vdd -> vddl)  gurmic_dac (6-bit)     v
-  EN -> gurmic_bias (6 x 1 uA)        | l1p/l1n          bridge 4 x 1 pF +- delta,
+  EN -> gurmic_bias (6 outputs)       | l1p/l1n          bridge 4 x 1 pF +- delta,
             | ib_*                    v                  1 pF parasitic a side
             +------------------> gurmic_tia  <-- inp/inn
                                  (S1-S2-S3, R_F, C_F,   --> outp/outn --> next stage
@@ -98,41 +98,43 @@ real-number model, "RTL" the logic in Icarus and "routed" the logic after the st
 <!-- characteristics: begin -->
 | row | figure | min | typ | max | limit | unit | view | status |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | ac.tz_mohm | 1.746 | 2.014 | 2.293 | 1.5 to 2.5 | MOhm | extracted | met |
-| bandwidth | ac.bw_mhz | 1.259 | 1.661 | 2.06 | ≥ 1 | MHz | extracted | met |
-| phase_margin | loop.pm_dm_deg | 58.17 | 58.17 | 58.46 | ≥ 45 | deg | extracted | met |
-| noise | noise.in_fa | 83.03 | 95.59 | 111.5 | ≤ 250 | fA/rtHz | extracted | met |
-| noise_stretch | noise.in_fa | 83.03 | 95.59 | 111.5 | ≤ 150 | fA/rtHz | extracted | met (stretch) |
-| offset_calibrated | chan.vos_cal_mv | -0.2309 | 0.288 (mean of 16) | 0.7306 | -15 to 15 | mV | extracted | met |
-| offset_raw | trim.vos_raw_mv | -2.494 | -0.2336 (mean of 40) | 3.574 | none | mV | extracted | reported |
-| settling | chan.t_settle_us | 16.54 | 16.77 (mean of 2) | 16.82 | ≤ 25 | us | extracted | met |
-| supply_current | chan.idd_ua | 126.3 | 126.3 | 126.3 | ≤ 160 | uA | extracted | met |
-| powerdown_current | pd.ipd_na | 7.23 | 29.08 | 136.8 | ≤ 200 | nA | extracted | met |
-| model_agreement | model.tz_err_pct | -0.1077 | -0.0638 | -0.05619 | -3 to 3 | % | model | met |
+| transimpedance | ac.tz_mohm | 1.745 | 2.013 | 2.293 | 1.5 to 2.5 | MOhm | extracted | met |
+| bandwidth | ac.bw_mhz | 1.267 | 1.66 | 2.043 | ≥ 1 | MHz | extracted | met |
+| phase_margin | loop.pm_dm_deg | 56.83 | 57.07 | 57.96 | ≥ 45 | deg | extracted | met |
+| noise | noise.in_fa | 82.97 | 95.52 | 111.4 | ≤ 250 | fA/rtHz | extracted | met |
+| noise_stretch | noise.in_fa | 82.97 | 95.52 | 111.4 | ≤ 150 | fA/rtHz | extracted | met (stretch) |
+| offset_calibrated | chan.vos_cal_mv | -0.07218 | 0.1735 (mean of 16) | 0.4322 | -15 to 15 | mV | extracted | met |
+| offset_raw | trim.vos_raw_mv | -5.786 | -0.3963 (mean of 40) | 2.785 | none | mV | extracted | reported (stretch) |
+| settling | chan.t_settle_us | 16.52 | 16.76 (mean of 2) | 18.92 | ≤ 25 | us | extracted | met |
+| supply_current | chan.idd_ua | 113.4 | 113.4 | 113.4 | ≤ 160 | uA | extracted | met |
+| powerdown_current | pd.ipd_na | 7.213 | 29.04 | 136.7 | ≤ 200 | nA | extracted | met |
+| model_agreement | model.tz_err_pct | -0.1513 | -0.1413 | -0.1133 | -3 to 3 | % | model | met |
 | function_typical | chan.zq_mohm | 1.999 | 1.999 | 1.999 | 1.8 to 2.2 | MOhm | extracted | met |
 | function | chan.zq_mohm | 1.736 | 1.999 | 2.273 | 1.5 to 2.5 | MOhm | extracted | met |
-| latch_offset_sigma | latch.vos_mv (sigma) | 1.38 | 1.38 | 1.38 | ≤ 3 | mV | schematic | met |
-| trim_range | trim.vos_over_range (sigma) | 0.08479 | 0.1042 | 0.1196 | ≤ 0.25 |  | extracted | met |
-| trim_lsb | dac.lsb_mv | 0.3769 | 0.4374 | 0.5639 | ≤ 3 | mV | extracted | met |
-| cm_phase_margin | loop.pm_cm_deg | 79.7 | 82.15 | 84.34 | ≥ 45 | deg | extracted | met |
-| cal_phase_margin | loop.pm_cal_deg | 70.23 | 71.76 | 74.84 | ≥ 45 | deg | extracted | met |
-| bias_startup | start.t_bias_us | 0.1531 | 0.3514 (mean of 2) | 0.5569 | ≤ 5 | us | schematic | met |
+| latch_offset_sigma | latch.vos_mv (sigma) | 1.366 | 1.366 | 1.366 | ≤ 3 | mV | schematic | met |
+| trim_range | trim.vos_over_range (sigma) | 0.1203 | 0.14 | 0.1541 | ≤ 0.25 |  | extracted | met |
+| trim_lsb | dac.lsb_mv | 0.2895 | 0.3366 | 0.4348 | ≤ 3 | mV | extracted | met |
+| cm_phase_margin | loop.pm_cm_deg | 77.99 | 80.83 | 83.3 | ≥ 45 | deg | extracted | met |
+| cal_phase_margin | loop.pm_cal_deg | 68.7 | 70.58 | 74.18 | ≥ 45 | deg | extracted | met |
+| bias_startup | start.t_bias_us | 0.3922 | 0.5247 (mean of 2) | 0.6414 | ≤ 5 | us | schematic | met |
 | logic_bench | logic.failures | 0 | 0 | 0 | ≤ 0 |  | RTL | met |
 | logic_reset | logic.x_outputs | 0 | 0 | 0 | ≤ 0 |  | RTL | met |
 | logic_routed | flow.router_violations | 0 | 0 | 0 | ≤ 0 |  | routed | met |
+| logic_electrical | flow.electrical_violations | 0 | 0 | 0 | ≤ 0 |  | routed | met |
 | logic_setup_slack | flow.setup_slack_ns | 247.2 | 247.2 | 247.2 | ≥ 0 | ns | routed | met |
 | logic_hold_slack | flow.hold_slack_ns | 0.1152 | 0.1152 | 0.1152 | ≥ 0 | ns | routed | met |
-| headroom | op.headroom_mv | 61.04 | 90.84 (mean of 2) | 123.3 | ≥ 50 | mV | schematic | met |
-| settling_en_before_clock | chan.t_settle_us | 16.67 |  | 16.67 | ≤ 25 | us | extracted | met |
-| cal_op_settled | loop.cal_op_err_mv | 0.0004 | 0.0005 | 0.0062 | ≤ 1 | mV | extracted | met |
-| search | chan.search_err_codes | -1.789 | -0.6212 (mean of 16) | 0.367 | -2.8 to 1.8 | codes | extracted | met |
-| search_typical | chan.search_err_codes | -0.4903 | -0.4903 | -0.4903 | -2.8 to 1.8 | codes | extracted | met |
+| headroom | op.headroom_mv | 57.62 | 89.94 (mean of 2) | 124 | ≥ 50 | mV | schematic | met |
+| settling_en_before_clock | chan.t_settle_us | 19.18 |  | 19.18 | ≤ 25 | us | extracted | met |
+| cal_op_settled | loop.cal_op_err_mv | 0.0005 | 0.0005 | 0.0005 | ≤ 1 | mV | extracted | met |
+| search | chan.search_err_codes | -1.404 | -0.5064 (mean of 16) | 0.3511 | -2.8 to 1.8 | codes | extracted | met |
+| search_typical | chan.search_err_codes | -0.4919 | -0.4919 | -0.4919 | -2.8 to 1.8 | codes | extracted | met |
 | wakeup_reset | wake.bad_wakeups | 0 | 0 | 0 | ≤ 0 |  | extracted | met |
-| latch_offset_sigma_corners | latch.vos_mv (sigma) | 1.383 |  | 1.413 | ≤ 3 | mV | schematic | met |
-| trim_dnl | dnl.dnl_lsb | -0.5373 | -0.003663 (mean of 16) | 0.5829 | -1 to 1 | LSB | schematic | met |
-| model_transimpedance | model.tz_mohm | 1.745 | 2.013 | 2.29 | 1.5 to 2.5 | MOhm | model | met |
+| latch_offset_sigma_corners | latch.vos_mv (sigma) | 1.362 |  | 1.401 | ≤ 3 | mV | schematic | met |
+| trim_dnl | dnl.dnl_lsb | -0.6008 | -0.006941 (mean of 16) | 0.6384 | -1 to 1 | LSB | schematic | met |
+| model_transimpedance | model.tz_mohm | 1.743 | 2.01 | 2.289 | 1.5 to 2.5 | MOhm | model | met |
+| model_supply_current | model.i_run_ua | 112.3 | 112.3 | 112.3 | ≤ 160 | uA | model | met |
 
-Run: CI run of a clean clone at commit b2d9f15 on 2026-12-23 (.ci/run with an empty HOME, exit 0, SIGNOFF PASS). Generated by doc/datasheet_table.py from that run's spec/values.csv; min and max over the tt, slow and fast corners and every mismatch sample.
+Run: CI run of a clean clone at commit 99ad408 on 2026-12-23 (.ci/run with an empty HOME, exit 0, 1503 s, SIGNOFF PASS on every configuration). Generated by doc/datasheet_table.py from that run's spec/values.csv; min and max over the tt, slow and fast corners and every mismatch sample. Each view is read from the decks of the row's own runs.
 <!-- characteristics: end -->
 
 ## 6. Typical curves

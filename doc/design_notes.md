@@ -411,3 +411,21 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     | noise.in_fa | 95.52 -> 95.52 | 82.97 -> 82.97 | 111.44 -> 111.43 |
     | op.headroom_mv, 1.08 V | 72.4 -> 71.4 (S3 pair) | 86.2 -> 84.2 (S3 pair) | 57.7 -> 57.6 (S3 pair) |
     | op.headroom_mv, 1.32 V | 108.7 -> 108.5 (S3 load) | 125.1 (S3 load) -> 124.0 (S3 pair) | 80.7 -> 83.1 (S2 pair) |
+
+## Sign-off run after the repairs
+
+65. In CI's run at commit 99ad408 the settling row reads 18.84 to 18.92 us at slow, where CI's run
+    at b2d9f15 read 16.60 to 16.66 us; tt and fast did not move (16.7 to 16.8 and 16.5 to 16.6 us).
+    The carrier's first released edge comes at 16.26 us at both corners, and the first pulse's
+    area is within 0.5% of the last one's. Cause: the output still carries the tail of the
+    offset's fall from its calibration-state value (1.24 mV at slow, DC gain 11 through R_p) to its
+    running value (0.18 mV, gain 1), with a time constant of R_F times C_in. Between 17.5 and
+    18.4 us the output's mean stands 0.35 mV above its final value at slow (0.02 mV at tt), and
+    that moves the first pulse's running integral by more than 1% of its 50 nV.s until its window
+    ends 2.5 us after the edge. Which of the repairs (wire loads, the bias for headroom) moved the
+    tail was not isolated. Not mended: the row keeps 6.1 us of margin, and the model's wake-ups
+    carry the same tail.
+66. `make model-stats` stopped on its first step after the row model_supply_current was added:
+    `signoff sim ... model --corner tt,slow,fast` judges every row at every corner named, and that
+    row holds at tt only (220 uA at fast against 160). Fix: the target leaves the corners to the
+    rows, which still run the model bench at tt, slow and fast.

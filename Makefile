@@ -42,9 +42,10 @@ doc/gurmic_tia_layout.png: $(BUILD)/layout/gurmic_tia.gds layout/plot_layout.py
 # Capacitance of each differential pair of the drawn core, from the extraction that signoff
 # simulates, written into the README's layout block.
 pair-caps: layout
+	python3 benches/run_stamp.py $(BUILD)/pair_caps "make pair-caps"
 	signoff extract signoff/gurmic_tia.toml gurmic_tia
 	$(PYTHON_EXE) layout/pair_caps.py build/extracted/gurmic_tia.spice --gds $(BUILD)/layout/gurmic_tia.gds \
-	    --schematic cells/gurmic_tia.sp --command "make pair-caps" --readme README.md
+	    --schematic cells/gurmic_tia.sp --stamp $(BUILD)/pair_caps --readme README.md
 
 # The logic as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
 $(BUILD)/gurmic_ctrl.vvp: rtl/gurmic_ctrl.sv

@@ -12,6 +12,7 @@ import sys
 import tomllib
 
 import deck_view
+import doc_block
 import run_stamp
 import values_table
 
@@ -427,14 +428,10 @@ def read_stamp(runs):
 
 
 def rewrite(document, text):
-    with open(document) as stream:
-        content = stream.read()
-    if content.count(BEGIN) != 1 or content.count(END) != 1:
-        raise Garbled(f"{document}: the crossings markers are missing")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    with open(document, "w") as stream:
-        stream.write(head + BEGIN + "\n" + text + "\n" + END + tail)
+    try:
+        doc_block.rewrite(document, BEGIN, END, text)
+    except doc_block.BlockError as error:
+        raise Garbled(str(error)) from None
 
 
 def main(argv):

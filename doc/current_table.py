@@ -14,6 +14,7 @@ import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import deck_view  # noqa: E402
+import doc_block  # noqa: E402
 import run_stamp  # noqa: E402
 
 BEGIN = "<!-- currents: begin -->"
@@ -139,14 +140,10 @@ def table(figures, views, stamp, limit):
 
 
 def rewrite(document, lines):
-    with open(document) as stream:
-        text = stream.read()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise TableError(f"{document}: markers missing")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    with open(document, "w") as stream:
-        stream.write(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    try:
+        doc_block.rewrite(document, BEGIN, END, "\n".join(lines))
+    except doc_block.BlockError as error:
+        raise TableError(str(error)) from None
 
 
 def main(argv):

@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import deck_view  # noqa: E402
+import doc_block  # noqa: E402
 import run_stamp  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
@@ -69,16 +70,9 @@ def record(stamp):
 def rewrite(document, marks, text):
     """Puts the text between the document's two markers."""
     try:
-        with open(document) as stream:
-            content = stream.read()
-    except OSError as error:
-        raise Missing(f"{document}: {error.strerror}") from None
-    if content.count(marks[0]) != 1 or content.count(marks[1]) != 1:
-        raise Missing(f"{document}: the markers {marks[0]} and {marks[1]} are missing")
-    head, rest = content.split(marks[0])
-    _, tail = rest.split(marks[1])
-    with open(document, "w") as stream:
-        stream.write(head + marks[0] + "\n" + text + "\n" + marks[1] + tail)
+        doc_block.rewrite(document, marks[0], marks[1], text)
+    except doc_block.BlockError as error:
+        raise Missing(str(error)) from None
 
 
 def corner_label(folder, corner):

@@ -12,6 +12,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import doc_block  # noqa: E402
 import deck_view  # noqa: E402
 import values_table  # noqa: E402
 
@@ -195,14 +196,8 @@ def main(argv):
         settings = read_config(config)
         judge = Judge(settings, read_values(values_path), os.path.dirname(os.path.abspath(values_path)))
         lines = make(settings["spec"], judge, run)
-        text = open(datasheet).read()
-        if text.count(BEGIN) != 1 or text.count(END) != 1:
-            raise TableError(f"{datasheet}: markers missing")
-        head, rest = text.split(BEGIN)
-        _, tail = rest.split(END)
-        with open(datasheet, "w") as handle:
-            handle.write(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
-    except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        doc_block.rewrite(datasheet, BEGIN, END, "\n".join(lines))
+    except (TableError, doc_block.BlockError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"datasheet_table: error: {error}")
 
 

@@ -280,7 +280,8 @@ found false; the findings below made rows weaker than they read or left a requir
      - ``signoff/gurmic_leak.toml`` runs pd (whole channel, extracted core, routed logic at
        transistor level) at sf and fs, 85 C, 1.08 and 1.32 V, against the locked
        ``gurmic_leak.limits.toml``.
-     - Locked row ``powerdown_current_mixed`` in CI.
+     - Locked row ``powerdown_current_mixed`` in CI: 29.7 and 39.3 nA at sf, 26.0 and 51.1 nA at fs
+       (1.08 and 1.32 V, CI's run at 99ad408), against 200 nA.
    * - E4
      - Both circuit faults (bias start-up, latch inputs) were caught by transistor rows; the fault
        that moved a model figure was in the layout.
@@ -288,8 +289,8 @@ found false; the findings below made rows weaker than they read or left a requir
      - Project row ``model_supply_current`` (``model.i_run_ua`` at most 160 uA at tt, the model's
        own supply current in RUN) and planted fault ``bias_rb_half_length`` (R_B drawn at half
        length in ``cells/gurmic_bias.sp``).
-     - The fault in CI's fault check; on a patched copy the row reads 196.8 uA against 112.3 uA
-       clean (``signoff sim ... model --corner tt``).
+     - CI's fault check: the patched copy reads 196.8 uA against 112.3 uA clean (CI's run at
+       99ad408).
    * - E5
      - Documents named runs that cannot have made them, or none (crossings, model statistics,
        curves, current table, area and cell counts).

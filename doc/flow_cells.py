@@ -13,6 +13,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import doc_block  # noqa: E402
 import run_stamp  # noqa: E402
 
 BEGIN = "<!-- flow cells: begin -->"
@@ -102,14 +103,10 @@ def table(work):
 
 
 def rewrite(document, lines):
-    with open(document) as stream:
-        text = stream.read()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise CountError(f"{document}: markers missing")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    with open(document, "w") as stream:
-        stream.write(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    try:
+        doc_block.rewrite(document, BEGIN, END, "\n".join(lines))
+    except doc_block.BlockError as error:
+        raise CountError(str(error)) from None
 
 
 def main(argv):

@@ -9,12 +9,14 @@ A net's capacitance is the sum of every extracted capacitor with a terminal on i
 substrate and supplies and to every other net alike. The coupling between the two nets of a
 pair counts in both. The difference is given in fF and in percent of the pair's mean."""
 import argparse
-import datetime
 import os
 import re
-import subprocess
 import sys
 from collections import defaultdict
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import doc_block  # noqa: E402
+import run_stamp  # noqa: E402
 
 BEGIN = "<!-- layout: begin -->"
 END = "<!-- layout: end -->"
@@ -241,20 +243,6 @@ def measure(capacitors, devices, named=PAIRS, chains=CHAINS):
     return rows
 
 
-def run_record(command):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    if dirty:
-        commit += " with uncommitted changes"
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    return f"`{command}` at commit {commit} on {date}"
-
-
 def table(rows, source, record, area_um2=None, counts=None):
     lines = ["The table gives the extracted capacitance of each differential pair of the drawn core. A "
              "net's capacitance is the sum of every extracted capacitor on it, to the substrate, the "
@@ -288,14 +276,10 @@ def table(rows, source, record, area_um2=None, counts=None):
 
 
 def write_readme(path, lines):
-    with open(path) as stream:
-        text = stream.read()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise PairError(f"{path}: markers missing")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    with open(path, "w") as handle:
-        handle.write(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    try:
+        doc_block.rewrite(path, BEGIN, END, "\n".join(lines))
+    except doc_block.BlockError as error:
+        raise PairError(str(error)) from None
 
 
 def main(argv):
@@ -304,22 +288,22 @@ def main(argv):
     parser.add_argument("--cell", default="gurmic_tia")
     parser.add_argument("--gds")
     parser.add_argument("--schematic")
-    parser.add_argument("--command")
+    parser.add_argument("--stamp", required=True, help="the run's folder, stamped by benches/run_stamp.py")
     parser.add_argument("--readme")
     args = parser.parse_args(argv[1:])
     try:
+        record = run_stamp.words(run_stamp.read(args.stamp))
         capacitors, devices = read(args.extracted, args.cell)
         rows = measure(capacitors, devices)
         area_um2 = area(args.gds) if args.gds else None
         counts = None
         if args.schematic:
             counts = (schematic_devices(args.schematic, args.cell), *drawn_devices(devices))
-        record = run_record(args.command or " ".join(["layout/pair_caps.py"] + argv[1:]))
         lines = table(rows, args.extracted, record, area_um2, counts)
         print("\n".join(lines))
         if args.readme:
             write_readme(args.readme, lines)
-    except (PairError, OSError) as error:
+    except (PairError, run_stamp.StampError, OSError) as error:
         sys.exit(f"pair_caps: error: {error}")
 
 

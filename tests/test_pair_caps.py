@@ -100,8 +100,13 @@ class Fails(unittest.TestCase):
         with self.assertRaises(pair_caps.PairError):
             pair_caps.read("/nonexistent/gurmic_tia.spice", "gurmic_tia")
         with self.assertRaises(SystemExit) as caught:
-            pair_caps.main(["pair_caps.py", "/nonexistent/gurmic_tia.spice"])
+            pair_caps.main(["pair_caps.py", "/nonexistent/gurmic_tia.spice", "--stamp", "/nonexistent"])
         self.assertNotIn(caught.exception.code, (0, None))
+
+    def test_run_without_stamp(self):
+        with self.assertRaises(SystemExit) as caught:
+            pair_caps.main(["pair_caps.py", CASE, "--stamp", "/nonexistent"])
+        self.assertIn("stamp.txt", str(caught.exception.code))
 
     def test_garbled(self):
         for old, new in (("1.5e-14", "fifteen"), ("Cw5 outp outn 1e-15", "Cw5 outp outn"),

@@ -7,7 +7,7 @@ Fully differential transimpedance front end for capacitive MEMS accelerometers, 
 Gurmic converts the differential charge of a capacitive sensor bridge into a differential voltage.
 Its core is a three-stage amplifier with two resistive feedback networks of 1 MΩ a side, which give
 2 MΩ of transimpedance and more than 1 MHz of bandwidth with 3 pF on each input (two bridge arms
-and 1 pF of parasitic). The channel draws 126 µA at the typical corner and runs from 1.08 to
+and 1 pF of parasitic). The channel draws 113 µA at the typical corner and runs from 1.08 to
 1.32 V over −20 to 85 °C.
 
 At every wake-up the channel trims its own offset. The inputs are tied to the common-mode reference
@@ -17,7 +17,8 @@ frozen and the bridge carrier is released in its low phase. Enable to a calibrat
 about 17 µs.
 
 In power-down the bias, the amplifier and the logic's supply are switched off, and always-on clamps
-hold every control at its power-down value. The whole channel leaks at most 137 nA at 85 °C.
+hold every control at its power-down value. The whole channel leaks at most 137 nA at 85 °C over
+the tt, ss, ff, sf and fs process corners.
 
 ## 2. Block diagram
 
@@ -42,7 +43,7 @@ The blocks are listed in the following table.
 
 | block | file | function |
 |---|---|---|
-| gurmic_bias | cells/gurmic_bias.sp | beta-multiplier reference with start-up, six current outputs |
+| gurmic_bias | cells/gurmic_bias.sp | beta-multiplier reference with start-up, six current outputs (1 µA to S1, S2 and the V_CM replica, 0.75 µA to S3, the CMFB and the DAC) |
 | gurmic_tia | cells/gurmic_tia.sp, layout/gurmic_tia.tcl | three-stage amplifier, feedback networks, CMFB, V_CM; drawn |
 | gurmic_dac | cells/gurmic_dac.sp | 6-bit offset-trim current DAC into S1's load |
 | gurmic_latch | cells/gurmic_latch.sp | StrongARM comparator with set-reset output |
@@ -144,11 +145,11 @@ The curves below were made by `make curves` at commit e180314 (clean tree) on 20
 <!-- curves: end -->
 
 The transimpedance is flat up to about 1 MHz at every corner (2.01 MΩ at tt, 2.29 MΩ at slow and
-1.75 MΩ at fast), and its −3 dB point lies between 1.26 and 2.06 MHz.
+1.75 MΩ at fast), and its −3 dB point lies between 1.27 and 2.04 MHz.
 
 ![transimpedance](gurmic_transimpedance.png)
 
-The differential loop gain crosses unity between 1.48 and 2.23 MHz with 58.2 to 58.5° of phase
+The differential loop gain crosses unity between 1.47 and 2.26 MHz with 56.8 to 58.0° of phase
 margin.
 
 ![loop gain](gurmic_loop_gain.png)
@@ -164,9 +165,7 @@ decisions, the release of the carrier and the differential output.
 ![wake-up](gurmic_wakeup.png)
 
 <!-- histogram: begin -->
-The offset left after the trim is shown for 10,000 wake-ups a corner of the real-number model,
-with the raw offset, the latch offset and the DAC's unit mismatch drawn from the spreads of CI's
-transistor runs (doc/model_stats.md, `make model-stats`). These are model figures.
+The offset left after the trim is shown for 10,000 wake-ups a corner of the real-number model, with the raw offset, the latch offset and the DAC's unit mismatch drawn from the spreads of transistor runs (doc/model_stats.md, `make model-stats VALUES_SOURCE=the\ spec/values.csv\ of\ CI's\ clean-clone\ run\ at\ commit\ 99ad408\ on\ 2026-12-23\ (.ci/run\ with\ an\ empty\ HOME,\ exit\ 0,\ SIGNOFF\ PASS) VALUES=/work/gurmic-ci/build/signoff/gurmic/spec/values.csv` at commit 75bec54 (clean tree) on 2026-12-23). These are model figures.
 <!-- histogram: end -->
 
 ![offset after trim](gurmic_offset_histogram.png)
@@ -183,10 +182,11 @@ A wake-up runs through the phases in the following table, at 0.5 µs a clock cyc
 | SEARCH | 18 | per bit, MSB first: trial bit set, lclk 2.5 cycles later, bit kept if cmp = 1 |
 | RUN | | cal = 0, code frozen, rdy = 1, run = 1 in the carrier's low phase |
 
-The bias settles within 0.6 µs of en at every corner (row bias_startup), and cal rises 1.25 µs
+The bias settles within 0.65 µs of en at every corner (row bias_startup), and cal rises 1.25 µs
 after en (wake bench, routed logic). RUN begins about 15 µs after en. The first released carrier
-pulse settles within 1% at 16.5 to 16.8 µs after en at the three corners (row settling), against
-25 µs. En falling at any time returns the channel to power-down, and the clock may stop in RUN.
+pulse settles within 1% at 16.5 to 16.8 µs after en at tt and fast and at 18.9 µs at slow, where
+the offset's return from its calibration value still moves the first pulse's area (row settling),
+against 25 µs. En falling at any time returns the channel to power-down, and the clock may stop in RUN.
 
 The logic wakes on a supply that the header has just brought up. An always-on reset holds it
 cleared until vddl is up, so every wake-up starts in PRE with d = 32 (row wakeup_reset, two
@@ -198,17 +198,35 @@ With en low the bias and every tail are off, the header cuts the logic's supply,
 cell holds the analog controls at their power-down values. The flow places fill cells only, no
 decaps, because their gate leakage would count in power-down. The powerdown_current row is
 simulated with the routed logic and its extracted wire capacitance at transistor level behind the
-header, at 85 °C at every process corner. The fast corner (ff, 1.32 V) gives the largest current,
-where the always-on cell and the MOS leakage of the analog dominate.
+header, at 85 °C at every process corner: tt, ss and ff in signoff/gurmic.toml and sf and fs, at
+1.08 and 1.32 V, in signoff/gurmic_leak.toml. The fast corner (ff, 1.32 V) gives the largest
+current, where the always-on cell and the MOS leakage of the analog dominate.
+
+The following table gives the power-down current at 85 °C from CI's run at commit 99ad408 (extracted
+core, routed logic at transistor level).
+
+| process | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt (typical passives) | | 29.0 nA | |
+| ss (wcs passives) | 7.2 nA | | |
+| ff (bcs passives) | | | 136.7 nA |
+| sf (typical passives) | 29.7 nA | | 39.3 nA |
+| fs (typical passives) | 26.0 nA | | 51.1 nA |
 
 ## 9. Layout
 
 The TIA core is drawn in layout/gurmic_tia.tcl from the kit's device generators. S1's pair is a
-cross-quad with dummies, S2 and the CMFB pair are ABBA, S3 is interleaved, the R_F strings are
-interleaved segment by segment with end dummies, and C_M is four cmim units a side. The core
-measures 23,984 µm² and holds 118 devices. `signoff run signoff/gurmic_tia.toml` finds no DRC
-error and an LVS match, and every bench that holds the core simulates its extraction (capacitance
-only). The rest of the channel (bias, DAC, latch, header, always-on cell, analog top) is not drawn.
+cross-quad with dummies, S2 and the CMFB pair are D AA BB BB AA D with their dummies on the tail,
+S3 is interleaved, the R_F strings are interleaved segment by segment between a shield and the
+dummies' rail, and C_M is four cmim units a side, mirrored about one gap with no track under
+either block. The core measures 23,529 µm² and holds 124 schematic devices (`make pair-caps`,
+README, with every differential pair's extracted capacitance within 5% or 2 fF).
+`signoff run signoff/gurmic_tia.toml` finds no DRC error and an LVS match, and every bench that
+holds the core simulates its extraction (capacitance only). The rest of the channel (bias, DAC,
+latch, header, always-on cell, analog top) is not drawn. Its schematics carry estimated wire
+loads from one rule, C = 0.173 fF/µm × 31.8 µm × (pins − 1) a net, the signal-wire capacitance of
+the stock flow's ihp-sg13g2 platform (setRC.tcl) over the drawn core's mean segment length
+(benches/wire_loads.py).
 
 ![drawn TIA core](gurmic_tia_layout.png)
 
@@ -216,7 +234,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow (flow/), with th
 Liberty corners and a 5% derate on every delay.
 
 <!-- flow cells: begin -->
-The routed logic holds the cells in the following table, from the final report and DEF of `make flow-cells` at commit 2567615 (clean tree) on 2026-12-23. No decap cell is placed.
+The routed logic holds the cells in the following table, from the final report and DEF of `make flow-cells` at commit 75bec54 (clean tree) on 2026-12-23. No decap cell is placed.
 
 | cells | count | area (um^2) |
 |---|---|---|
@@ -240,6 +258,7 @@ designer's slip; each one is applied to a copy and must fail its row.
 | fault | slip | caught by |
 |---|---|---|
 | bias_no_startup | the start-up devices' gates on the wrong node of the bias cell | bias_startup |
+| bias_rb_half_length | the bias's R_B drawn at half its length, every branch current doubled | model_supply_current (the model's own supply current) |
 | latch_inputs_swapped | the latch's inputs swapped in the analog top | search_typical |
 | search_short_wait | the search decides half a cycle after its trial step | the logic's benches |
 | layout_rf_segment_length | R_F's fixed segments drawn at half length | model_transimpedance |

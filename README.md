@@ -190,7 +190,7 @@ The table gives the extracted capacitance of each differential pair of the drawn
 27 pairs, 0 outside the aim. The largest difference is -1.64 fF (s1a / s1b, 9.9%), the largest in percent 53.1% (f5a / f5b, +0.45 fF).
 The core: area 23,529 um^2 (bounding box), 124 schematic devices, drawn as 294 instances (each finger and resistor piece counted) of which 26 are dummies.
 
-Run: `make pair-caps` at commit 75bec54 (uncommitted changes) on 2026-12-23, extracted layout (build/extracted/gurmic_tia.spice).
+Run: `make pair-caps` at commit 2cd14a9 (clean tree) on 2026-12-23, extracted layout (build/extracted/gurmic_tia.spice).
 <!-- layout: end -->
 
 The drawn core is compared with its schematic in the following table (tt / slow / fast). The

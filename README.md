@@ -233,8 +233,10 @@ model's idle currents come from a 40 us transient from power-up (`benches/model_
 `make model-stats` runs 10,000 model wake-ups a corner with the raw offset, latch offset and DAC
 unit mismatch drawn from the spreads of CI's transistor runs (rows offset_raw, latch_offset_sigma,
 latch_offset_sigma_corners and trim_dnl) and the trim step from the model bench. Every wake-up
-meets the calibrated-offset and settling limits at every corner (worst offset 1.01 mV), and one in
-10,000 at slow lies outside the project's search bound (`doc/model_stats.md`, model figures, from the CI run at commit f1dbbb6).
+meets the calibrated-offset and settling limits at every corner (worst offset 0.90 mV at tt, longest
+settling 21.2 µs), and six in 10,000 at slow lie outside the project's search bound of −2.8 to +1.8 codes
+(worst −2.88 codes; `doc/model_stats.md`, model figures, run by `make model-stats` at commit 75bec54
+on the spec/values.csv of CI's clean-clone run at 99ad408).
 
 ## CI time
 

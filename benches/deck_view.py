@@ -21,8 +21,27 @@ CELLS_TITLE = re.compile(r"\* The cells of bench (\S+)\s*$")
 CELL_HEADER = re.compile(r"\* (\S+?)(, extracted by Magic)?\s*$")
 
 
+RUN_TITLE = re.compile(r"\*\s*run at\s+([^,]+),\s*([\d.]+) V,\s*(-?[\d.]+) C(.*)")
+
+
 class ViewError(Exception):
     pass
+
+
+def run_corner(folder):
+    """(process, supply in V, temperature in C, the rest) from the title line that signoff
+    gives a run's deck, for example "* run at ss, 1.08 V, -20 C, res wcs, cap wcs"."""
+    path = os.path.join(folder, "run.sp")
+    try:
+        with open(path) as stream:
+            title = stream.readline().strip()
+    except OSError as error:
+        raise ViewError(f"{path}: {error.strerror}") from None
+    found = RUN_TITLE.match(title)
+    if not found:
+        raise ViewError(f"{path}: no corner in its title line {title!r}")
+    process, supply, temperature, rest = found.groups()
+    return process.strip(), float(supply), float(temperature), rest
 
 
 # ---- netlists -----------------------------------------------------------------------------------

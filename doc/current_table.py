@@ -20,7 +20,6 @@ import run_stamp  # noqa: E402
 BEGIN = "<!-- currents: begin -->"
 END = "<!-- currents: end -->"
 WHERE = "tt_vdd_1.2"
-TITLE = re.compile(r"\*\s*run at\s+(\w+),\s*([\d.]+) V,\s*(-?[\d.]+) C")
 FIGURE = re.compile(r"(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$")
 FIGURES = {
     "start": ["i_bias_ua"],
@@ -42,17 +41,12 @@ def run_folder(runs, bench):
 
 def check_conditions(folder):
     """The run must be at tt, 1.2 V and 27 C, as its deck's title line says."""
-    path = os.path.join(folder, "run.sp")
     try:
-        with open(path) as stream:
-            title = stream.readline().strip()
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    found = TITLE.match(title)
-    if not found:
-        raise TableError(f"{path}: no corner in its title line {title!r}")
-    process, supply, temperature = found.group(1), float(found.group(2)), float(found.group(3))
+        process, supply, temperature, _ = deck_view.run_corner(folder)
+    except deck_view.ViewError as error:
+        raise TableError(str(error)) from None
     if process != "tt" or not math.isclose(supply, 1.2) or not math.isclose(temperature, 27):
+        path = os.path.join(folder, "run.sp")
         raise TableError(f"{path}: run at {process}, {supply:g} V, {temperature:g} C, not tt, 1.2 V, 27 C")
 
 

@@ -78,18 +78,12 @@ def rewrite(document, marks, text):
 def corner_label(folder, corner):
     """The corner's name with its process, supply and temperature, from the title line that
     signoff gives the run's deck (for example "* run at ss, 1.08 V, -20 C, res wcs, cap wcs")."""
-    path = os.path.join(folder, "run.sp")
     try:
-        with open(path) as stream:
-            title = stream.readline().strip()
-    except OSError as error:
-        raise Missing(f"{path}: {error.strerror}") from None
-    found = re.match(r"\*\s*run at\s+([^,]+),\s*([^,]+),\s*(-?[\d.]+) C(.*)", title)
-    if not found:
-        raise Missing(f"{path}: no corner in its title line {title!r}")
-    process, supply, temperature, passives = found.groups()
+        process, supply, temperature, passives = deck_view.run_corner(folder)
+    except deck_view.ViewError as error:
+        raise Missing(str(error)) from None
     corners = sorted(set(re.findall(r"\b(bcs|wcs|typ)\b", passives)))
-    parts = [process, supply, f"{temperature} \u00b0C"] + [f"passives {word}" for word in corners]
+    parts = [process, f"{supply:g} V", f"{temperature:g} \u00b0C"] + [f"passives {word}" for word in corners]
     return f"{corner} ({', '.join(parts)})"
 
 

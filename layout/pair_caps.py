@@ -66,13 +66,17 @@ def value(text):
 
 # ---- Reading -------------------------------------------------------------------------------------
 
-def read(path, cell):
-    """Capacitors [(a, b, farad)] and devices [(name, model, terminals)] of one subcircuit."""
+def read_text(path):
     try:
         with open(path) as stream:
-            text = stream.read()
+            return stream.read()
     except OSError as error:
         raise PairError(f"{path}: {error.strerror}") from None
+
+
+def read(path, cell):
+    """Capacitors [(a, b, farad)] and devices [(name, model, terminals)] of one subcircuit."""
+    text = read_text(path)
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -190,11 +194,7 @@ def drawn_devices(devices):
 
 def schematic_devices(path, cell):
     """Devices of the flattened subcircuit."""
-    try:
-        with open(path) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise PairError(f"{path}: {error.strerror}") from None
+    text = read_text(path)
     bodies, current = {}, None
     for line in text.splitlines():
         fields = line.split("$")[0].split()

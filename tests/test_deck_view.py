@@ -198,3 +198,27 @@ class Rows(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+# ---- the corner in a deck's title line ----------------------------------------------------------
+
+class RunCorner(unittest.TestCase):
+    def folder_with(self, title):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with open(os.path.join(folder, "run.sp"), "w") as stream:
+            stream.write(title + "\n.end\n")
+        return folder
+
+    def test_known_answer(self):
+        folder = self.folder_with("* run at ss, 1.08 V, -20 C, res wcs, cap wcs")
+        self.assertEqual(deck_view.run_corner(folder), ("ss", 1.08, -20.0, ", res wcs, cap wcs"))
+        folder = self.folder_with("* run at ff, 1.32 V, 85 C")
+        self.assertEqual(deck_view.run_corner(folder), ("ff", 1.32, 85.0, ""))
+
+    def test_missing_or_garbled_fails(self):
+        with self.assertRaises(deck_view.ViewError):
+            deck_view.run_corner("/nonexistent")
+        for title in ("* bench ac", "* run at tt, 1.2, 27 C", "* run at tt, 1.2 V, warm C"):
+            with self.subTest(title=title), self.assertRaises(deck_view.ViewError):
+                deck_view.run_corner(self.folder_with(title))

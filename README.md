@@ -246,7 +246,10 @@ on the spec/values.csv of CI's clean-clone run at 99ad408).
 `make build`, the spec check on `signoff/gurmic.toml` 1269 s (381 runs, 8 at a time), its six
 faults 79 s, the power-down configuration 43 s and the drawn core's configuration about 20 s. The
 slowest single runs are the three wake runs (7.0 to 7.4 minutes each with every core busy); chan
-takes about 1.3 minutes.
+takes about 1.3 minutes. The last clean-clone run of the same checks, at commit 9215ede on
+2026-12-23 (docs and record scripts changed since 99ad408, no circuit), also ended in exit 0 and
+SIGNOFF PASS on the three configurations, in 2015 s wall because three other simulation jobs
+shared the cores.
 
 ## Current table (tt, 1.2 V)
 

@@ -34,7 +34,7 @@ vexp excp 0 0
 vexn excn 0 {vdd}
 
 * ---- running core, latch in reset, bridge at rest ------------------------------------------------
-xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf gurmic_bias
 xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac

@@ -20,7 +20,7 @@ vd0 d0 0 0
 vl1p l1p 0 {vl1}
 vl1n l1n 0 {vl1}
 
-xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf gurmic_bias
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 
 * the other bias outputs into diodes, as their receiving blocks load them

@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 ven en 0 dc {vdd} pwl(0 0 10n 0 11n {vdd})
 vcal cal 0 0
 vd5 d5 0 {vdd}
-xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf gurmic_bias
 xtia vdd 0 en inp inn outp outn fp fn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vgl gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac

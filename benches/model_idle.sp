@@ -21,7 +21,7 @@ vcal cal 0 pwl(0 0 20u 0 20.002u {vdd} 30u {vdd} 30.002u 0)
 vd5 d5 0 {vdd}
 
 * ---- channel without its logic, loop closed, latch clock stopped ----
-xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf gurmic_bias
 xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac

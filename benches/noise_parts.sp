@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcal cal 0 0
 vd5 d5 0 {vdd}
-xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref gurmic_bias
+xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf gurmic_bias
 * core from its schematic subcircuits, whose devices are read by name
 xamp vdd 0 en inp inn outp outn cal l1p l1n ib_s1 ib_s2 ib_s3 ib_cm ib_ref vcm vcmfb vcmfb gurmic_tia_amp
 xfba inp outn vdd 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb

@@ -1,7 +1,7 @@
 * ==================================================================================================
-* gurmic_bias.sp  PTAT beta-multiplier reference, six current outputs
+* gurmic_bias.sp  PTAT beta-multiplier reference, seven current outputs
 * ==================================================================================================
-.subckt gurmic_bias vdd vss en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref
+.subckt gurmic_bias vdd vss en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf
 
 * ---- enable inverter -----------------------------------------------------------------------------
 * long PMOS and short NMOS leak least at 85 C
@@ -46,7 +46,7 @@ XMNCB nc nc na vss sg13_lv_nmos w=2.5u l=1u ng=1
 XMO7 nc pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
 
 * ---- outputs -------------------------------------------------------------------------------------
-* 1 uA units to S1, S2 and the V_CM reference. S3 and the CMFB get 0.75 uA together, so that their
+* 1 uA units to S1, S2, the V_CM reference and the baseband filter. S3 and the CMFB get 0.75 uA together, so that their
 * currents keep the 4:1 ratio of the S3 loads to the CMFB diode. A lower S3 current lowers V_GS3 and
 * the tail's V_DSsat, which gives S3's tail its headroom at ss 85 C with bcs passives (31.5 mV at
 * 1 uA). The DAC's 0.75 uA lowers the S1 load drop, which gives S1's pair its headroom at ff 85 C
@@ -57,6 +57,7 @@ XMO3 ib_s3 pb vdd vdd sg13_lv_pmos w=2.25u l=6u ng=1 $ 0.75 uA
 XMO4 ib_cm pb vdd vdd sg13_lv_pmos w=2.25u l=6u ng=1 $ 0.75 uA
 XMO5 ib_dac pb vdd vdd sg13_lv_pmos w=2.25u l=6u ng=1 $ 0.75 uA
 XMO6 ib_ref pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
+XMO8 ib_lpf pb vdd vdd sg13_lv_pmos w=3u l=6u ng=1
 
 * ---- power-down clamps ---------------------------------------------------------------------------
 * MPOFF: L = 0.5 um keeps its leakage into pb near 0.1 nA
@@ -69,6 +70,7 @@ XMDO3 ib_s3 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDO4 ib_cm enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDO5 ib_dac enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMDO6 ib_ref enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDO8 ib_lpf enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ---- start-up ------------------------------------------------------------------------------------
 * y compares an I/8 copy (MSEP) with MSR, a copy of MN1 over 16*R_B, so the start-up releases at
@@ -96,12 +98,13 @@ cw_ib_s3      ib_s3      vss  11.01f $ 3 pins
 cw_ib_cm      ib_cm      vss  11.01f $ 3 pins
 cw_ib_dac     ib_dac     vss  11.01f $ 3 pins
 cw_ib_ref     ib_ref     vss  11.01f $ 3 pins
-cw_enb        enb        vss  60.54f $ 12 pins
+cw_ib_lpf     ib_lpf     vss  11.01f $ 3 pins
+cw_enb        enb        vss  66.04f $ 13 pins
 cw_nb         nb         vss  71.55f $ 14 pins
 cw_s1         s1         vss   5.50f $ 2 pins
 cw_n2         n2         vss  44.03f $ 9 pins
 cw_ns         ns         vss  44.03f $ 9 pins
-cw_pb         pb         vss  88.06f $ 17 pins
+cw_pb         pb         vss  93.56f $ 18 pins
 cw_nc         nc         vss  16.51f $ 4 pins
 cw_s2         s2         vss   5.50f $ 2 pins
 cw_na         na         vss  11.01f $ 3 pins

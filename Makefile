@@ -155,16 +155,20 @@ crossings: build
 	  status=$$?; [ $$status -le 1 ] && cp $(CROSS_OUT)/crossings.md $(CROSS_DOC); exit $$status
 
 # ---- Model statistics ---------------------------------------------------------------------------
-# 10,000 wake-ups of the channel model a corner, outside CI. The model bench runs first at tt,
-# slow and fast for the model's parameters; the offsets' spreads are the transistor figures of a
-# sign-off run (VALUES, the spec/values.csv that signoff run leaves, with its run folders beside
-# it, and VALUES_SOURCE, the words that name that run). The commit, date and command are recorded
-# in build/model_stats before the first run. doc/model_stats.md and the histogram
+# 10,000 wake-ups of the channel model a corner for the trim, 1,000 more held at zero deflection
+# for the baseband offset and 100 held at five deflections for the linearity, outside CI, on three
+# cores. The model bench runs first at tt, slow and fast for the model's parameters, the filter's
+# among them; the offsets' spreads, the filter's included, are the transistor figures of a sign-off
+# run (VALUES, the spec/values.csv that signoff run leaves, with its run folders beside it, and
+# VALUES_SOURCE, the words that name that run). The commit, date and command are recorded in
+# build/model_stats before the first run. doc/model_stats.md and the histogram
 # doc/gurmic_offset_histogram.png are written from the result; the wake-up tables stay in
 # build/model_stats.
 VALUES        ?= $(BUILD)/signoff/gurmic/spec/values.csv
 VALUES_SOURCE ?= the spec/values.csv of a whole signoff run
 MODEL_WAKES   ?= 10000
+OFFSET_WAKES  ?= 1000
+LEVEL_WAKES   ?= 100
 MODEL_OUT     := $(BUILD)/model_stats
 MODEL_DOC     := doc/model_stats.md
 MODEL_PNG     := doc/gurmic_offset_histogram.png
@@ -177,6 +181,7 @@ model-stats: layout
 	signoff sim signoff/gurmic.toml model -j 3 --out $(MODEL_OUT)/params
 	python3 model/model_stats.py --values $(VALUES) --source "$(VALUES_SOURCE)" \
 	    --params $(MODEL_OUT)/params/spec/model --wakes $(MODEL_WAKES) \
+	    --offset-wakes $(OFFSET_WAKES) --linearity-wakes $(LEVEL_WAKES) \
 	    --out $(MODEL_OUT) --doc $(MODEL_DOC)
 	python3 doc/curves.py --histogram $(MODEL_OUT)/vos_cal_histogram.csv $(MODEL_PNG) --datasheet $(MODEL_SHEET)
 

@@ -13,6 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 MODEL_SOURCES = ["rtl/gurmic_ctrl.sv", "model/gurmic_model.sv", "model/gurmic_model_run.sv"]
 WAKE_OFFSET_MV = 1.0
+LPF_DECK = "lpf.sp"
+LPF_FIGURES = ["pole_khz", "f0_khz", "q", "gain_vv"]
 # The gain fit keeps the sweep down to |A| = 2, where the loop gain (|A| times C_F/(C_F + C_in), about
 # 0.035) is below 0.1. Further out the gain falls faster than three poles can follow, and fitting it
 # there left 6 to 8% of error on |A| between 0.3 and 10 MHz.
@@ -211,7 +213,29 @@ def fit_gain(points, floor=FIT_FLOOR):
 
 # ---- model ------------------------------------------------------------------------------------------
 
-def model_parameters(gain_fit, network, trim, t_bias_us, vdd):
+def filter_parameters(text):
+    """The filter's entries of the parameter file from the lpf deck's log: the passive pole and
+    the biquad's f0 in Hz, its q and the differential DC gain. The gain keeps its sign, so that an
+    inverting filter shows as a negative baseband sensitivity."""
+    lpf = printed(text, LPF_FIGURES)
+    for name in ("pole_khz", "f0_khz", "q"):
+        if lpf[name] <= 0:
+            raise Failed(f"lpf {name} is {lpf[name]:g}, not positive")
+    if lpf["gain_vv"] == 0:
+        raise Failed("lpf gain_vv is 0")
+    return {"lpf_pole": lpf["pole_khz"] * 1e3, "lpf_f0": lpf["f0_khz"] * 1e3, "lpf_q": lpf["q"],
+            "lpf_gain": lpf["gain_vv"]}
+
+
+def lpf_deck():
+    """Path of the lpf deck, which the filter's parameters must come from."""
+    path = os.path.join(BENCHES, LPF_DECK)
+    if not os.path.isfile(path):
+        raise Failed(f"{path} is missing, and the filter's parameters come only from the lpf deck")
+    return path
+
+
+def model_parameters(gain_fit, network, trim, t_bias_us, vdd, lpf):
     """The model's parameter file entries, in SI units.
 
     The trim step and the calibration gain are output figures at DC. Through the model's own
@@ -229,6 +253,7 @@ def model_parameters(gain_fit, network, trim, t_bias_us, vdd):
         "t_bias": t_bias_us * 1e-6,
         "i_pd": trim["i_pd"], "i_cal": trim["i_cal"], "i_run": trim["i_run"],
         "vdd": vdd,
+        **lpf,
     }
 
 
@@ -283,6 +308,7 @@ def main():
         print(f"model bench: the signoff environment lacks {error}", file=sys.stderr)
         return 1
     try:
+        lpf_deck()
         listed = listed_cells(netlist)
 
         def deck(name):
@@ -298,13 +324,15 @@ def main():
         if gain_fit[2] > FIT_LIMIT_RMS:
             raise Failed(f"three poles leave an rms misfit of {gain_fit[2]:.3f} on the open-loop gain")
         t_bias_us = printed(run_deck("model_start", deck("start.sp"), folder), ["t_bias_us"])["t_bias_us"]
+        lpf = filter_parameters(run_deck("model_lpf", deck(LPF_DECK), folder))
 
         # the model
-        parameters = model_parameters(gain_fit, network, trim, t_bias_us, vdd)
+        parameters = model_parameters(gain_fit, network, trim, t_bias_us, vdd, lpf)
         params_path = os.path.join(folder, "model_params.txt")
         write_parameters(params_path, parameters)
-        model = printed(run_model(folder, params_path, ["+ac", f"+vos_raw_mv={WAKE_OFFSET_MV}"]),
-                        ["tz_mohm", "bw_mhz", "vos_cal_mv", "code", "search_err_codes", "t_settle_us"])
+        model = printed(run_model(folder, params_path, ["+ac", f"+vos_raw_mv={WAKE_OFFSET_MV}", "+bb"]),
+                        ["tz_mohm", "bw_mhz", "vos_cal_mv", "code", "search_err_codes", "t_settle_us",
+                         "bb_sens_mv_ff", "bb_vos_mv", "bb_ripple_mv"])
 
         # the transistors' figure, which the model never sees
         transistors = printed(run_deck("model_ac", deck("ac.sp"), folder), ["tz_mohm", "bw_mhz"])
@@ -336,6 +364,13 @@ def main():
         "wake_vos_cal_mv": model["vos_cal_mv"],
         "wake_code": model["code"],
         "wake_t_settle_us": model["t_settle_us"],
+        "bb_sens_mv_ff": model["bb_sens_mv_ff"],
+        "bb_vos_mv": model["bb_vos_mv"],
+        "bb_ripple_mv": model["bb_ripple_mv"],
+        "lpf_pole_khz": parameters["lpf_pole"] / 1e3,
+        "lpf_f0_khz": parameters["lpf_f0"] / 1e3,
+        "lpf_q": parameters["lpf_q"],
+        "lpf_gain_vv": parameters["lpf_gain"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

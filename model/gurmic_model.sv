@@ -21,6 +21,10 @@ module gurmic_model #(
     parameter real I_RUN    = 125.3e-6,
     parameter real VDD      = 1.2,
     parameter real DELTA    = 10.0e-15,  // bridge arm change (F)
+    parameter real LPF_POLE = 40.0e3,    // filter: third-order Butterworth, 40 kHz, gain 4, until a
+    parameter real LPF_F0   = 40.0e3,    // parameter file gives the lpf bench's figures
+    parameter real LPF_Q    = 1.0,
+    parameter real LPF_GAIN = 4.0,       // differential DC gain (V/V)
     parameter real STEP     = 10.0       // time step (ns)
 ) (
     input  wire logic       clk,
@@ -29,7 +33,10 @@ module gurmic_model #(
     input  real             vos_raw,     // input-referred offset at mid code (V)
     input  real             vos_latch,   // latch input offset (V)
     input  real             delta_scale, // sensor deflection, share of full scale
+    input  real             vos_lpf,     // filter offset at its output (V)
     output real             vout,        // V(outp) - V(outn)
+    output real             bbp,         // baseband outputs about V_CM
+    output real             bbn,
     output real             idd,
     output logic      [5:0] d,
     output logic            cal,
@@ -44,6 +51,7 @@ module gurmic_model #(
     real r_f = R_F, c_f = C_F, c_in = C_IN, r_p = R_P, lsb = LSB;
     real t_bias = T_BIAS, i_pd = I_PD, i_cal = I_CAL, i_run = I_RUN;
     real vdd = VDD, delta = DELTA, step = STEP;
+    real lpf_pole = LPF_POLE, lpf_f0 = LPF_F0, lpf_q = LPF_Q, lpf_gain = LPF_GAIN;
 
     // The file holds one "name value" pair a line, in SI units; an unknown name stops the run.
     // Names are compared in an if chain because Icarus mismatches a case statement on strings.
@@ -72,12 +80,19 @@ module gurmic_model #(
                 else if (name == "vdd")    vdd    = value;
                 else if (name == "delta")  delta  = value;
                 else if (name == "step")   step   = value;
+                else if (name == "lpf_pole") lpf_pole = value;
+                else if (name == "lpf_f0")   lpf_f0   = value;
+                else if (name == "lpf_q")    lpf_q    = value;
+                else if (name == "lpf_gain") lpf_gain = value;
                 else $fatal(1, "gurmic_model: unknown parameter %s in %s", name, path);
             end else if (count != -1) begin
                 $fatal(1, "gurmic_model: unreadable line in %s", path);
             end
         end
         $fclose(fd);
+        if (!(lpf_pole > 0.0 && lpf_f0 > 0.0 && lpf_q > 0.0 && lpf_gain != 0.0))
+            $fatal(1, "gurmic_model: filter pole %g Hz, f0 %g Hz, q %g, gain %g in %s", lpf_pole, lpf_f0,
+                   lpf_q, lpf_gain, path);
     endtask
 
     // ============================================================================================
@@ -281,7 +296,53 @@ module gurmic_model #(
             vo = vo_next;
         end
         vout = vo;
+        baseband();
     end
+
+    // ============================================================================================
+    // Demodulator and low-pass filter
+    // ============================================================================================
+    // The demodulator passes vout straight while dem = run . car = 1 and crossed while dem = 0.
+    // The filter is a real pole, then a biquad, then its own offset at the output:
+    //   vd   = (dem ? +1 : -1) vout
+    //   x_p' = w_p (G vd - x_p)                        w_p = 2 pi lpf_pole, G = lpf_gain
+    //   x_b' = w_0 v_b                                 w_0 = 2 pi lpf_f0
+    //   v_b' = w_0 (x_p - x_b - v_b / q)
+    //   bbp - bbn = x_b + vos_lpf
+    // The states rest at zero while run = 0. The pole is stepped exactly for an input held over
+    // the step and the biquad by semi-implicit Euler, since w_0 h is only 2.5e-3 at 40 kHz.
+    wire dem = run & car;
+    real x_p = 0.0, x_b = 0.0, v_b = 0.0, vd, bb = 0.0;
+
+    // slowest time constant of the filter (s), which sets how long a level must be held
+    function automatic real lpf_tau();
+        real w_p, w_0, tau_b;
+        w_p = 2.0 * 3.14159265358979 * lpf_pole;
+        w_0 = 2.0 * 3.14159265358979 * lpf_f0;
+        if (lpf_q > 0.5) tau_b = 2.0 * lpf_q / w_0;
+        else tau_b = 1.0 / (w_0 * (0.5 / lpf_q - $sqrt(0.25 / (lpf_q * lpf_q) - 1.0)));
+        lpf_tau = (1.0 / w_p > tau_b) ? 1.0 / w_p : tau_b;
+    endfunction
+
+    real lpf_alpha, lpf_w0h;
+    initial #0 begin
+        lpf_alpha = 1.0 - $exp(-2.0 * 3.14159265358979 * lpf_pole * step * 1.0e-9);
+        lpf_w0h = 2.0 * 3.14159265358979 * lpf_f0 * step * 1.0e-9;
+    end
+
+    task automatic baseband();
+        if (!run) begin
+            x_p = 0.0; x_b = 0.0; v_b = 0.0;
+        end else begin
+            vd = dem ? vout : -vout;
+            x_p += lpf_alpha * (lpf_gain * vd - x_p);
+            v_b += lpf_w0h * (x_p - x_b - v_b / lpf_q);
+            x_b += lpf_w0h * v_b;
+        end
+        bb = biased ? x_b + vos_lpf : 0.0;
+        bbp = 0.5 * bb;
+        bbn = -0.5 * bb;
+    endtask
 
     // supply current by state
     always @(en or cal) idd = !en ? i_pd : cal ? i_cal : i_run;

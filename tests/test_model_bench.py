@@ -2,14 +2,19 @@
 # test_model_bench.py  Known answers for the model bench's parsing and fitting
 # ================================================================================================
 import cmath
+import contextlib
+import io
 import math
 import os
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model_bench  # noqa: E402
+
+LPF_CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "lpf_figures")
 
 
 def gain_points(a0, poles, sign=1.0):
@@ -127,23 +132,25 @@ class Parameters(unittest.TestCase):
     FIT = (1e9, [1e3, 1e9, 1e9], 0.0)
     NETWORK = {"rf_ohm": 1.0e6, "cf_farad": 0.12e-12, "cin_farad": 3.3e-12}
     TRIM = {"lsb_run_v": 0.4e-3, "cal_gain": 11.0, "i_cal": 1e-4, "i_run": 1.1e-4, "i_pd": 1e-9}
+    LPF = {"lpf_pole": 40e3, "lpf_f0": 41e3, "lpf_q": 0.9, "lpf_gain": -4.0}
 
     def test_calibration_resistor_and_step(self):
-        found = model_bench.model_parameters(self.FIT, self.NETWORK, self.TRIM, 0.5, 1.2)
+        found = model_bench.model_parameters(self.FIT, self.NETWORK, self.TRIM, 0.5, 1.2, self.LPF)
         self.assertAlmostEqual(found["r_p"] / 100e3, 1, delta=1e-6)
         self.assertAlmostEqual(found["lsb"] / 0.4e-3, 1, delta=1e-6)
         self.assertAlmostEqual(found["t_bias"], 0.5e-6)
+        self.assertEqual({name: found[name] for name in self.LPF}, self.LPF)
 
     def test_finite_gain_correction(self):
         fit = (100.0, [1e3, 1e9, 1e9], 0.0)
         trim = dict(self.TRIM, cal_gain=101.0 / (1 + 100.0 / 11))
-        found = model_bench.model_parameters(fit, self.NETWORK, trim, 0.5, 1.2)
+        found = model_bench.model_parameters(fit, self.NETWORK, trim, 0.5, 1.2, self.LPF)
         self.assertAlmostEqual(found["r_p"] / 100e3, 1, delta=1e-6)
         self.assertAlmostEqual(found["lsb"] / 0.404e-3, 1, delta=1e-6)
 
     def test_impossible_calibration_gain_fails(self):
         with self.assertRaises(model_bench.Failed):
-            model_bench.model_parameters(self.FIT, self.NETWORK, dict(self.TRIM, cal_gain=0.5), 0.5, 1.2)
+            model_bench.model_parameters(self.FIT, self.NETWORK, dict(self.TRIM, cal_gain=0.5), 0.5, 1.2, self.LPF)
 
 
 class Currents(unittest.TestCase):
@@ -160,6 +167,48 @@ class Currents(unittest.TestCase):
                      self.LOG.replace("i_cal = 1.19e-04", "i_cal = 1.0e-09")):
             with self.subTest(text=text), self.assertRaises(model_bench.Failed):
                 model_bench.idle_currents(text)
+
+
+class Filter(unittest.TestCase):
+    """The filter's parameters from the lpf deck's log, on the hand-written case of three corners."""
+
+    def log(self, corner):
+        with open(os.path.join(LPF_CASES, f"{corner}.log")) as stream:
+            return stream.read()
+
+    def test_known_answers(self):
+        expected = {"tt": (40e3, 40e3, 1.0, 4.0), "slow": (31e3, 31.5e3, 0.98, 3.97), "fast": (47e3, 47.5e3, 1.02, 4.03)}
+        for corner, values in expected.items():
+            with self.subTest(corner=corner):
+                found = model_bench.filter_parameters(self.log(corner))
+                self.assertEqual(list(found), ["lpf_pole", "lpf_f0", "lpf_q", "lpf_gain"])
+                for name, value in zip(found, values):
+                    self.assertAlmostEqual(found[name], value, delta=1e-9 * value)
+
+    def test_inverting_gain_keeps_its_sign(self):
+        found = model_bench.filter_parameters(self.log("tt").replace("gain_vv = 4.0", "gain_vv = -4.0"))
+        self.assertEqual(found["lpf_gain"], -4.0)
+
+    def test_missing_garbled_or_impossible_fails(self):
+        text = self.log("tt")
+        for bad in (text.replace("q = 1.0\n", ""), text.replace("q = 1.0", "q = -1.0"),
+                    text.replace("pole_khz = 40.0", "pole_khz = nan"), text.replace("f0_khz = 40.0", "f0_khz = 0"),
+                    text.replace("gain_vv = 4.0", "gain_vv = 0"), text + "f0_khz = 41.0\n",
+                    text.replace("f0_khz = 40.0", "f0_khz = 40.0k")):
+            with self.subTest(bad=bad), self.assertRaises(model_bench.Failed):
+                model_bench.filter_parameters(bad)
+
+    def test_bench_without_the_lpf_deck_fails_plainly(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": os.path.join(folder, "header.spice"),
+                           "SIGNOFF_NETLIST": os.path.join(folder, "cells.spice"), "SIGNOFF_VDD": "1.2"}
+            with mock.patch.dict(os.environ, environment), mock.patch.object(model_bench, "BENCHES", folder), \
+                    contextlib.redirect_stdout(io.StringIO()) as out, contextlib.redirect_stderr(io.StringIO()) as err:
+                code = model_bench.main()
+            self.assertEqual(code, 1)
+            self.assertIn("lpf.sp is missing", err.getvalue())
+            self.assertEqual(out.getvalue(), "")
+            self.assertEqual(os.listdir(folder), [])
 
 
 class Error(unittest.TestCase):

@@ -10,14 +10,14 @@ module tb_gurmic_model;
     localparam real TCAR = 5000.0;   // 200 kHz
 
     logic       clk = 1'b0, en = 1'b0, car = 1'b0;
-    real        vos_raw = 0.0, vos_latch = 0.0, delta_scale = 1.0;
-    real        vout, idd;
+    real        vos_raw = 0.0, vos_latch = 0.0, delta_scale = 1.0, vos_lpf = 0.0;
+    real        vout, idd, bbp, bbn;
     logic [5:0] d;
     logic       cal, lclk, run, rdy, cmp;
 
     gurmic_model dut (.clk(clk), .en(en), .car(car), .vos_raw(vos_raw), .vos_latch(vos_latch),
-                      .delta_scale(delta_scale), .vout(vout), .idd(idd), .d(d), .cal(cal),
-                      .lclk(lclk), .run(run), .rdy(rdy), .cmp(cmp));
+                      .delta_scale(delta_scale), .vos_lpf(vos_lpf), .vout(vout), .bbp(bbp), .bbn(bbn),
+                      .idd(idd), .d(d), .cal(cal), .lclk(lclk), .run(run), .rdy(rdy), .cmp(cmp));
 
     // ---- clock (can be stopped) and carrier ----
     bit clk_on = 1'b1;
@@ -133,6 +133,26 @@ module tb_gurmic_model;
         check(d === want && cal === 1'b0 && run === 1'b1 && rdy === 1'b1, $sformatf("%s: RUN state lost", tag));
     endtask
 
+    // Baseband after the filter settles: the sign of delta, and the rectified mean 4 Z V f_car delta
+    // times the filter's gain, over one carrier period.
+    task automatic baseband_check(input real scale, input string tag);
+        real sum, expected;
+        delta_scale = scale;
+        #(12.0 * dut.lpf_tau() * 1.0e9);
+        @(posedge car);
+        sum = 0.0;
+        repeat (500) begin
+            #10.0;
+            sum += bbp - bbn;
+        end
+        expected = dut.lpf_gain * 4.0 * 2.0 * dut.r_f * dut.a0 / (1.0 + dut.a0) * dut.vdd * (1.0e9 / TCAR)
+                   * scale * dut.delta;
+        check(sum / 500 * scale > 0.0, $sformatf("%s: bbp - bbn %.3f mV has the wrong sign", tag, sum / 500 * 1e3));
+        check($abs(sum / 500 / expected - 1.0) < 0.01,
+              $sformatf("%s: bbp - bbn %.3f mV, expected %.3f mV", tag, sum / 500 * 1e3, expected * 1e3));
+        check(bbp == -bbn, $sformatf("%s: bbp %.4f mV and bbn %.4f mV not about V_CM", tag, bbp * 1e3, bbn * 1e3));
+    endtask
+
     task automatic power_down(input string tag);
         en = 1'b0;
         #1;
@@ -140,6 +160,7 @@ module tb_gurmic_model;
         check(idd == dut.i_pd, $sformatf("%s: supply current %.3g A in power-down", tag, idd));
         #(2 * TCLK);
         check(vout == 0.0, $sformatf("%s: output %.4f mV with the channel off", tag, vout * 1e3));
+        check(bbp == 0.0 && bbn == 0.0, $sformatf("%s: baseband %.4f mV with the channel off", tag, (bbp - bbn) * 1e3));
     endtask
 
     // offsets in trim steps: both signs, the extremes of the range and beyond it
@@ -182,6 +203,12 @@ module tb_gurmic_model;
         power_down("en low in RUN");
         #(1.7 * TCLK);
         wake_and_check(22.5, "re-search after RUN");
+
+        // ---- rectified sign: positive delta gives positive bbp - bbn, negative delta negative ----
+        baseband_check(1.0, "delta +10 fF");
+        baseband_check(-1.0, "delta -10 fF");
+        baseband_check(0.5, "delta +5 fF");
+        delta_scale = 1.0;
 
         // ---- clock stopped in RUN: the code, the release and the pulses hold ----
         want = d;

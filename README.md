@@ -116,7 +116,7 @@ Corner crossings (`doc/crossings.md`, `make crossings` at commit 7699d90 (clean 
 | `make build` | the logic for co-simulation, its synthesised netlist, the logic through the stock flow (`flow/run.sh`, about a minute on one core) with its routed netlist as SPICE with the extracted wire capacitance, and the drawn core's GDS |
 | `make test` | the test command, which CI runs through `.ci/run`: build, the project's unit tests, `make logic`, then `signoff run` on each configuration in `signoff/` |
 | `make logic` | the logic's Icarus bench on the RTL, the synthesised and the routed netlist, and the bench around the channel model |
-| `make model-stats` | 10,000 model wake-ups a corner from a sign-off run's spreads (`doc/model_stats.md`, the offset histogram), outside CI |
+| `make model-stats` | 10,000 model wake-ups a corner from a sign-off run's spreads, with the baseband offset and linearity (`doc/model_stats.md`, the offset histogram), outside CI |
 | `make curves` | the datasheet's curves from the benches at the three corners, outside CI, about 5 minutes on two cores |
 | `make crossings` | each block's shortest bench at the corners that cross the locked ones (`doc/crossings.md`), outside CI, about 30 minutes; it fails while a row is missed there |
 | `make plot` | the layout picture from the built GDS |
@@ -237,6 +237,40 @@ meets the calibrated-offset and settling limits at every corner (worst offset 0.
 settling 21.2 µs), and six in 10,000 at slow lie outside the project's search bound of −2.8 to +1.8 codes
 (worst −2.88 codes; `doc/model_stats.md`, model figures, run by `make model-stats` at commit 75bec54
 on the spec/values.csv of CI's clean-clone run at 99ad408).
+
+Behind the TIA the model holds the demodulator and the filter. The demodulator passes the TIA's
+output straight while dem = run·car = 1 and crossed while dem = 0, and the filter is a real pole
+followed by a biquad, with the filter's own offset added at its output:
+
+```
+vd        = +(V(outp) - V(outn)) while dem = 1, -(V(outp) - V(outn)) while dem = 0
+x_p'      = w_p (G vd - x_p)
+x_b'      = w_0 v_b
+v_b'      = w_0 (x_p - x_b - v_b / q)
+bbp - bbn = x_b + V_os,lpf
+```
+
+Here w_p = 2π lpf.pole_khz, w_0 = 2π lpf.f0_khz, q = lpf.q and G = lpf.gain_vv, all taken from the
+lpf deck at the same corner. The states rest at zero while run = 0, and bbp and bbn are given
+about V_CM. The model bench runs the lpf deck and fails when it is missing. It then holds the model
+at −10 and +10 fF, each level for twelve of the filter's slowest time constants, and prints the
+figures in the following table beside the transimpedance figures.
+
+| figure | meaning |
+|---|---|
+| model.bb_sens_mv_ff | whole-period means of bbp − bbn at +10 and −10 fF, their difference divided by 20 fF |
+| model.bb_vos_mv | the two means' average, the TIA's residual offset after the trim chopped, without the filter's own |
+| model.bb_ripple_mv | peak-to-peak ripple of bbp − bbn over the last carrier period at +10 fF |
+| model.lpf_pole_khz, lpf_f0_khz, lpf_q, lpf_gain_vv | the filter's parameters as read from the lpf deck |
+
+`make model-stats` adds two runs a corner to the 10,000 wake-ups. The first holds 1,000 wake-ups at
+zero deflection from the release on, with the filter's offset drawn from the lpf_offset row's
+samples, for the baseband offset. The second holds 100 wake-ups at −10, −5, 0, +5 and +10 fF for the
+five-level linearity, the largest deviation from the least-squares line in percent of the line's
+span. The model's TIA, demodulator and filter are linear, so that figure bounds the model's
+settling and ripple residue and not the transistors' compression. The baseband part has no
+figures here yet, because the lpf bench and its rows are not in the project, and
+`doc/model_stats.md` is still the run at commit 75bec54 without them.
 
 ## CI time
 

@@ -429,3 +429,20 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     `signoff sim ... model --corner tt,slow,fast` judges every row at every corner named, and that
     row holds at tt only (220 uA at fast against 160). Fix: the target leaves the corners to the
     rows, which still run the model bench at tt, slow and fast.
+
+## Baseband path in the model
+
+67. The first cut held every one of the 10,000 trim wake-ups of `make model-stats` at zero
+    deflection for twelve filter time constants after its 40 us window, to read the baseband
+    offset. 500 such wake-ups took 56 s at tt against 13 s before, so 10,000 would have taken
+    about 19 minutes a corner. Cause: each wake-up grew from 42 to about 140 us of simulated time
+    at the model's fixed 10 ns step. Fix: the trim wake-ups are left as they were (their draws
+    too), and the baseband offset and the linearity are their own runs of 1,000 and 100 wake-ups
+    a corner, held from the release on. All nine runs took 437 s on three cores in a trial at
+    tt, slow and fast (model figures, hand-written filter parameters).
+68. The unit test of the filter's ripple first read 8% above its known answer, the 400 kHz pulse
+    train through the pole and the biquad. Cause: the TIA's residual offset after the trim (up to
+    one step, 0.44 mV) is chopped by the demodulator into a 200 kHz square wave, which the filter
+    passes at -42 dB and which adds about 25 uV to 0.32 mV of ripple. Fix: the test sets the raw
+    offset 5 uV above one trim step, which leaves almost no residual, and the ripple then agrees
+    within 0.5% at three filter settings.

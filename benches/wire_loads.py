@@ -25,6 +25,8 @@ C_PER_UM = 0.173072e-15
 UM_PER_SEGMENT = 31.8
 SUPPLIES = {"vdd", "vss", "0"}
 LEAF_CELLS = ["gurmic_bias", "gurmic_dac", "gurmic_latch", "gurmic_pgate", "gurmic_aon", "gurmic_lpf"]
+# cells of more than one subcircuit, each with its own block; the others hold one of their own name
+SUBCIRCUITS = {"gurmic_lpf": ["gurmic_lpf_ota", "gurmic_lpf_net", "gurmic_lpf"]}
 TOP = "gurmic_afe"
 WIRES = "gurmic_afe_wires"
 ANALOG_BLOCKS = {"gurmic_bias", "gurmic_tia", "gurmic_dac", "gurmic_latch"}
@@ -133,14 +135,17 @@ def capacitor_lines(counts):
 def replace_block(text, name, body):
     """text with the block between the markers inside .subckt name replaced by body."""
     lines = text.split("\n")
-    begins = [i for i, line in enumerate(lines) if line.strip() == BEGIN]
-    ends = [i for i, line in enumerate(lines) if line.strip() == END]
+    opened = [i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{name}\s", line)]
+    if len(opened) != 1:
+        raise WireError(f"{name}: the file needs exactly one such subcircuit")
+    closed = [i for i, line in enumerate(lines[opened[0]:]) if re.match(r"(?i)\.ends", line)]
+    if not closed:
+        raise WireError(f"{name}: the subcircuit has no .ends")
+    span = range(opened[0], opened[0] + closed[0])
+    begins = [i for i in span if lines[i].strip() == BEGIN]
+    ends = [i for i in span if lines[i].strip() == END]
     if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise WireError(f"{name}: the file needs exactly one wire-load block")
-    opened = [i for i, line in enumerate(lines[:begins[0]]) if re.match(rf"(?i)\.subckt\s+{name}\s", line)]
-    closed = [i for i, line in enumerate(lines[ends[0]:]) if re.match(r"(?i)\.ends", line)]
-    if not opened or not closed or any(re.match(r"(?i)\.ends", line) for line in lines[opened[-1]:begins[0]]):
-        raise WireError(f"{name}: the wire-load block is not inside the subcircuit")
+        raise WireError(f"{name}: the subcircuit needs exactly one wire-load block")
     return "\n".join(lines[:begins[0] + 1] + body + lines[ends[0]:])
 
 
@@ -195,7 +200,10 @@ def generated(root=ROOT):
     for name in LEAF_CELLS:
         path = os.path.join(root, "cells", f"{name}.sp")
         with open(path) as stream:
-            out[path] = leaf_text(stream.read(), name)
+            text = stream.read()
+        for subckt in SUBCIRCUITS.get(name, [name]):
+            text = leaf_text(text, subckt)
+        out[path] = text
     path = os.path.join(root, "cells", f"{TOP}.sp")
     with open(path) as stream:
         out[path], out[os.path.join(root, "cells", f"{WIRES}.sp")] = top_texts(stream.read())

@@ -66,6 +66,22 @@ xaon vdd vss en car gurmic_aon
         self.assertIn("xwires vss en outp ib gurmic_afe_wires", text)
 
 
+    def test_each_subcircuit_gets_its_own_block(self):
+        inner = CELL.replace(".subckt cell", ".subckt inner").replace(".ends cell", ".ends inner")
+        outer = f""".subckt outer vdd vss a b
+xi vdd vss a m inner
+xr m b vss rhigh w=1u l=5u
+{BEGIN}
+{END}
+.ends outer
+"""
+        text = wire_loads.leaf_text(wire_loads.leaf_text(inner + outer, "inner"), "outer")
+        inner_text, outer_text = text.split(".ends inner")
+        self.assertEqual(set(capacitors(inner_text)), {"a", "b", "n"})
+        self.assertEqual(set(capacitors(outer_text)), {"a", "b", "m"})
+        self.assertAlmostEqual(capacitors(outer_text)["m"], 0.173072 * 31.8, delta=0.01)
+
+
 class Broken(unittest.TestCase):
     def test_missing_or_misplaced_markers_fail(self):
         cases = {
@@ -77,6 +93,12 @@ class Broken(unittest.TestCase):
         for name, text in cases.items():
             with self.subTest(name), self.assertRaises(wire_loads.WireError):
                 wire_loads.leaf_text(text, "cell")
+
+    def test_block_of_another_subcircuit_is_not_taken(self):
+        other = f".subckt other vdd vss a\nxm1 a a vss vss sg13_lv_nmos w=1u l=1u\n{BEGIN}\n{END}\n.ends other\n"
+        bare = CELL.replace(f"{BEGIN}\ncw_n n vss 1f\n{END}\n", "")
+        with self.assertRaises(wire_loads.WireError):
+            wire_loads.leaf_text(other + bare, "cell")
 
     def test_unknown_element_or_subcircuit_fails(self):
         with self.assertRaises(wire_loads.WireError):

@@ -28,9 +28,9 @@ rcar car0 car 1k
 
 * ---- channel -------------------------------------------------------------------------------------
 xafe vdd 0 en car inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 d5 d4 d3 d2 d1 d0
-+ cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy gurmic_afe
++ cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy bbp bbn gurmic_afe
 xbr excp excn inp inn 0 gurmic_bridge delta={delta}
-xld outp outn 0 gurmic_load
+xadc bbp bbn 0 gurmic_adc
 xctl clk en car cmp rst_n d5 d4 d3 d2 d1 d0 cal_l lclk_l run_l rdy_l vddl 0 gurmic_ctrl_cosim
 
 .meas tran delta_ff param='delta*1e15'

@@ -40,7 +40,7 @@ xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 xlatch vdd 0 outp outn 0 vdd q qb gurmic_latch
 * top-level wire loads
-xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 q vdd ib_s1 ib_s2 ib_s3 ib_cm ib_dac
-+ ib_ref cal l1p l1n vcmfb d5 d4 d3 d2 d1 d0 0 gurmic_afe_wires
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 q vdd 0 0 ib_s1 ib_s2 ib_s3 ib_cm ib_dac
++ ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 gurmic_afe_wires
 xbr excp excn inp inn 0 gurmic_bridge delta=0
 xld outp outn 0 gurmic_load

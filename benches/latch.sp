@@ -24,7 +24,8 @@ vck ck0 0 pulse(0 {vdd} 20n 1n 1n 249n 500n)
 xck clk ck0 vdd 0 sg13g2_buf_1
 xdut vdd 0 inp inn clk vdd q qb gurmic_latch
 * top-level wire loads of the core's outputs, lclk and cmp
-xwires 0 0 0 0 inp inn 0 0 0 0 q vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk gurmic_afe_wires
+xwires 0 0 0 0 inp inn 0 0 0 0 q vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk 0 0 0 0 0
++ gurmic_afe_wires
 .control
 * ---- offset, eleven halvings of +-50 mV ----------------------------------------------------------
 * Each run is one reset and two evaluations, and the second is read. The first after power-up starts

@@ -31,8 +31,8 @@ xnet vdd 0 run outp outn gp gn vnp vnn scm bbp bbn gurmic_lpf_net
 cadcp bbp 0 2p
 cadcn bbn 0 2p
 * top-level wire loads
-xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq vdd ib_s1 ib_s2 ib_s3 ib_cm ib_dac
-+ ib_ref cal l1p l1n vcmfb d5 0 0 0 0 0 0 gurmic_afe_wires
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq vdd bbp bbn ib_s1 ib_s2 ib_s3 ib_cm
++ ib_dac ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 0 0 0 0 0 0 0 0 0 0 run gurmic_afe_wires
 * bridge at rest
 vexp excp 0 0
 vexn excn 0 {vdd}

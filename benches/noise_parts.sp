@@ -24,8 +24,8 @@ xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 xload outp outn 0 gurmic_load
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * top-level wire loads
-xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq vdd ib_s1 ib_s2 ib_s3 ib_cm ib_dac
-+ ib_ref cal l1p l1n vcmfb d5 0 0 0 0 0 0 gurmic_afe_wires
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq vdd 0 0 ib_s1 ib_s2 ib_s3 ib_cm ib_dac
++ ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 0 0 0 0 0 0 0 0 0 0 0 gurmic_afe_wires
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

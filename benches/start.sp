@@ -61,7 +61,8 @@ xdac vdd 0 r5 vdd 0 0 0 0 0 l1p l1n gurmic_dac
 rl1p vdd l1p 10k
 rl1n vdd l1n 10k
 * top-level wire loads, on the bias side of each probe
-xwires 0 en 0 0 0 0 0 0 0 0 0 0 o1 o2 o3 o4 o5 o6 0 l1p l1n 0 vdd 0 0 0 0 0 0 gurmic_afe_wires
+xwires 0 en 0 0 0 0 0 0 0 0 0 0 0 0 o1 o2 o3 o4 o5 o6 0 0 l1p l1n 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0
++ gurmic_afe_wires
 
 .control
 save i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vib) v(en) v(vdd)

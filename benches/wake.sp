@@ -48,9 +48,9 @@ vcar car0 0 0
 rcar car0 car 1k
 
 xafe vdd 0 en car inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 d5 d4 d3 d2 d1 d0
-+ cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy gurmic_afe
++ cal_l lclk_l run_l rdy_l cmp excp excn vddl rst_n rdy bbp bbn gurmic_afe
 xbr excp excn inp inn 0 gurmic_bridge delta=0
-xld outp outn 0 gurmic_load
+xadc bbp bbn 0 gurmic_adc
 * top-level wiring into the logic, estimated because the top is not drawn
 cwen en 0 5f
 cwclk clk 0 5f

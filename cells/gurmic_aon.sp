@@ -213,6 +213,8 @@ cw_run        run        vss  27.52f $ 6 pins
 cw_rdy        rdy        vss  11.01f $ 3 pins
 cw_excp       excp       vss  11.01f $ 3 pins
 cw_excn       excn       vss  11.01f $ 3 pins
+cw_dem        dem        vss  11.01f $ 3 pins
+cw_demb       demb       vss  11.01f $ 3 pins
 cw_rsa        rsa        vss  27.52f $ 6 pins
 cw_ra1        ra1        vss   5.50f $ 2 pins
 cw_ra2        ra2        vss   5.50f $ 2 pins
@@ -266,9 +268,11 @@ cw_d54        d54        vss   5.50f $ 2 pins
 cw_ea         ea         vss  33.02f $ 7 pins
 cw_ea1        ea1        vss   5.50f $ 2 pins
 cw_ea2        ea2        vss   5.50f $ 2 pins
-cw_eb         eb         vss  44.03f $ 9 pins
-cw_ec         ec         vss  44.03f $ 9 pins
+cw_eb         eb         vss  60.54f $ 12 pins
+cw_ec         ec         vss  60.54f $ 12 pins
 cw_en1        en1        vss   5.50f $ 2 pins
 cw_ep1        ep1        vss   5.50f $ 2 pins
+cw_dm1        dm1        vss   5.50f $ 2 pins
+cw_db1        db1        vss   5.50f $ 2 pins
 * ---- wire loads: end
 .ends gurmic_aon

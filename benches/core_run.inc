@@ -5,6 +5,8 @@
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
 .include ../cells/gurmic_latch.sp
+.include ../cells/gurmic_demod.sp
+.include ../cells/gurmic_lpf.sp
 .include ../cells/gurmic_afe_wires.sp
 .include bridge.inc
 .include gain_trim.inc
@@ -40,7 +42,14 @@ xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 xlatch vdd 0 outp outn 0 vdd q qb gurmic_latch
 * top-level wire loads
-xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 q vdd 0 0 ib_s1 ib_s2 ib_s3 ib_cm ib_dac
-+ ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 gurmic_afe_wires
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 q vdd bbp bbn ib_s1 ib_s2 ib_s3 ib_cm
++ ib_dac ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 d4 d3 d2 d1 d0 0 run demb dmp dmn run
++ gurmic_afe_wires
 xbr excp excn inp inn 0 gurmic_bridge delta=0
-xld outp outn 0 gurmic_load
+* ---- baseband path, the TIA's load as in the top ----------------------------------------------
+* run is the complement of cal, as the logic drives it
+brun run 0 v = {vdd} - v(cal)
+bdemb demb 0 v = v(cal)
+xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
+xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xadc bbp bbn 0 gurmic_adc

@@ -6,6 +6,8 @@ Gurmic model idle currents: power-down, calibration and run, from power-up
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
 .include ../cells/gurmic_latch.sp
+.include ../cells/gurmic_demod.sp
+.include ../cells/gurmic_lpf.sp
 .include ../cells/gurmic_afe_wires.sp
 .include bridge.inc
 .include gain_trim.inc
@@ -25,10 +27,16 @@ xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf gurmic_bias
 xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
-xload outp outn 0 gurmic_load
+* ---- baseband path, the TIA's load as in the top ----------------------------------------------
+* RUN from 30 us, when cal falls
+vrun run 0 pwl(0 0 30u 0 30.002u {vdd})
+bdemb demb 0 v = {vdd} - v(run)
+xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
+xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xadc bbp bbn 0 gurmic_adc
 xlatch vdd 0 outp outn 0 rst_n lq lqb gurmic_latch
-xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq rst_n 0 0 ib_s1 ib_s2 ib_s3 ib_cm
-+ ib_dac ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 0 0 0 0 0 0 0 0 0 0 0 gurmic_afe_wires
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq rst_n bbp bbn ib_s1 ib_s2 ib_s3 ib_cm
++ ib_dac ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 0 0 0 0 0 0 run demb dmp dmn run gurmic_afe_wires
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -6,6 +6,8 @@ Gurmic model parameters: open-loop gain, feedback network, input capacitance, tr
 .include ../cells/gurmic_tia.sp
 .include ../cells/gurmic_dac.sp
 .include ../cells/gurmic_latch.sp
+.include ../cells/gurmic_demod.sp
+.include ../cells/gurmic_lpf.sp
 .include ../cells/gurmic_afe_wires.sp
 .include bridge.inc
 .include gain_trim.inc
@@ -24,13 +26,20 @@ xbias vdd 0 en ib_s1 ib_s2 ib_s3 ib_cm ib_dac ib_ref ib_lpf gurmic_bias
 xtia vdd 0 en inp inn outp outn fbp fbn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1n ib_s1 ib_s2 ib_s3 ib_cm
 + ib_ref vcm vcmfb vcmfb gurmic_tia
 xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
-xload outp outn 0 gurmic_load
+* ---- baseband path, the TIA's load as in the top ----------------------------------------------
+* RUN, demodulator straight
+vrun run 0 {vdd}
+vdemb demb 0 0
+xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
+xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xadc bbp bbn 0 gurmic_adc
 * latch with rst_n low: its set-reset pair is bistable, and an operating point can leave it half on;
 * rst_n = 0 holds q = 0 and leaves the input pair's load as it is
 xlatch vdd 0 outp outn 0 0 lq lqb gurmic_latch
 * top-level wire loads
-xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq 0 0 0 ib_s1 ib_s2 ib_s3 ib_cm ib_dac
-+ ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 d4 d3 d2 d1 d0 0 0 0 0 0 0 gurmic_afe_wires
+xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq 0 bbp bbn ib_s1 ib_s2 ib_s3 ib_cm
++ ib_dac ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 d4 d3 d2 d1 d0 0 run demb dmp dmn run
++ gurmic_afe_wires
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -78,7 +78,6 @@ set wr_vecnames
 wrdata lpf_h.txt hr hi
 let vos_mv = op1.vod_bb_mv - gain_vv*op1.vod_tia_mv
 print vos_mv
-print gain_vv
 print fc_khz
 print rej_db
 print op1.vod_tia_mv

@@ -227,6 +227,16 @@ def filter_parameters(text):
             "lpf_gain": lpf["gain_vv"]}
 
 
+def lpf_sections(folder):
+    """The filter's section poles, which benches/lpf_post.py fits to the response that the lpf deck
+    wrote into folder."""
+    done = subprocess.run([sys.executable, os.path.join(BENCHES, "lpf_post.py")], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=folder))
+    if done.returncode:
+        raise Failed(f"lpf_post.py exited with {done.returncode}: {done.stderr.strip()}")
+    return done.stdout
+
+
 def lpf_deck():
     """Path of the lpf deck, which the filter's parameters must come from."""
     path = os.path.join(BENCHES, LPF_DECK)
@@ -324,7 +334,8 @@ def main():
         if gain_fit[2] > FIT_LIMIT_RMS:
             raise Failed(f"three poles leave an rms misfit of {gain_fit[2]:.3f} on the open-loop gain")
         t_bias_us = printed(run_deck("model_start", deck("start.sp"), folder), ["t_bias_us"])["t_bias_us"]
-        lpf = filter_parameters(run_deck("model_lpf", deck(LPF_DECK), folder))
+        lpf_log = run_deck("model_lpf", deck(LPF_DECK), folder)
+        lpf = filter_parameters(lpf_log + "\n" + lpf_sections(folder))
 
         # the model
         parameters = model_parameters(gain_fit, network, trim, t_bias_us, vdd, lpf)

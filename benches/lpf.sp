@@ -69,8 +69,10 @@ meas ac gain_vv find hm at=100
 let hn = hm/gain_vv
 meas ac fc when hn=0.70711 fall=1
 meas ac a400k find hn at=400k
+meas ac hmax max hn from=100 to=1meg
 let fc_khz = fc/1e3
 let rej_db = -20*log10(a400k)
+let peak_db = 20*log10(hmax)
 let hr = real(h)
 let hi = imag(h)
 set wr_singlescale
@@ -81,6 +83,7 @@ print vos_mv
 print gain_vv
 print fc_khz
 print rej_db
+print peak_db
 print op1.vod_tia_mv
 print op1.vic_mv
 print op1.voc_mv

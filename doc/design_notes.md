@@ -429,3 +429,58 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     `signoff sim ... model --corner tt,slow,fast` judges every row at every corner named, and that
     row holds at tt only (220 uA at fast against 160). Fix: the target leaves the corners to the
     rows, which still run the model bench at tt, slow and fast.
+
+## Baseband filter (cells/gurmic_lpf.sp)
+
+The figures below come from `signoff sim signoff/gurmic.toml lpf lpf_loop --corner tt,slow,fast
+-j 2` and the op bench at slow and fast, 1.08 and 1.32 V, on the filter's schematic with the TIA
+core extracted, at the commit that carries each note. "Scratch" again means a deck outside the
+repository, run once.
+
+67. The cut-off cannot be held to 28 to 50 kHz without a trim. The filter's time constants are
+    rhigh times cap_cmim, and the kit's corners move rhigh from 1020 to 1700 Ohm/sq and cap_cmim
+    by 10%, on top of the -2300 ppm/K drift. At slow (wcs, -20 C) R*C is 1.53 times its typical
+    value and at fast (bcs, 85 C) 0.59 times, a spread of 2.59 against the row's 1.79. The filter
+    is sized for 38 kHz at tt and reads 24.9 kHz at slow and 64.5 kHz at fast, and the rejection
+    at 400 kHz falls to 47.6 dB at fast. The plan's figures assume a trim at 27 C, which the
+    filter's port list does not carry. The TIA's gain-trim code g[3:0] measures the same rhigh
+    sheet resistance at final test. Fed to the filter, it would take out the rhigh spread and
+    leave 1.27 to 0.82 times the typical cut-off from cap_cmim and temperature, which fits
+    28 to 50 kHz around 38 kHz. That needs g[3:0] on the filter's ports and switched resistor
+    segments in R0 to R3, as in R_F. Not mended; both rows stand in signoff/pending.
+68. The first CMFB held both outputs at vdd at ff, 85 C, 1.08 V (scratch operating point). Cause:
+    with a 2u/8u PMOS diode, vgl sat at vdd - 0.59 V, so once scm rose xmc1's source followed it
+    up to its drain and xmc1 went into triode. The diode then never got the current that would
+    have turned the loads up and the outputs down, which made a second stable state. Fix: the
+    diode and loads at L = 4 um in moderate inversion put vgl 0.1 to 0.2 V higher, and xmc1
+    takes the whole tail with scm at vdd.
+69. The first OTA gave 61 dB and 2.4 MHz at tt, short of 60 dB and 2 MHz at slow. Causes: the
+    kit's NMOS gains only 30 to 40 (gm/gds) at 1 uA and a V_DS of 0.26 V, whatever its length, so
+    the first stage gives about 30; the second stage's sinks at L = 1 um and PMOS at L = 0.5 um
+    and the 2 MOhm sense resistors loaded it to a gain of 30; and the ADC's 2 pF on the OTA
+    output set its second pole near 4 MHz, so the unity-gain frequency fell below gm1/C_c. Fix:
+    sinks at L = 4 um, second-stage PMOS at L = 1 um, 4 MOhm of sense a side, and 30 kOhm of
+    rhigh between each OTA output and the ADC, which hides the 2 pF above 2.6 MHz. C_c then drops
+    from 1.2 to 0.6 pF. Result: 64.1 dB (fast) to 65.8 dB (slow), and 2.7 MHz (slow) to 6.2 MHz (fast).
+70. The CMFB loop had 38 to 52 deg of margin. Cause: the sense resistors' own capacitance to the
+    substrate and the CMFB pair's gate made a lag below 1 MHz that the 0.1 pF sense capacitors
+    did not cover, and the diode's pole on the loads' gates sat near 2.5 MHz. Fix: C_s of 0.4 pF,
+    and loads at 0.75 uA against a 0.5 uA diode (mirror gain 1.5 in place of 2). Halving the CMFB
+    tail in place of the last step lowered the margin to 40 deg, because it raised the mirror
+    gain to 3 and halved the diode's gm. Result: 57.9 to 63.6 deg, with 71 to 77 deg in the
+    differential loop.
+71. The filter drew 10.7 uA at tt against 9 uA. Cause: mirrors at L = 1 um, whose sinks sit 0.5 V
+    above the diode, carried 20 to 40% more than their ratio. Fix: every NMOS mirror at L = 4 um,
+    the tail at 1.5 uA and the sinks at 2.5 uA. Result: 8.9 uA at tt.
+72. The op bench drives the TIA outputs to +-0.18 V a side, which the filter's gain of 4 would clip.
+    The filter's devices are therefore judged at rest and at +-0.1 V a side at its own output,
+    twice the baseband full scale, in operating points of their own. Its least margin is 110.7 mV
+    (first-stage loads at fast, 1.08 V), and the row's least figure stays the TIA's S3 pair.
+73. The planted fault that swaps the two capacitor banks moved the cut-off by only 1% (37.6 against
+    38.1 kHz at tt), because the biquad's Q rose from 0.99 to 1.94 and its peak held the -3 dB
+    point in place. The cut-off row cannot catch it, so the bench prints the response's peak
+    above its DC gain, and the row lpf_peaking (0.07 dB at every corner, limit 0.5 dB) catches it.
+74. lpf.gain_vv is the filter's output over the open-circuit output of a second, unloaded TIA, so
+    in mismatch runs its spread (sigma 0.8%) is mostly the two TIAs' own mismatch. The offset
+    figure uses the ratio only to scale the loaded TIA's own offset (up to 7 mV), where 1% is
+    below 0.1 mV.

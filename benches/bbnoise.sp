@@ -31,7 +31,7 @@ xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
 cadcp bbp 0 2p
 cadcn bbn 0 2p
 xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq vdd bbp bbn ib_s1 ib_s2 ib_s3 ib_cm
-+ ib_dac ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 0 0 0 0 0 0 run 0 dmp dmn run gurmic_afe_wires
++ ib_dac ib_ref ib_lpf cal l1p l1n vcm vcmfb d5 0 0 0 0 0 0 0 0 dmp dmn run gurmic_afe_wires
 vexp excp 0 0
 vexn excn 0 {vdd}
 xbr excp excn inp inn 0 gurmic_bridge delta=0

@@ -484,3 +484,44 @@ repository, run once.
     in mismatch runs its spread (sigma 0.8%) is mostly the two TIAs' own mismatch. The offset
     figure uses the ratio only to scale the loaded TIA's own offset (up to 7 mV), where 1% is
     below 0.1 mV.
+
+## Demodulator and baseband bench (cells/gurmic_demod.sp, cells/gurmic_aon.sp, benches/bb.sp)
+
+Notes 75 and 76 come from scratch decks on the kit's models (switch sweeps, and the always-on cell
+with the demodulator and the bridge), notes 77 and 78 from `signoff sim signoff/gurmic.toml bb
+--corner tt,slow -j 2` with the TIA core extracted and the other blocks as schematics.
+
+75. The first demodulator gates, 1u/2u at L = 0.13 um, conducted poorly near 0.55 V at ss, -20 C,
+    1.08 V, where the TIA output reaches at full scale (V_CM 0.72 V less 0.16 V): R_on rose to
+    74 kOhm, against the filter's 145 kOhm input resistor, and 2u/4u still reached 32 kOhm. Cause:
+    with body effect neither device is above threshold there at 0.13 um. Fix: L = 0.5 um, whose
+    thresholds are lower in this kit (reverse short-channel effect); 2u/4u at 0.5 um gives at most
+    7.5 kOhm over 0.5 to 1.05 V at slow and 1.6 to 2.4 kOhm at fast.
+76. The first dem and demb drivers (2u/0.5u pull-up, one 0.3u/0.13u pull-down) crossed at 0.42 V at
+    ff, 85 C, 1.32 V on the edge where ec rises, where every gate is on (about 13 kOhm each), so the
+    straight and crossed gates conducted together. A 4u pull-up against a stacked pull-down crossed
+    at 1.1 V at tt, where the NMOS of both conduct. Cause: the band where every gate is off
+    (over 1 MOhm) is only 0.38 to 0.97 V at tt and 0.63 to 1.05 V at fast. Fix: 1.5u/0.5u pull-up
+    against two stacked 0.3u/0.13u pull-downs; the dem bench gives crossings of 0.62 to 0.73 V
+    over tt, slow and fast.
+77. The first bb run at tt gave 8.87 mV/fF, 15% above the 7.7 mV/fF that 2 MOhm and the filter's
+    gain of 4 predict, while the rectified TIA output (22.2 mV at 10 fF) and the filter's gain
+    (4.00) were each as simulated. Cause: the stepped bridge drew each arm's delta part as a
+    behavioural current ddt(delta * v), which ngspice does not integrate with its own charge
+    formula; a scratch arm put 60% more charge than delta * v into a 100 pF node over a carrier
+    period at a 20 ns step limit, 29% at 1 ns. Fix: the delta part as a capacitor on each plate
+    whose far end a behavioural source holds at delta/1 pF times the arm's voltage. A scratch
+    deck gives node voltages equal to the static bridge's to seven digits before and after a step,
+    and bb now reads 7.68 mV/fF at tt.
+78. bb_settling reads 61.7 us at slow against 60. The step overshoots by 9% and rings at about
+    25 kHz. Cause: the filter's cut-off is 24.9 kHz at slow (lpf bench), below its own 28 kHz
+    floor, and a third-order Butterworth at 25 kHz needs about 60 us for 1%. The demodulator adds
+    at most 7.5 kOhm to the passive pole's resistance, which is about 200 kOhm at slow. Not
+    mended here: the row stands in signoff/pending beside lpf_cutoff, and settling scales with
+    the cut-off, so 28 kHz at slow would give about 55 us.
+79. Every new net in the analog top that reaches an analog block joins gurmic_afe_wires in order of
+    first appearance, so bbp, bbn, ib_lpf and vcm landed in the middle of its port list and every
+    block bench that instantiates the cell by position would have wired its loads to the wrong
+    nets without an error. Fix: each xwires instance was rewritten from its old port map (new nets
+    to the bench's own net or 0), and the unit test that holds each bench's nodes to their port
+    names now guards it.

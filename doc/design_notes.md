@@ -489,8 +489,8 @@ repository, run once.
 
 Notes 75 and 76 come from scratch decks on the kit's models (switch sweeps, and the always-on cell
 with the demodulator and the bridge), notes 77 and 78 from `signoff sim signoff/gurmic.toml bb
---corner tt,slow -j 2` at commit ea14914 (the first reading of note 77 at its parent, with the
-ddt bridge) and `signoff sim signoff/gurmic.toml lpf --corner slow`, with the TIA core extracted
+--corner tt,slow -j 2` at commit ea14914 (the first reading of note 77 on the same tree with the
+ddt bridge, before that commit) and `signoff sim signoff/gurmic.toml lpf --corner slow`, with the TIA core extracted
 and the other blocks as schematics.
 
 75. The first demodulator gates, 1u/2u at L = 0.13 um, conducted poorly near 0.55 V at ss, -20 C,

@@ -430,9 +430,107 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     row holds at tt only (220 uA at fast against 160). Fix: the target leaves the corners to the
     rows, which still run the model bench at tt, slow and fast.
 
+## Baseband filter (cells/gurmic_lpf.sp)
+
+The figures below come from `signoff sim signoff/gurmic.toml lpf lpf_loop --corner tt,slow,fast
+-j 2` and the op bench at slow and fast, 1.08 and 1.32 V, on the filter's schematic with the TIA
+core extracted, at the commit that carries each note. "Scratch" again means a deck outside the
+repository, run once.
+
+67. The cut-off cannot be held to 28 to 50 kHz without a trim. The filter's time constants are
+    rhigh times cap_cmim, and the kit's corners move rhigh from 1020 to 1700 Ohm/sq and cap_cmim
+    by 10%, on top of the -2300 ppm/K drift. At slow (wcs, -20 C) R*C is 1.53 times its typical
+    value and at fast (bcs, 85 C) 0.59 times, a spread of 2.59 against the row's 1.79. The filter
+    is sized for 38 kHz at tt and reads 24.9 kHz at slow and 64.5 kHz at fast, and the rejection
+    at 400 kHz falls to 47.6 dB at fast. The plan's figures assume a trim at 27 C, which the
+    filter's port list does not carry. The TIA's gain-trim code g[3:0] measures the same rhigh
+    sheet resistance at final test. Fed to the filter, it would take out the rhigh spread and
+    leave 1.27 to 0.82 times the typical cut-off from cap_cmim and temperature, which fits
+    28 to 50 kHz around 38 kHz. That needs g[3:0] on the filter's ports and switched resistor
+    segments in R0 to R3, as in R_F. Not mended; both rows stand in signoff/pending.
+68. The first CMFB held both outputs at vdd at ff, 85 C, 1.08 V (scratch operating point). Cause:
+    with a 2u/8u PMOS diode, vgl sat at vdd - 0.59 V, so once scm rose xmc1's source followed it
+    up to its drain and xmc1 went into triode. The diode then never got the current that would
+    have turned the loads up and the outputs down, which made a second stable state. Fix: the
+    diode and loads at L = 4 um in moderate inversion put vgl 0.1 to 0.2 V higher, and xmc1
+    takes the whole tail with scm at vdd.
+69. The first OTA gave 61 dB and 2.4 MHz at tt, short of 60 dB and 2 MHz at slow. Causes: the
+    kit's NMOS gains only 30 to 40 (gm/gds) at 1 uA and a V_DS of 0.26 V, whatever its length, so
+    the first stage gives about 30; the second stage's sinks at L = 1 um and PMOS at L = 0.5 um
+    and the 2 MOhm sense resistors loaded it to a gain of 30; and the ADC's 2 pF on the OTA
+    output set its second pole near 4 MHz, so the unity-gain frequency fell below gm1/C_c. Fix:
+    sinks at L = 4 um, second-stage PMOS at L = 1 um, 4 MOhm of sense a side, and 30 kOhm of
+    rhigh between each OTA output and the ADC, which hides the 2 pF above 2.6 MHz. C_c then drops
+    from 1.2 to 0.6 pF. Result: 64.1 dB (fast) to 65.8 dB (slow), and 2.7 MHz (slow) to 6.2 MHz (fast).
+70. The CMFB loop had 38 to 52 deg of margin. Cause: the sense resistors' own capacitance to the
+    substrate and the CMFB pair's gate made a lag below 1 MHz that the 0.1 pF sense capacitors
+    did not cover, and the diode's pole on the loads' gates sat near 2.5 MHz. Fix: C_s of 0.4 pF,
+    and loads at 0.75 uA against a 0.5 uA diode (mirror gain 1.5 in place of 2). Halving the CMFB
+    tail in place of the last step lowered the margin to 40 deg, because it raised the mirror
+    gain to 3 and halved the diode's gm. Result: 57.9 to 63.6 deg, with 71 to 77 deg in the
+    differential loop.
+71. The filter drew 10.7 uA at tt against 9 uA. Cause: mirrors at L = 1 um, whose sinks sit 0.5 V
+    above the diode, carried 20 to 40% more than their ratio. Fix: every NMOS mirror at L = 4 um,
+    the tail at 1.5 uA and the sinks at 2.5 uA. Result: 8.9 uA at tt.
+72. The op bench drives the TIA outputs to +-0.18 V a side, which the filter's gain of 4 would clip.
+    The filter's devices are therefore judged at rest and at +-0.1 V a side at its own output,
+    twice the baseband full scale, in operating points of their own. Its least margin is 110.7 mV
+    (first-stage loads at fast, 1.08 V), and the row's least figure stays the TIA's S3 pair.
+73. The planted fault that swaps the two capacitor banks moved the cut-off by only 1% (37.6 against
+    38.1 kHz at tt), because the biquad's Q rose from 0.99 to 1.94 and its peak held the -3 dB
+    point in place. The cut-off row cannot catch it, so the bench prints the response's peak
+    above its DC gain, and the row lpf_peaking (0.07 dB at every corner, limit 0.5 dB) catches it.
+74. lpf.gain_vv is the filter's output over the open-circuit output of a second, unloaded TIA, so
+    in mismatch runs its spread (sigma 0.8%) is mostly the two TIAs' own mismatch. The offset
+    figure uses the ratio only to scale the loaded TIA's own offset (up to 7 mV), where 1% is
+    below 0.1 mV.
+
+## Demodulator and baseband bench (cells/gurmic_demod.sp, cells/gurmic_aon.sp, benches/bb.sp)
+
+Notes 75 and 76 come from scratch decks on the kit's models (switch sweeps, and the always-on cell
+with the demodulator and the bridge), notes 77 and 78 from `signoff sim signoff/gurmic.toml bb
+--corner tt,slow -j 2` at commit ea14914 (the first reading of note 77 on the same tree with the
+ddt bridge, before that commit) and `signoff sim signoff/gurmic.toml lpf --corner slow`, with the TIA core extracted
+and the other blocks as schematics.
+
+75. The first demodulator gates, 1u/2u at L = 0.13 um, conducted poorly near 0.55 V at ss, -20 C,
+    1.08 V, where the TIA output reaches at full scale (V_CM 0.72 V less 0.16 V): R_on rose to
+    74 kOhm, against the filter's 145 kOhm input resistor, and 2u/4u still reached 32 kOhm. Cause:
+    with body effect neither device is above threshold there at 0.13 um. Fix: L = 0.5 um, whose
+    thresholds are lower in this kit (reverse short-channel effect); 2u/4u at 0.5 um gives at most
+    7.5 kOhm over 0.5 to 1.05 V at slow and 1.6 to 2.4 kOhm at fast.
+76. The first dem and demb drivers (2u/0.5u pull-up, one 0.3u/0.13u pull-down) crossed at 0.42 V at
+    ff, 85 C, 1.32 V on the edge where ec rises, where every gate is on (about 13 kOhm each), so the
+    straight and crossed gates conducted together. A 4u pull-up against a stacked pull-down crossed
+    at 1.1 V at tt, where the NMOS of both conduct. Cause: the band where every gate is off
+    (over 1 MOhm) is only 0.38 to 0.97 V at tt and 0.63 to 1.05 V at fast. Fix: 1.5u/0.5u pull-up
+    against two stacked 0.3u/0.13u pull-downs; the dem bench gives crossings of 0.62 to 0.73 V
+    over tt, slow and fast.
+77. The first bb run at tt gave 8.87 mV/fF, 15% above the 7.7 mV/fF that 2 MOhm and the filter's
+    gain of 4 predict, while the rectified TIA output (22.2 mV at 10 fF) and the filter's gain
+    (4.00) were each as simulated. Cause: the stepped bridge drew each arm's delta part as a
+    behavioural current ddt(delta * v), which ngspice does not integrate with its own charge
+    formula; a scratch arm put 60% more charge than delta * v into a 100 pF node over a carrier
+    period at a 20 ns step limit, 29% at 1 ns. Fix: the delta part as a capacitor on each plate
+    whose far end a behavioural source holds at delta/1 pF times the arm's voltage. A scratch
+    deck gives node voltages equal to the static bridge's to seven digits before and after a step,
+    and bb now reads 7.68 mV/fF at tt.
+78. bb_settling reads 61.7 us at slow against 60. The step overshoots by 9% and rings at about
+    25 kHz. Cause: the filter's cut-off is 24.9 kHz at slow (lpf bench), below its own 28 kHz
+    floor, and a third-order Butterworth at 25 kHz needs about 60 us for 1%. The demodulator adds
+    at most 7.5 kOhm to the passive pole's resistance, which is about 200 kOhm at slow. Not
+    mended here: the row stands in signoff/pending beside lpf_cutoff, and settling scales with
+    the cut-off, so 28 kHz at slow would give about 55 us.
+79. Every new net in the analog top that reaches an analog block joins gurmic_afe_wires in order of
+    first appearance, so bbp, bbn, ib_lpf and vcm landed in the middle of its port list and every
+    block bench that instantiates the cell by position would have wired its loads to the wrong
+    nets without an error. Fix: each xwires instance was rewritten from its old port map (new nets
+    to the bench's own net or 0), and the unit test that holds each bench's nodes to their port
+    names now guards it.
+
 ## Baseband path in the model
 
-67. The first cut held every one of the 10,000 trim wake-ups of `make model-stats` at zero
+80. The first cut held every one of the 10,000 trim wake-ups of `make model-stats` at zero
     deflection for twelve filter time constants after its 40 us window, to read the baseband
     offset. 500 such wake-ups took 56 s at tt against 13 s before, so 10,000 would have taken
     about 19 minutes a corner. Cause: each wake-up grew from 42 to about 140 us of simulated time
@@ -440,7 +538,7 @@ blocks as schematics; op, start, latch and dnl are schematic only.
     too), and the baseband offset and the linearity are their own runs of 1,000 and 100 wake-ups
     a corner, held from the release on. All nine runs took 437 s on three cores in a trial at
     tt, slow and fast (model figures, hand-written filter parameters).
-68. The unit test of the filter's ripple first read 8% above its known answer, the 400 kHz pulse
+81. The unit test of the filter's ripple first read 8% above its known answer, the 400 kHz pulse
     train through the pole and the biquad. Cause: the TIA's residual offset after the trim (up to
     one step, 0.44 mV) is chopped by the demodulator into a 200 kHz square wave, which the filter
     passes at -42 dB and which adds about 25 uV to 0.32 mV of ripple. Fix: the test sets the raw

@@ -114,7 +114,8 @@ class Project(unittest.TestCase):
     ALIASES = {"g3": {"gtrim3"}, "g2": {"gtrim2"}, "g1": {"gtrim1"}, "g0": {"gtrim0"},
                "cmp": {"lq", "q"}, "outp": {"inp"}, "outn": {"inn"}, "lclk": {"clk"},
                "ib_s1": {"o1"}, "ib_s2": {"o2"}, "ib_s3": {"o3"}, "ib_cm": {"o4"}, "ib_dac": {"o5"},
-               "ib_ref": {"o6"}, "vss": {"0"}}
+               "ib_ref": {"o6"}, "vss": {"0"}, "dem": {"run"}}
+    # block benches hold the demodulator straight on run, as the top does in RUN
     TIES = {"0", "vdd"}
 
     def test_cells_follow_the_rule(self):

@@ -26,7 +26,7 @@ xtia vdd 0 en inp inn outp outn outp outn cal gtrim3 gtrim2 gtrim1 gtrim0 l1p l1
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 xdemod vdd 0 run 0 outp outn dmp dmn gurmic_demod
-xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xlpf vdd 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 dmp dmn bbp bbn gurmic_lpf
 * the ADC's input
 cadcp bbp 0 2p
 cadcn bbn 0 2p

@@ -27,7 +27,7 @@ xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * the filter's own supply, for its current
 vddf vddf 0 {vdd}
-xlpf vddf 0 run ib_lpf vcm outp outn bbp bbn gurmic_lpf
+xlpf vddf 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 outp outn bbp bbn gurmic_lpf
 * ADC input
 cadcp bbp 0 2p
 cadcn bbn 0 2p

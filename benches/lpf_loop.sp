@@ -26,7 +26,7 @@ xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * filter on the TIA outputs, OTA and network apart
 xota vdd 0 run ib_lpf vcm gp gn aop aon scm gurmic_lpf_ota
-xnet vdd 0 run outp outn gp gn vnp vnn scm bbp bbn gurmic_lpf_net
+xnet vdd 0 run gtrim3 gtrim2 gtrim1 gtrim0 outp outn gp gn vnp vnn scm bbp bbn gurmic_lpf_net
 * ADC input
 cadcp bbp 0 2p
 cadcn bbn 0 2p

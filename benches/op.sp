@@ -32,7 +32,7 @@ xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * baseband filter straight on the TIA outputs, on its own supply for its current
 vrun run 0 {vdd}
 vddf vddf 0 {vdd}
-xlpf vddf 0 run ib_lpf vcm outp outn bbp bbn gurmic_lpf
+xlpf vddf 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 outp outn bbp bbn gurmic_lpf
 cadcp bbp 0 2p
 cadcn bbn 0 2p
 * top-level wire loads

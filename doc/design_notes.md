@@ -447,7 +447,7 @@ repository, run once.
     sheet resistance at final test. Fed to the filter, it would take out the rhigh spread and
     leave 1.27 to 0.82 times the typical cut-off from cap_cmim and temperature, which fits
     28 to 50 kHz around 38 kHz. That needs g[3:0] on the filter's ports and switched resistor
-    segments in R0 to R3, as in R_F. Not mended; both rows stand in signoff/pending.
+    segments in R0 to R3, as in R_F. Mended in note 75.
 68. The first CMFB held both outputs at vdd at ff, 85 C, 1.08 V (scratch operating point). Cause:
     with a 2u/8u PMOS diode, vgl sat at vdd - 0.59 V, so once scm rose xmc1's source followed it
     up to its drain and xmc1 went into triode. The diode then never got the current that would
@@ -484,3 +484,16 @@ repository, run once.
     in mismatch runs its spread (sigma 0.8%) is mostly the two TIAs' own mismatch. The offset
     figure uses the ratio only to scale the loaded TIA's own offset (up to 7 mV), where 1% is
     below 0.1 mV.
+75. The filter now takes the TIA's gain-trim code on g3 to g0. Each rhigh string of R0 to R3 is
+    572 units plus segments of 27, 54, 108 and 216 units, bypassed by transmission gates (4u and
+    8u at L = 0.13 um) when their bit is set, so every resistor is rsh·(572 + (15 − g)·27) units
+    like R_F. With the code at 14, 9 and 0 the strings stand at 1.02, 1 and 0.998 times their
+    typical value at wcs, tt and bcs, which leaves temperature and cap_cmim: R·C is 1.25 times
+    typical at slow and 0.785 times at fast. Switched capacitor banks were not used, because the
+    bcs code needs 1.33 times the typical capacitance drawn, a third more cap_cmim area, while the
+    resistor strings add little area. Every resistor was raised by 3.9% for 37 kHz at tt. Result:
+    cut-off 29.2, 37.0 and 47.4 kHz and rejection 68.6, 62.5 and 56.0 dB at slow, tt and fast.
+76. The first trimmed network put the switched segments of R3 next to the OTA's input. At fast the
+    switches' capacitance on gp and gn left the OTA's measured gain without a unity crossing below
+    100 MHz, so lpf_loop measured nothing. Fix: every string has its segments at the end away from
+    the OTA (inp, ap and xp), and gp and gn see only the fixed part of R3.

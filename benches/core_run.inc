@@ -51,5 +51,5 @@ xbr excp excn inp inn 0 gurmic_bridge delta=0
 brun run 0 v = {vdd} - v(cal)
 bdemb demb 0 v = v(cal)
 xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
-xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xlpf vdd 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 dmp dmn bbp bbn gurmic_lpf
 xadc bbp bbn 0 gurmic_adc

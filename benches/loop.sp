@@ -37,7 +37,7 @@ itc 0 vcmfb dc 0 ac 0
 brun run 0 v = {vdd} - v(cal)
 bdemb demb 0 v = v(cal)
 xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
-xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xlpf vdd 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 dmp dmn bbp bbn gurmic_lpf
 xadc bbp bbn 0 gurmic_adc
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * top-level wire loads

@@ -32,7 +32,7 @@ xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 vrun run 0 pwl(0 0 30u 0 30.002u {vdd})
 bdemb demb 0 v = {vdd} - v(run)
 xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
-xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xlpf vdd 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 dmp dmn bbp bbn gurmic_lpf
 xadc bbp bbn 0 gurmic_adc
 xlatch vdd 0 outp outn 0 rst_n lq lqb gurmic_latch
 xwires 0 en inp inn outp outn gtrim3 gtrim2 gtrim1 gtrim0 lq rst_n bbp bbn ib_s1 ib_s2 ib_s3 ib_cm

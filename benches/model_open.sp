@@ -31,7 +31,7 @@ xdac vdd 0 ib_dac d5 d4 d3 d2 d1 d0 l1p l1n gurmic_dac
 vrun run 0 {vdd}
 vdemb demb 0 0
 xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
-xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xlpf vdd 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 dmp dmn bbp bbn gurmic_lpf
 xadc bbp bbn 0 gurmic_adc
 * latch with rst_n low: its set-reset pair is bistable, and an operating point can leave it half on;
 * rst_n = 0 holds q = 0 and leaves the input pair's load as it is

@@ -26,7 +26,7 @@ xdac vdd 0 ib_dac d5 0 0 0 0 0 l1p l1n gurmic_dac
 vrun run 0 {vdd}
 vdemb demb 0 0
 xdemod vdd 0 run demb outp outn dmp dmn gurmic_demod
-xlpf vdd 0 run ib_lpf vcm dmp dmn bbp bbn gurmic_lpf
+xlpf vdd 0 run ib_lpf vcm gtrim3 gtrim2 gtrim1 gtrim0 dmp dmn bbp bbn gurmic_lpf
 xadc bbp bbn 0 gurmic_adc
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * top-level wire loads

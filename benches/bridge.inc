@@ -1,6 +1,6 @@
 * ==================================================================================================
 * bridge.inc  Sensor bridge and next-stage load for the benches
-* ==================================================================================================
+* bridge.inc  Sensor bridge and ADC input for the benches
 * ---- sensor bridge -------------------------------------------------------------------------------
 * 1 pF an arm, +-10 fF full scale, 1 pF parasitic on each input, 2 kOhm after each driver. An
 * edge of excp up and excn down by V moves 2*delta*V into inp and out of inn, with no common mode.
@@ -60,12 +60,6 @@ c4e en  x4e 1p
 cpp inp vss 1p
 cpn inn vss 1p
 .ends gurmic_bridge_step
-
-* ---- next stage ----------------------------------------------------------------------------------
-.subckt gurmic_load outp outn vss
-clp outp vss 0.5p
-cln outn vss 0.5p
-.ends gurmic_load
 
 * ---- ADC input -----------------------------------------------------------------------------------
 .subckt gurmic_adc inp inn vss

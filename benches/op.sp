@@ -27,7 +27,6 @@ xfbb inn outp vddt 0 gtrim3 gtrim2 gtrim1 gtrim0 gurmic_tia_fb
 vml1p l1p l1pd 0
 vml1n l1n l1nd 0
 xdac vdd 0 ib_dac d5 0 0 0 0 0 l1pd l1nd gurmic_dac
-xload outp outn 0 gurmic_load
 xlatch vdd 0 outp outn 0 vdd lq lqb gurmic_latch
 * baseband filter straight on the TIA outputs, on its own supply for its current
 vrun run 0 {vdd}

@@ -1,6 +1,6 @@
 * ==================================================================================================
-* bridge.inc  Sensor bridge and next-stage load for the benches
 * bridge.inc  Sensor bridge and ADC input for the benches
+* ==================================================================================================
 * ---- sensor bridge -------------------------------------------------------------------------------
 * 1 pF an arm, +-10 fF full scale, 1 pF parasitic on each input, 2 kOhm after each driver. An
 * edge of excp up and excn down by V moves 2*delta*V into inp and out of inn, with no common mode.

@@ -4,7 +4,8 @@ Gurmic is a fully differential transimpedance front end for a capacitive MEMS ac
 IHP SG13G2 (sg13_lv MOS, rhigh, cap_cmim only). It turns the differential charge of a capacitive
 bridge into a differential voltage: 2 MOhm of transimpedance, at least 1 MHz of bandwidth, at most
 160 uA, from 1.08 to 1.32 V and -20 to 85 C. At every wake-up it trims its own offset with a
-six-step successive-approximation search, then releases the carrier.
+six-step successive-approximation search, then releases the carrier. Behind the TIA a synchronous
+demodulator and a third-order low-pass filter hand the ADC a baseband voltage of about 7.7 mV/fF.
 
 The analog blocks are hand-written SPICE subcircuits, and the TIA core is drawn in Magic from the
 kit's generators. The logic is synthesisable SystemVerilog, co-simulated in ngspice through d_cosim
@@ -21,14 +22,18 @@ datasheet, `doc/datasheet.md`.
   gurmic_ctrl (rtl/, on the gated supply vddl) --d[5:0] cal lclk run rdy--> clamps (always on, vdd)
         ^ rst_n, cmp                                      |                       | excp = run.car
         |                                                 v                       | excn = !(run.car)
-  EN -> gurmic_pgate (header vdd -> vddl)        gurmic_dac (6-bit trim)          v
-  EN -> gurmic_bias (beta multiplier, 6 outputs)     | l1p/l1n            bridge: 4 x 1 pF +- delta,
+  EN -> gurmic_pgate (header vdd -> vddl)        gurmic_dac (6-bit trim)          | dem  = run.car
+  EN -> gurmic_bias (beta multiplier, 7 outputs)     | l1p/l1n            bridge: 4 x 1 pF +- delta,
                  | ib_*                               v                    1 pF parasitic a side,
-                 +------------------------> gurmic_tia (S1-S2-S3, R_F 1 MOhm   2 kOhm electrodes
-                                            a side, C_F, gain trim g[3:0],  <-- inp/inn
-                                            R_p at cal, CMFB, V_CM)        --> outp/outn --> 0.5 pF
-                                                      |                              next stage
-                                                      +--> gurmic_latch (StrongARM) --> cmp
+                 +------------------> gurmic_tia (S1-S2-S3, R_F 1 MOhm a side,   2 kOhm electrodes
+                 |                    C_F, gain trim g[3:0], R_p at cal,  <-- inp/inn
+                 |                    CMFB, V_CM)  --> outp/outn --+--> gurmic_latch (StrongARM) --> cmp
+                 |                                                 v
+                 |                              gurmic_demod (straight at dem = 1, crossed at 0)
+                 |                                                 | dmp/dmn
+                 | ib_lpf                                          v
+                 +------------------> gurmic_lpf (rhigh-cmim pole, Rauch biquad, g[3:0]) --> bbp/bbn
+                                                                              ADC input, 2 pF a side
 ```
 
 ## Results
@@ -130,12 +135,12 @@ The project's files are listed in the following table.
 
 | folder | contents |
 |---|---|
-| `cells/` | the leaf blocks `gurmic_bias`, `gurmic_tia`, `gurmic_dac`, `gurmic_latch`, `gurmic_pgate`, `gurmic_aon`, the analog top `gurmic_afe` and its estimated wire loads `gurmic_afe_wires`, one SPICE subcircuit a file |
+| `cells/` | the leaf blocks `gurmic_bias`, `gurmic_tia`, `gurmic_dac`, `gurmic_latch`, `gurmic_pgate`, `gurmic_aon`, `gurmic_demod`, `gurmic_lpf`, the analog top `gurmic_afe` and its estimated wire loads `gurmic_afe_wires`, one SPICE subcircuit a file |
 | `layout/` | the drawn TIA core (`gurmic_tia.tcl`, Magic with the kit's generators), `mend_gds.py`, `plot_layout.py`, `pair_caps.py` |
 | `rtl/` | the logic `gurmic_ctrl.sv` |
 | `model/` | the real-number model `gurmic_model.sv` around the logic, its runner and `model_stats.py` |
 | `flow/` | the stock flow's configuration, `run.sh`, the flow bench's `flow_report.py`, the synthesis script and `netlist_spice.py` |
-| `benches/` | the decks, the bridge and load fixtures, the gain-trim codes, the logic's co-simulation wrapper, `chan_post.py`, the model bench, the crossing corners and their report |
+| `benches/` | the decks, the bridge (static and stepped) and ADC-input fixtures, the gain-trim codes, the logic's co-simulation wrapper, the post scripts `chan_post.py`, `bb_post.py`, `lpf_post.py` and `bbnoise_post.py`, the model bench, the crossing corners and their report |
 | `signoff/` | the channel's configuration, the power-down configuration at the mixed process corners `gurmic_leak.toml`, the drawn core's `gurmic_tia.toml`, the locked rows, the pending list |
 | `tests/` | unit tests of every measurement and report script, the logic's benches, planted faults, cases |
 | `doc/` | datasheet, design review table, design notes, crossings, model statistics, curves and their scripts |

@@ -16,6 +16,12 @@ current DAC in the first stage's load from the decisions of a StrongARM latch. T
 frozen and the bridge carrier is released in its low phase. Enable to a calibrated output takes
 about 17 µs.
 
+Behind the TIA a synchronous demodulator rectifies each carrier edge's pulse with the sign of the
+bridge's change, and a third-order Butterworth low-pass filter near 38 kHz with a gain of 4 hands
+the ADC a baseband voltage of about 7.7 mV/fF. The filter's resistors take the TIA's gain-trim code,
+so its cut-off follows the trimmed sheet resistance. The filter rests until RUN, so the search
+cannot drive it to its rails.
+
 In power-down the bias, the amplifier and the logic's supply are switched off, and always-on clamps
 hold every control at its power-down value. The whole channel leaks at most 137 nA at 85 °C over
 the tt, ss, ff, sf and fs process corners.
@@ -27,28 +33,33 @@ the tt, ss, ff, sf and fs process corners.
         |
         v
   gurmic_ctrl (on vddl) --d[5:0] cal lclk run rdy--> gurmic_aon clamps (vdd)
-        ^ rst_n, cmp                  |                    | excp = run.car
-        |                             v                    | excn = !(run.car)
+        ^ rst_n, cmp                  |                    | excp = run.car, dem = run.car
+        |                             v                    | excn = !(run.car), demb
   EN -> gurmic_pgate (vdd -> vddl)  gurmic_dac (6-bit)     v
-  EN -> gurmic_bias (6 outputs)       | l1p/l1n          bridge 4 x 1 pF +- delta,
+  EN -> gurmic_bias (7 outputs)       | l1p/l1n          bridge 4 x 1 pF +- delta,
             | ib_*                    v                  1 pF parasitic a side
             +------------------> gurmic_tia  <-- inp/inn
-                                 (S1-S2-S3, R_F, C_F,   --> outp/outn --> next stage
-                                  gain trim, R_p, CMFB)
-                                      |
-                                      +--> gurmic_latch (StrongARM) --> cmp
+            |                    (S1-S2-S3, R_F, C_F,   --> outp/outn --+--> gurmic_latch --> cmp
+            |                     gain trim, R_p, CMFB)                 v
+            |                                          gurmic_demod (straight at dem = 1)
+            | ib_lpf                                                    | dmp/dmn
+            +------------------> gurmic_lpf (pole, Rauch biquad, g[3:0]) <-+
+                                       |
+                                       +--> bbp/bbn --> ADC input
 ```
 
 The blocks are listed in the following table.
 
 | block | file | function |
 |---|---|---|
-| gurmic_bias | cells/gurmic_bias.sp | beta-multiplier reference with start-up, six current outputs (1 µA to S1, S2 and the V_CM replica, 0.75 µA to S3, the CMFB and the DAC) |
+| gurmic_bias | cells/gurmic_bias.sp | beta-multiplier reference with start-up, seven current outputs (1 µA to S1, S2, the V_CM replica and the filter, 0.75 µA to S3, the CMFB and the DAC) |
 | gurmic_tia | cells/gurmic_tia.sp, layout/gurmic_tia.tcl | three-stage amplifier, feedback networks, CMFB, V_CM; drawn |
 | gurmic_dac | cells/gurmic_dac.sp | 6-bit offset-trim current DAC into S1's load |
 | gurmic_latch | cells/gurmic_latch.sp | StrongARM comparator with set-reset output |
 | gurmic_pgate | cells/gurmic_pgate.sp | stacked PMOS header for the logic's supply vddl |
-| gurmic_aon | cells/gurmic_aon.sp | always-on reset, clamps and bridge drivers |
+| gurmic_aon | cells/gurmic_aon.sp | always-on reset, clamps, bridge drivers and demodulator drivers |
+| gurmic_demod | cells/gurmic_demod.sp | four transmission gates, straight at dem = 1 and crossed at dem = 0 |
+| gurmic_lpf | cells/gurmic_lpf.sp | rhigh-cmim pole and Rauch biquad on a two-stage OTA with CMFB to V_CM, resistors trimmed by g[3:0] |
 | gurmic_ctrl | rtl/gurmic_ctrl.sv | sequencer and trim search, 20 flip-flops |
 | gurmic_afe | cells/gurmic_afe.sp | analog top |
 
@@ -64,9 +75,10 @@ in the following table.
 | clk | in | vddl | 2 MHz clock; may stop in RUN |
 | car | in | vdd | 200 kHz carrier |
 | inp, inn | analog in | | bridge centre nodes |
-| outp, outn | analog out | | differential output, common mode at V_CM |
+| outp, outn | analog out | | TIA output, common mode at V_CM (internal test point) |
+| bbp, bbn | analog out | | baseband output to the ADC, common mode at V_CM |
 | excp, excn | out | vdd | bridge drive, excp = run·car, excn = complement |
-| g3..g0 | in | vdd | gain-trim code of R_F |
+| g3..g0 | in | vdd | gain-trim code of R_F and of the filter's resistors |
 | rdy | out | vdd | trim finished, channel running |
 
 ## 4. Operating conditions
@@ -80,7 +92,7 @@ The channel is specified over the following conditions.
 | bridge arm capacitance | | 1 | | pF |
 | bridge full-scale change | | 10 | | fF |
 | input parasitic, each side | | 1 | | pF |
-| output load, each side | | 0.5 | | pF |
+| baseband load (ADC input), each side | | 2 | | pF |
 | clock | | 2 | | MHz |
 | carrier | | 200 | | kHz |
 

@@ -23,7 +23,7 @@ WHERE = "tt_vdd_1.2"
 FIGURE = re.compile(r"(?:\w+\.)?(\w+)\s*=\s*(\S+)\s*$")
 FIGURES = {
     "start": ["i_bias_ua"],
-    "op": ["i_s1_ua", "i_s2_ua", "i_s3_ua", "i_cm_ua", "i_rep_ua", "i_core_ua", "i_dac_ua"],
+    "op": ["i_s1_ua", "i_s2_ua", "i_s3_ua", "i_cm_ua", "i_rep_ua", "i_core_ua", "i_dac_ua", "i_lpf_ua"],
     "chan": ["idd_ua"],
 }
 DAC_UNITS = 63
@@ -111,23 +111,26 @@ def current_limit(config):
 
 def table(figures, views, stamp, limit):
     core = figures["i_core_ua"]
-    rest = figures["idd_ua"] - figures["i_bias_ua"] - core - figures["i_dac_ua"]
+    rest = figures["idd_ua"] - figures["i_bias_ua"] - core - figures["i_dac_ua"] - figures["i_lpf_ua"]
     branches = ", ".join(f"{label} {figures[name]:.1f}" for label, name in (
         ("S1", "i_s1_ua"), ("S2", "i_s2_ua"), ("S3", "i_s3_ua"), ("CMFB", "i_cm_ua"), ("V_CM generator", "i_rep_ua")))
     lines = [
         f"Block currents at tt, 1.2 V and 27 C, from {run_stamp.words(stamp)}. The bias current comes "
         f"from the start bench, the core's branches and the trim DAC from the op bench, and the whole "
         f"channel from chan.idd_ua with the clock stopped and the carrier running. The view of each "
-        f"bench, read from its deck, is in the last column. The latch, the logic and the always-on "
-        f"cells draw current only while they switch, and their share is what chan leaves over.",
+        f"bench, read from its deck, is in the last column. The latch, the logic, the always-on "
+        f"cells and the demodulator draw current only while they switch, and their share is what "
+        f"chan leaves over.",
         "",
         "| block | current | bench | view |",
         "|---|---|---|---|",
-        f"| bias (beta multiplier, start-up, 6 outputs) | {figures['i_bias_ua']:.1f} uA | start | {views['start']} |",
+        f"| bias (beta multiplier, start-up, 7 outputs) | {figures['i_bias_ua']:.1f} uA | start | {views['start']} |",
         f"| TIA core: {branches} | {core:.1f} uA | op | {views['op']} |",
         f"| trim DAC ({DAC_UNITS} units of {figures['i_dac_ua'] / DAC_UNITS:.3f} uA) | {figures['i_dac_ua']:.1f} uA "
         f"| op | {views['op']} |",
-        f"| latch, logic, always-on cells (chan less the above) | {rest:.1f} uA | chan, op, start | mixed |",
+        f"| baseband filter (OTA, CMFB; its 1 uA reference is in the bias) | {figures['i_lpf_ua']:.1f} uA | op "
+        f"| {views['op']} |",
+        f"| latch, logic, always-on cells, demodulator (chan less the above) | {rest:.1f} uA | chan, op, start | mixed |",
         f"| whole channel, chan.idd_ua | {figures['idd_ua']:.1f} uA (limit {limit:g}) | chan | {views['chan']} |",
     ]
     return lines

@@ -19,8 +19,8 @@ LOGS = {
     "start": ("run.log", "t_bias_us = 3.5e-01\ni_bias_ua = 1.1186e+01\n"),
     "op": ("run.log", "op1.vcm_mv = 8.1e+02\nop1.i_s1_ua = 4.2200e+01\nop1.i_s2_ua = 9.6000e+00\n"
                       "op1.i_s3_ua = 4.0400e+01\nop1.i_cm_ua = 1.0000e+01\nop1.i_rep_ua = 4.6000e+00\n"
-                      "op1.i_core_ua = 1.0680e+02\nop1.i_dac_ua = 7.1820e+00\n"),
-    "chan": ("post.log", "zq_mohm = 1.99925\nidd_ua = 126.331\ncode = 31\n"),
+                      "op1.i_core_ua = 1.0680e+02\nop1.i_dac_ua = 7.1820e+00\nop1.i_lpf_ua = 8.9000e+00\n"),
+    "chan": ("post.log", "zq_mohm = 1.99925\nidd_ua = 135.231\ncode = 31\n"),
 }
 SOURCES = {"start": "op/tt_vdd_1.08", "op": "op/tt_vdd_1.08", "chan": "chan/tt"}
 CONFIG = 'include = "{limits}"\n[[spec]]\nname = "headroom"\nfigure = "op.headroom_mv"\nmin = 50\n'
@@ -68,12 +68,13 @@ class Table(unittest.TestCase):
         done = self.run_script()
         self.assertEqual(done.returncode, 0, done.stderr)
         text = self.text()
-        self.assertIn("| bias (beta multiplier, start-up, 6 outputs) | 11.2 uA | start | schematic |", text)
+        self.assertIn("| bias (beta multiplier, start-up, 7 outputs) | 11.2 uA | start | schematic |", text)
         self.assertIn("| TIA core: S1 42.2, S2 9.6, S3 40.4, CMFB 10.0, V_CM generator 4.6 | 106.8 uA | op "
                       "| schematic |", text)
         self.assertIn("| trim DAC (63 units of 0.114 uA) | 7.2 uA | op | schematic |", text)
-        self.assertIn("| latch, logic, always-on cells (chan less the above) | 1.2 uA |", text)
-        self.assertIn("| whole channel, chan.idd_ua | 126.3 uA (limit 160) | chan | extracted |", text)
+        self.assertIn("| latch, logic, always-on cells, demodulator (chan less the above) | 1.2 uA |", text)
+        self.assertIn("| baseband filter (OTA, CMFB; its 1 uA reference is in the bias) | 8.9 uA | op |", text)
+        self.assertIn("| whole channel, chan.idd_ua | 135.2 uA (limit 160) | chan | extracted |", text)
         self.assertIn("from `make currents` at commit 82e805f (clean tree) on 2026-12-23", text)
         self.assertTrue(text.endswith(f"{current_table.END}\n\nAt fast.\n"))
         self.assertNotIn("old", text)

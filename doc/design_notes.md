@@ -497,3 +497,30 @@ repository, run once.
     switches' capacitance on gp and gn left the OTA's measured gain without a unity crossing below
     100 MHz, so lpf_loop measured nothing. Fix: every string has its segments at the end away from
     the OTA (inp, ap and xp), and gp and gn see only the fixed part of R3.
+77. The baseband noise read 173.5, 174.1 and 175.5 zF/rtHz at tt, slow and fast against 150. The
+    filter's share was R3 (500 kOhm in series with the OTA's input, seen through the noise gain of
+    5) and the first-stage PMOS loads' flicker, 103 nV/rtHz each referred to the filter's input
+    against 55 from each NMOS input device: the kit's PMOS flicker per unit area is about three
+    times the NMOS one, and the loads ran at half the pair's gm. The network was resized for lower
+    resistance at 37 kHz: R0 174.8 kOhm, R1 218.2 kOhm, R2 1.592 MOhm, R3 101.9 kOhm, C0 24.2 pF,
+    C1 27.4 pF and C2 1.66 pF a side (36,500 um^2 of network cap_cmim, 37,800 um^2 with C_c and
+    C_s), and the input pair's area doubled (48u/4u). This took the resistors from 105 to 78 zF
+    and the OTA from 91 to 82 zF at tt, short of the row.
+78. A first attempt on the OTA split each load into a large device (20u/16u, W*L 320 um^2) on a
+    copy of vgl filtered by 8 MOhm, for low flicker, and a small 2u/8u device on vgl itself that
+    carries the CMFB's fast path. At slow the stage latched with both outputs at vdd: the large
+    gates' tunnelling current across the 8 MOhm put vglf 0.23 V above vgl and turned the large
+    loads off. With 1 MOhm (4 MOhm) the CMFB margin was 27 deg (50 deg at tt), because the
+    filtered path's pole sat too close to the CMFB crossover near 0.2 MHz. Not taken.
+79. A second attempt kept one load a side at four times its area (12u/8u with an 8u/8u diode).
+    The CMFB margin fell to 28 to 36 deg, since the larger gates moved the diode's pole on vgl
+    from 2.5 MHz to about 0.6 MHz. Not taken. The loads stay at 6u/4u, and bb_noise stays in
+    signoff/pending until a CMFB that does not act through the loads' gates is built.
+81. With 4u/8u trim switches the filter drew 21 nA in power-down at ff, 85 C, 1.32 V against
+    11.6 nA before the trim. Cause: the leakage of the switches' drains grows with their width,
+    and the inverters' NMOS added 1.3 nA. Fix: switches of 1.5u/3u at L = 0.13 um and a footer
+    on the inverters that run opens, for 16.3 nA. The switches' larger R_on lowers the cut-off at
+    slow, where three of them are on, so every resistor was lowered 1.5% to keep 1 kHz of margin.
+80. The planted fault lpf_caps_swapped no longer peaks with the new network, because C1 is now
+    larger than C0 and the swap lowers the biquad's Q (1.05 to 0.94). The cut-off falls by 6% in
+    place, to 27.5 kHz at slow, so the fault is caught by lpf_cutoff.

@@ -131,7 +131,7 @@ test: build unit logic signoff
 CROSS_CONFIG  := benches/crossings.toml
 CROSS_OUT     := $(BUILD)/crossings
 CROSS_CORNERS := slow ss_cold_bcs ff_hot_low ff_hot_low_wcs ss_hot_bcs ff_cold_wcs
-CROSS_BENCHES := ac loop noise op start dac dnl latch chan
+CROSS_BENCHES := ac loop noise op start dac dnl latch chan lpf lpf_loop dem bbnoise bb
 CROSS_PD      := slow ff_hot_low ff_hot_low_wcs ss_hot_bcs ss_hot_bcs_high ff_hot_wcs_high
 CROSS_DOC     := doc/crossings.md
 CROSS_SUMMARY := README.md doc/datasheet.md

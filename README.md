@@ -123,7 +123,7 @@ Corner crossings (`doc/crossings.md`, `make crossings` at commit 7699d90 (clean 
 | `make logic` | the logic's Icarus bench on the RTL, the synthesised and the routed netlist, and the bench around the channel model |
 | `make model-stats` | 10,000 model wake-ups a corner from a sign-off run's spreads, with the baseband offset and linearity (`doc/model_stats.md`, the offset histogram), outside CI |
 | `make curves` | the datasheet's curves from the benches at the three corners, outside CI, about 5 minutes on two cores |
-| `make crossings` | each block's shortest bench at the corners that cross the locked ones (`doc/crossings.md`), outside CI, about 30 minutes; it fails while a row is missed there |
+| `make crossings` | each block's shortest bench at the corners that cross the locked ones (`doc/crossings.md`), outside CI, about 80 minutes with the baseband benches (not run since they were added); it fails while a row is missed there |
 | `make plot` | the layout picture from the built GDS |
 | `make pair-caps` | the extracted capacitance of each differential pair of the drawn core, with its area and device count, into the README's layout section |
 | `make currents` | the current table below from the start, op and chan benches at tt, 1.2 V |

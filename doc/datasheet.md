@@ -275,10 +275,13 @@ designer's slip; each one is applied to a copy and must fail its row.
 | search_short_wait | the search decides half a cycle after its trial step | the logic's benches |
 | layout_rf_segment_length | R_F's fixed segments drawn at half length | model_transimpedance |
 | layout_s3_finger_swapped | one S3 finger strapped to the wrong output | LVS (drawn core) |
+| lpf_caps_swapped | the filter's pole and biquad capacitor banks swapped | lpf_cutoff (27.5 kHz at slow) |
 
 The following limits of the verification are known. ngspice has no periodic noise analysis and its
-devices are silent in transient, so the noise row is a .noise estimate in the running state and the
-search's own noise rests on a hand estimate. The core's extraction holds wiring capacitance only.
+devices are silent in transient, so the noise row is a .noise estimate in the running state, the
+baseband noise row folds .noise figures by hand-derived weights, and the search's own noise rests
+on a hand estimate. The demodulator and the filter are schematics, not drawn, and `make crossings`
+was last run before they were added. The core's extraction holds wiring capacitance only.
 
 <!-- crossings: begin -->
 Corner crossings (`doc/crossings.md`, `make crossings` at commit 7699d90 (clean tree) on 2026-12-23, each row's view as read from its runs' decks): every locked row run there is met at the 8 crossings. The rows that are not run at the crossings are listed there.

@@ -226,7 +226,8 @@ flow-cells:
 # with the run's commit, date and command, recorded before the first run, in each footnote and in
 # the datasheet's caption.
 CURVES_OUT   := $(BUILD)/curves
-CURVES_RUNS  := ac:tt ac:slow ac:fast loop:tt loop:slow loop:fast noise:tt noise:slow noise:fast chan:tt
+CURVES_RUNS  := ac:tt ac:slow ac:fast loop:tt loop:slow loop:fast noise:tt noise:slow noise:fast chan:tt \
+                lpf:tt lpf:slow lpf:fast bb:tt
 CURVES_PNG   := doc
 CURVES_SHEET := doc/datasheet.md
 

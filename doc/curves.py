@@ -253,6 +253,47 @@ def plot_wakeup(root, out, stamp, corner="tt"):
     return view
 
 
+# ---- baseband ----------------------------------------------------------------------------------
+
+def plot_filter(root, out, stamp):
+    view = figure_view(root, "lpf", CORNERS)
+    figure, axes = pyplot().subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = run_folder(root, "lpf", corner)
+        path = os.path.join(folder, "lpf_h.txt")
+        table = read_table(path)
+        frequency = column(table, path, "frequency")
+        gain = [20 * math.log10(math.hypot(re_, im_)) for re_, im_ in
+                zip(column(table, path, "hr"), column(table, path, "hi"))]
+        axes.semilogx(frequency, gain, color=COLOURS[corner], label=corner_label(folder, corner))
+    axes.axvline(400e3, color="grey", linestyle="--", linewidth=0.8, label="carrier ripple, 400 kHz")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|H| (dB)")
+    axes.set_title("Baseband filter, TIA output to bbp \u2212 bbn", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, os.path.join(out, "gurmic_filter.png"), f"{VIEW_NOTES[view]}. {record(stamp)}")
+    return view
+
+
+def plot_bb_step(root, out, stamp, corner="tt"):
+    view = figure_view(root, "bb", [corner])
+    folder = run_folder(root, "bb", corner)
+    path = os.path.join(folder, "bb.txt")
+    table = read_table(path)
+    time = [value * 1e6 for value in column(table, path, "time")]
+    output = [(p - n) * 1e3 for p, n in zip(column(table, path, "v(bbp)"), column(table, path, "v(bbn)"))]
+    figure, axes = pyplot().subplots(figsize=SIZE)
+    axes.plot(time, output, color="black", linewidth=0.6)
+    axes.set_xlabel("Time (\u00b5s)")
+    axes.set_ylabel("bbp \u2212 bbn (mV)")
+    axes.set_title(f"Baseband from enable, delta \u221210 to +10 fF, {corner_label(folder, corner)}", fontsize=10)
+    axes.set_xlim(0, time[-1])
+    axes.grid(True, linewidth=0.3)
+    finish(figure, os.path.join(out, "gurmic_bb_step.png"), f"{VIEW_NOTES[view]}. {record(stamp)}")
+    return view
+
+
 # ---- offset histogram --------------------------------------------------------------------------
 
 def read_histogram(path):
@@ -308,8 +349,8 @@ def plot_histogram(path, out_path, stamp):
 def curves_caption(stamp, views):
     """The datasheet's words on the curves and the runs that made them."""
     text = (f"The curves below were made by {run_stamp.words(stamp)} (doc/curves.py), which ran the "
-            f"project's own ac, loop, noise and chan benches at the tt, slow and fast corners, the "
-            f"wake-up at tt only.")
+            f"project's own ac, loop, noise, chan, lpf and bb benches at the tt, slow and fast corners, "
+            f"the wake-up and the baseband step at tt only.")
     if set(views.values()) == {deck_view.EXTRACTED}:
         text += (" Every deck behind them simulates the TIA core from its drawn and extracted layout "
                  "(capacitance only) with the other blocks as schematics, as read from each run's deck.")
@@ -349,7 +390,8 @@ def main(argv):
             root, out = argv[1:]
             stamp = read_stamp(root)
             views = {"ac": plot_transimpedance(root, out, stamp), "loop": plot_loop_gain(root, out, stamp),
-                     "noise": plot_noise(root, out, stamp), "chan": plot_wakeup(root, out, stamp)}
+                     "noise": plot_noise(root, out, stamp), "chan": plot_wakeup(root, out, stamp),
+                     "lpf": plot_filter(root, out, stamp), "bb": plot_bb_step(root, out, stamp)}
             caption, marks = curves_caption(stamp, views), CURVES_MARKS
         else:
             print(USAGE, file=sys.stderr)

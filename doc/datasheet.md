@@ -176,6 +176,16 @@ decisions, the release of the carrier and the differential output.
 
 ![wake-up](gurmic_wakeup.png)
 
+The baseband filter's response from the TIA output to bbp − bbn is shown at the three corners, each
+with its gain-trim code. The carrier's ripple at 400 kHz lies in the stop band.
+
+![filter response](gurmic_filter.png)
+
+The baseband at tt follows the wake-up: it rests at zero through the search, settles at the
+−10 fF level once the carrier runs, and steps to +10 fF when the bench's sensor moves.
+
+![baseband step](gurmic_bb_step.png)
+
 <!-- histogram: begin -->
 The offset left after the trim is shown for 10,000 wake-ups a corner of the real-number model, with the raw offset, the latch offset and the DAC's unit mismatch drawn from the spreads of transistor runs (doc/model_stats.md, `make model-stats VALUES_SOURCE=the\ spec/values.csv\ of\ CI's\ clean-clone\ run\ at\ commit\ 99ad408\ on\ 2026-12-23\ (.ci/run\ with\ an\ empty\ HOME,\ exit\ 0,\ SIGNOFF\ PASS) VALUES=/work/gurmic-ci/build/signoff/gurmic/spec/values.csv` at commit 75bec54 (clean tree) on 2026-12-23). These are model figures.
 <!-- histogram: end -->

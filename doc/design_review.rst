@@ -345,3 +345,59 @@ found false; the findings below made rows weaker than they read or left a requir
        comment from LVS of the patched copy; locked row ``logic_electrical``.
      - Rows ``latch_offset_sigma`` and ``latch_offset_sigma_corners``, ``model_agreement``,
        ``bias_startup``, ``logic_electrical``; the patch's comment (design notes 53 to 56).
+
+Review of the plan for the baseband path
+----------------------------------------
+
+The plan for the demodulator and the low-pass filter was reviewed against the specification and
+the landed circuits, with its arithmetic redone, before the blocks were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - A second-order filter at 20 kHz leaves 1.17% of ripple at tt (1.54% at 85 C), settles in
+       63 us at -20 C, and the search's trial steps would drive it to its rails.
+     - serious
+     - Third order near 38 kHz, the resistors trimmed by the TIA's gain-trim code so that the
+       cut-off follows the trimmed sheet (an untrimmed network spread from 24.9 to 64.5 kHz, design
+       note 67); the capacitors shorted while run = 0.
+     - Rows ``lpf_cutoff``, ``lpf_rejection``, ``bb_ripple`` and ``bb_settling`` at tt, slow and
+       fast (``lpf`` and ``bb`` benches); row ``bb_hold`` (the baseband during the search, in the
+       same ``bb`` run).
+   * - B2
+     - With R1 = 400 kOhm the filter's resistors alone match the TIA's folded noise.
+     - serious
+     - The filter's sources are in the noise estimate; R3 cut from 500 to 102 kOhm, R0 + R1 near
+       390 kOhm, the OTA's pair doubled (design notes 84 to 86).
+     - ``bbnoise`` bench, row ``bb_noise`` (TIA, filter resistors, OTA and switches apart). Not
+       met: 151 to 161 zF/rtHz against 150, in ``signoff/pending``.
+   * - B3
+     - The OTA's input and output common modes from the plan's formula left a one-stage pair 0.05 V
+       at full scale, with DC in the rhigh network.
+     - serious
+     - Two-stage OTA with its CMFB reference on the TIA's vcm node, so both common modes sit at
+       V_CM and no DC flows in the network.
+     - ``op`` bench: the filter's devices join the headroom rule at rest and at +-0.1 V a side
+       (row ``headroom`` at 1.08 and 1.32 V).
+   * - B4
+     - At slow the PTAT bias gives the OTA 0.54 times its current; a one-stage gain of 40 dB puts
+       the DC gain 6 to 10% low.
+     - serious
+     - Two stages, Miller compensation with a nulling resistor.
+     - Rows ``lpf_ota_gain`` (>= 60 dB) and ``lpf_ota_gbw`` (>= 2 MHz) at slow, tt and fast,
+       ``lpf_phase_margin`` and ``lpf_cm_phase_margin`` (``lpf_loop`` bench).
+   * - B5
+     - An operating point sees neither the switches' charge injection nor the drawn core's common
+       mode turned differential.
+     - serious
+     - Demodulator gates matched so that their charge stays common mode; the baseband offset read
+       from the transient.
+     - Row ``bb_offset`` from the ``bb`` run on the extracted core, (V(+10 fF) + V(-10 fF))/2,
+       beside ``lpf_offset`` over 16 mismatch samples of the filter alone.

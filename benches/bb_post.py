@@ -7,8 +7,7 @@ import os
 import re
 import sys
 
-from chan_post import Garbled, crossings, integral
-from chan_post import read_table as read_wrdata
+from chan_post import crossings, integral
 
 # ---- waveforms -----------------------------------------------------------------------------------
 
@@ -17,8 +16,38 @@ BAND = 0.01
 COLUMNS = ["time", "v(bbp)", "v(bbn)", "v(outp)", "v(outn)", "v(car)", "v(en)", "v(clk)", "v(xafe.run)"]
 
 
+class Garbled(Exception):
+    pass
+
+
 def read_table(path):
-    return read_wrdata(path, COLUMNS)
+    """{column name: [values]} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as stream:
+        lines = [line.split() for line in stream if line.strip()]
+    if not lines:
+        raise Garbled(f"{path} is empty")
+    names = [name.lower() for name in lines[0]]
+    table = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise Garbled(f"{path} line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise Garbled(f"{path} line {number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise Garbled(f"{path} line {number}: not a finite number")
+        for name, value in zip(names, values):
+            table[name].append(value)
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise Garbled(f"{path} lacks {', '.join(missing)}")
+    time = table["time"]
+    if len(time) < 10 or any(b < a for a, b in zip(time, time[1:])):
+        raise Garbled(f"{path}: time is not increasing over ten points or more")
+    # ngspice writes a breakpoint twice at the same time: keep the later row of such a pair.
+    keep = [i for i in range(len(time)) if i + 1 == len(time) or time[i + 1] > time[i]]
+    return {name: [values[i] for i in keep] for name, values in table.items()}
 
 
 def window(rises, end):

@@ -20,9 +20,8 @@ class Garbled(Exception):
     pass
 
 
-def read_table(path, columns=COLUMNS):
-    """{column name: [values]} from an ngspice wrdata file written with wr_singlescale and wr_vecnames;
-    every name of columns must be there."""
+def read_table(path):
+    """{column name: [values]} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     with open(path) as stream:
         lines = [line.split() for line in stream if line.strip()]
     if not lines:
@@ -36,11 +35,9 @@ def read_table(path, columns=COLUMNS):
             values = [float(word) for word in words]
         except ValueError:
             raise Garbled(f"{path} line {number}: not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise Garbled(f"{path} line {number}: not a finite number")
         for name, value in zip(names, values):
             table[name].append(value)
-    missing = [name for name in columns if name not in table]
+    missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise Garbled(f"{path} lacks {', '.join(missing)}")
     time = table["time"]

@@ -19,6 +19,7 @@ LPF_FIGURES = ["pole_khz", "f0_khz", "q", "gain_vv"]
 # 0.035) is below 0.1. Further out the gain falls faster than three poles can follow, and fitting it
 # there left 6 to 8% of error on |A| between 0.3 and 10 MHz.
 FIT_FLOOR = 2.0
+POLE_CEILING = 100       # highest fitted pole, in multiples of the fit band's top frequency
 FIT_LIMIT_RMS = 0.1     # largest rms misfit of ln|A| and of the phase (rad) that is accepted
 
 
@@ -208,7 +209,10 @@ def fit_gain(points, floor=FIT_FLOOR):
             if damping > 1e8:
                 break
     rms = math.sqrt(cost / (2 * len(frequencies)))
-    return math.exp(params[0]), sorted(math.exp(q) for q in params[1:]), rms
+    # A pole that the fit pushes far past its band is not in the data; left at 1e111 Hz it made the
+    # model's discretisation return NaN, so it is held at POLE_CEILING times the band's top.
+    ceiling = POLE_CEILING * frequencies[-1]
+    return math.exp(params[0]), sorted(min(math.exp(q), ceiling) for q in params[1:]), rms
 
 
 # ---- model ------------------------------------------------------------------------------------------

@@ -111,6 +111,15 @@ class Gain(unittest.TestCase):
             self.assertAlmostEqual(found / given, 1, delta=0.01)
         self.assertLess(rms, 1e-4)
 
+    def test_a_pole_past_the_band_is_held_at_the_ceiling(self):
+        # two real poles only: the third has nothing to fit and is held at 100 times the band's top
+        points = gain_points(400, [90e3, 30e6])
+        kept = [f for f, g in points if abs(g) >= model_bench.FIT_FLOOR]
+        a0, poles, rms = model_bench.fit_gain(points)
+        self.assertLessEqual(poles[2], model_bench.POLE_CEILING * kept[-1] * (1 + 1e-12))
+        self.assertAlmostEqual(poles[0] / 90e3, 1, delta=0.01)
+        self.assertLess(rms, model_bench.FIT_LIMIT_RMS)
+
     def test_floor_keeps_the_band_before_a_far_pole(self):
         points = [(f, g / complex(1, f / 60e6)) for f, g in gain_points(400, [90e3, 20e6, 40e6])]
         a0, poles, rms = model_bench.fit_gain(points)

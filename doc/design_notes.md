@@ -587,3 +587,10 @@ and the other blocks as schematics.
     and the inverters' NMOS added 1.3 nA. Fix: switches of 1.5u/3u at L = 0.13 um and a footer
     on the inverters that run opens, for 16.3 nA. The switches' larger R_on lowers the cut-off at
     slow, where three of them are on, so every resistor was lowered 1.5% to keep 1 kHz of margin.
+89. In CI's clean-clone run at commit a091171 the planted fault bias_rb_half_length was not caught:
+    with every bias current doubled and the filter now loading the TIA, the model bench's gain fit
+    sent its third pole to 4.9e111 Hz, the model's discretisation returned NaN, and the row
+    model_supply_current gave no value instead of failing. Cause: a pole far past the fitted band
+    is not in the data, and the fit let it run. Fix: a fitted pole is held at 100 times the top of
+    the fit band. On a patched copy the row then reads 215.6 uA against 160 at tt; the clean
+    model runs are unchanged (model.tz_err_pct -0.073, -0.044, -0.062 % at tt, slow, fast).

@@ -101,6 +101,46 @@ still positive, so it ends on the largest code that leaves a positive residual.
 Corner crossings (`doc/crossings.md`, `make crossings` at commit 7699d90 (clean tree) on 2026-12-23, each row's view as read from its runs' decks): every locked row run there is met at the 8 crossings. The rows that are not run at the crossings are listed there.
 <!-- crossings: end -->
 
+## Baseband path
+
+The TIA's output is a pulse at every carrier edge whose area carries the bridge's change. Four
+transmission gates (`gurmic_demod`) pass it straight while dem = run·car is high and crossed while
+it is low, so every pulse is rectified with the sign of delta. dem and demb come from a second pair
+of final inverters beside the bridge drivers, and they cross within 0.6 to 0.8 ns of excp and excn
+at every corner (row `dem_timing`). The filter (`gurmic_lpf`) is a rhigh-cmim pole followed by a
+fully differential multiple-feedback biquad on one two-stage OTA whose CMFB takes the TIA's V_CM at
+a gate, so no DC flows through its network. Its resistors carry the TIA's gain-trim code, so its
+cut-off follows the trimmed sheet resistance (the untrimmed network spread from 24.9 to 64.5 kHz,
+design note 67). Both capacitor pairs are shorted until run, so the search cannot move the
+baseband. The filter draws 8.9 uA at tt from its own 1 uA reference, and its cap_cmim takes about
+37,800 um^2.
+
+The baseband figures of CI's clean-clone run at commit a091171 are given in the following table
+(TIA core extracted, the demodulator and filter schematics). The same rows stand in the results
+table above.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| bb.sens_mv_ff, sensitivity (mV/fF) | 7.56 | 7.44 | 7.34 | 5.8 to 9.6 |
+| bb.vos_mv, offset (mV) | -0.016 | 0.122 | 0.001 | -10 to 10 |
+| bb.ripple_pct, of full scale | 0.23 | 0.36 | 0.34 | 1 |
+| bb.t_settle_us, step to 1% (us) | 41.3 | 55.5 | 31.5 | 60 |
+| lpf.fc_khz, cut-off (kHz) | 37.3 | 29.0 | 48.1 | 28 to 50 |
+| lpf.rej_db at 400 kHz (dB) | 62.6 | 69.4 | 55.7 | 54 |
+| lpf.vos_mv, 16 samples a corner (mV) | -2.85 to 3.80 over all | | | -10 to 10 |
+| lpf_loop.pm_dm_deg / pm_cm_deg | 78.9 / 60.0 | 84.3 / 62.8 | 71.6 / 57.3 | 45 |
+| lpf_loop.ota_gain_db / gbw_mhz | 64.7 / 4.92 | 65.8 / 3.28 | 63.9 / 7.14 | 60 / 2 |
+| bbnoise.cn_zf (zF/rtHz, estimate) | 153.7 | 151.4 | 160.5 | 150 |
+
+The noise row is an estimate: the TIA's output noise from .noise is folded from the carrier's odd
+harmonics with weight 8/(pi^2 k^2), the filter's own sources are read at 1 kHz and referred to its
+input, and the sum is referred to the bridge through 4·Z_d·V_car·f_car. Its split in zF/rtHz at
+tt, slow and fast is TIA 103.9, 98.9 and 109.7, filter resistors 77.3, 74.7 and 82.0, filter OTA
+82.4, 86.4 and 83.5, and demodulator switches 7.4, 9.0 and 6.7. The row is missed by 1 to 7%, and
+stands in `signoff/pending` after three recorded attempts (design notes 84 to 86): the OTA's share
+is mostly the flicker of its first-stage PMOS loads, which can grow only with a CMFB that does not
+act through their gates.
+
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine. It is the project's sign-off: its last line is
@@ -224,16 +264,18 @@ the bias start as a delay and the supply current by state. Its command bench
 (`benches/model_bench.py`) takes every parameter from block runs at the same corner (the core's
 loop broken at its feedback ports, the feedback network, the trim step in both states, the bias
 start) and never from the closed-loop figure. It then compares the model's transimpedance at
-200 kHz with the ac deck's, as the following table gives (CI run above, extracted core). The
-model's idle currents come from a 40 us transient from power-up (`benches/model_idle.sp`).
+200 kHz with the ac deck's, as the following table gives (CI's clean-clone run at commit a091171,
+extracted core). The model's idle currents come from a 40 us transient from power-up
+(`benches/model_idle.sp`).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| model.tz_mohm (model) | 2.010 | 2.289 | 1.743 |
-| ac.tz_mohm (extracted) | 2.013 | 2.293 | 1.745 |
-| model.tz_err_pct | -0.141 | -0.151 | -0.113 |
-| model.bw_mhz (model) against ac.bw_mhz | 1.696 / 1.660 | 1.266 / 1.267 | 2.066 / 2.043 |
-| model.i_run_ua (model), the supply current in RUN | 112.3 | 59.8 | 220.0 |
+| model.tz_mohm (model) | 2.009 | 2.289 | 1.742 |
+| ac.tz_mohm (extracted) | 2.011 | 2.290 | 1.743 |
+| model.tz_err_pct | -0.073 | -0.044 | -0.062 |
+| model.bw_mhz (model) against ac.bw_mhz | 1.658 / 1.624 | 1.237 / 1.237 | 2.022 / 1.993 |
+| model.i_run_ua (model), the supply current in RUN | 122.2 | 65.5 | 238.3 |
+| model.bb_sens_mv_ff (model) against bb.sens_mv_ff | 7.63 / 7.56 | 7.59 / 7.44 | 7.37 / 7.34 |
 
 `make model-stats` runs 10,000 model wake-ups a corner with the raw offset, latch offset and DAC
 unit mismatch drawn from the spreads of CI's transistor runs (rows offset_raw, latch_offset_sigma,
@@ -295,28 +337,32 @@ shared the cores.
 One table, as the design review's R8 asks.
 
 <!-- currents: begin -->
-Block currents at tt, 1.2 V and 27 C, from `make currents` at commit 99ad408 (clean tree) on 2026-12-23. The bias current comes from the start bench, the core's branches and the trim DAC from the op bench, and the whole channel from chan.idd_ua with the clock stopped and the carrier running. The view of each bench, read from its deck, is in the last column. The latch, the logic and the always-on cells draw current only while they switch, and their share is what chan leaves over.
+Block currents at tt, 1.2 V and 27 C, from `make currents` at commit e1a9669 (clean tree) on 2026-12-23. The bias current comes from the start bench, the core's branches and the trim DAC from the op bench, and the whole channel from chan.idd_ua with the clock stopped and the carrier running. The view of each bench, read from its deck, is in the last column. The latch, the logic, the always-on cells and the demodulator draw current only while they switch, and their share is what chan leaves over.
 
 | block | current | bench | view |
 |---|---|---|---|
-| bias (beta multiplier, start-up, 6 outputs) | 10.5 uA | start | schematic |
+| bias (beta multiplier, start-up, 7 outputs) | 11.5 uA | start | schematic |
 | TIA core: S1 42.3, S2 9.6, S3 31.8, CMFB 7.9, V_CM generator 4.6 | 96.2 uA | op | schematic |
 | trim DAC (63 units of 0.088 uA) | 5.6 uA | op | schematic |
-| latch, logic, always-on cells (chan less the above) | 1.1 uA | chan, op, start | mixed |
-| whole channel, chan.idd_ua | 113.4 uA (limit 160) | chan | extracted |
+| baseband filter (OTA, CMFB; its 1 uA reference is in the bias) | 8.9 uA | op | schematic |
+| latch, logic, always-on cells, demodulator (chan less the above) | 1.2 uA | chan, op, start | mixed |
+| whole channel, chan.idd_ua | 123.3 uA (limit 160) | chan | extracted |
 <!-- currents: end -->
 
 At fast the bias currents, which are PTAT over an rhigh resistor at its bcs corner, are 1.9 times
-the typical ones, and the channel draws 221 uA (chan at fast, 1.32 V, CI run at 99ad408); no row
+the typical ones, and the channel draws 240 uA (chan at fast, 1.32 V, CI's run at a091171); no row
 limits the current there.
 
 ## Open items
 
-`signoff/pending` lists no unmet row. It holds one part not built yet, the baseband path (a
-synchronous demodulator and a low-pass filter behind the TIA), which the specification leaves to
-later work. Six planted faults are in, each caught in CI: a start-up slip in the bias (by
-`start`), R_B drawn at half length in the bias (by the model's own supply current,
+`signoff/pending` holds two entries. The row `bb_noise` is missed by 1 to 7% at every corner (an
+estimate, above), after three recorded attempts. The plan's 30 minutes of CI is not met: the spec
+check alone took 1977 s in CI's run at commit a091171, because the wake and bb runs start only
+after every locked row's runs. Seven planted faults are in, each caught in CI: a start-up slip in
+the bias (by `start`), R_B drawn at half length in the bias (by the model's own supply current,
 `model_supply_current`), the latch's inputs swapped in the analog top (by `search_typical`), a
 search that waits half a cycle instead of two and a half (by the logic's benches), R_F's fixed
-segments drawn at half length (by the model's own transimpedance, `model_transimpedance`), and in
-the drawn core's configuration one S3 finger strapped to the wrong output (by LVS).
+segments drawn at half length (by the model's own transimpedance, `model_transimpedance`), the
+filter's two capacitor banks swapped (by `lpf_cutoff`, 27.5 kHz at slow), and in the drawn core's
+configuration one S3 finger strapped to the wrong output (by LVS). The demodulator and the filter
+are schematics only, and `make crossings` has not been run since they were added.

@@ -7,7 +7,7 @@ Fully differential transimpedance front end for capacitive MEMS accelerometers, 
 Gurmic converts the differential charge of a capacitive sensor bridge into a differential voltage.
 Its core is a three-stage amplifier with two resistive feedback networks of 1 MΩ a side, which give
 2 MΩ of transimpedance and more than 1 MHz of bandwidth with 3 pF on each input (two bridge arms
-and 1 pF of parasitic). The channel draws 113 µA at the typical corner and runs from 1.08 to
+and 1 pF of parasitic). The channel draws 123 µA at the typical corner and runs from 1.08 to
 1.32 V over −20 to 85 °C.
 
 At every wake-up the channel trims its own offset. The inputs are tied to the common-mode reference
@@ -23,7 +23,7 @@ so its cut-off follows the trimmed sheet resistance. The filter rests until RUN,
 cannot drive it to its rails.
 
 In power-down the bias, the amplifier and the logic's supply are switched off, and always-on clamps
-hold every control at its power-down value. The whole channel leaks at most 137 nA at 85 °C over
+hold every control at its power-down value. The whole channel leaks at most 162 nA at 85 °C over
 the tt, ss, ff, sf and fs process corners.
 
 ## 2. Block diagram
@@ -153,7 +153,7 @@ Run: CI run of a clean clone at commit 99ad408 on 2026-12-23 (.ci/run with an em
 ## 6. Typical curves
 
 <!-- curves: begin -->
-The curves below were made by `make curves` at commit e180314 (clean tree) on 2026-12-23 (doc/curves.py), which ran the project's own ac, loop, noise and chan benches at the tt, slow and fast corners, the wake-up at tt only. Every deck behind them simulates the TIA core from its drawn and extracted layout (capacitance only) with the other blocks as schematics, as read from each run's deck. The footnote of each picture names the same run.
+The curves below were made by `make curves` at commit e1a9669 (clean tree) on 2026-12-23 (doc/curves.py), which ran the project's own ac, loop, noise, chan, lpf and bb benches at the tt, slow and fast corners, the wake-up and the baseband step at tt only. Every deck behind them simulates the TIA core from its drawn and extracted layout (capacitance only) with the other blocks as schematics, as read from each run's deck. The footnote of each picture names the same run.
 <!-- curves: end -->
 
 The transimpedance is flat up to about 1 MHz at every corner (2.01 MΩ at tt, 2.29 MΩ at slow and

@@ -280,10 +280,12 @@ extracted core). The model's idle currents come from a 40 us transient from powe
 `make model-stats` runs 10,000 model wake-ups a corner with the raw offset, latch offset and DAC
 unit mismatch drawn from the spreads of CI's transistor runs (rows offset_raw, latch_offset_sigma,
 latch_offset_sigma_corners and trim_dnl) and the trim step from the model bench. Every wake-up
-meets the calibrated-offset and settling limits at every corner (worst offset 0.90 mV at tt, longest
-settling 21.2 µs), and six in 10,000 at slow lie outside the project's search bound of −2.8 to +1.8 codes
-(worst −2.88 codes; `doc/model_stats.md`, model figures, run by `make model-stats` at commit 75bec54
-on the spec/values.csv of CI's clean-clone run at 99ad408).
+meets the calibrated-offset and settling limits at every corner (worst offset 0.85 mV at slow,
+longest settling 21.2 µs), and 11 in 10,000 at slow lie outside the project's search bound of
+−2.8 to +1.8 codes (worst −2.89 codes). The baseband offset over 1,000 wake-ups a corner has a
+sigma of 2.0 to 2.1 mV and stays within 6.7 mV, inside ±10 mV at every wake-up, and the five-level
+linearity is within 1.3e-4 % of full scale (`doc/model_stats.md`, model figures, run by
+`make model-stats` at commit e1a9669 on the spec/values.csv of CI's clean-clone run at a091171).
 
 Behind the TIA the model holds the demodulator and the filter. The demodulator passes the TIA's
 output straight while dem = run·car = 1 and crossed while dem = 0, and the filter is a real pole
@@ -315,9 +317,7 @@ zero deflection from the release on, with the filter's offset drawn from the lpf
 samples, for the baseband offset. The second holds 100 wake-ups at −10, −5, 0, +5 and +10 fF for the
 five-level linearity, the largest deviation from the least-squares line in percent of the line's
 span. The model's TIA, demodulator and filter are linear, so that figure bounds the model's
-settling and ripple residue and not the transistors' compression. The baseband part has no
-figures here yet, because the lpf bench and its rows are not in the project, and
-`doc/model_stats.md` is still the run at commit 75bec54 without them.
+settling and ripple residue and not the transistors' compression.
 
 ## CI time
 

@@ -187,7 +187,7 @@ The baseband at tt follows the wake-up: it rests at zero through the search, set
 ![baseband step](gurmic_bb_step.png)
 
 <!-- histogram: begin -->
-The offset left after the trim is shown for 10,000 wake-ups a corner of the real-number model, with the raw offset, the latch offset and the DAC's unit mismatch drawn from the spreads of transistor runs (doc/model_stats.md, `make model-stats VALUES_SOURCE=the\ spec/values.csv\ of\ CI's\ clean-clone\ run\ at\ commit\ 99ad408\ on\ 2026-12-23\ (.ci/run\ with\ an\ empty\ HOME,\ exit\ 0,\ SIGNOFF\ PASS) VALUES=/work/gurmic-ci/build/signoff/gurmic/spec/values.csv` at commit 75bec54 (clean tree) on 2026-12-23). These are model figures.
+The offset left after the trim is shown for 10,000 wake-ups a corner of the real-number model, with the raw offset, the latch offset and the DAC's unit mismatch drawn from the spreads of transistor runs (doc/model_stats.md, `make model-stats VALUES_SOURCE=the\ spec/values.csv\ of\ CI's\ clean-clone\ run\ at\ commit\ a091171\ on\ 2026-12-23\ (.ci/run\ with\ an\ empty\ HOME;\ spec\ check\ complete,\ exit\ 2\ because\ one\ planted\ fault\ was\ not\ caught,\ mended\ at\ the\ next\ commit) VALUES=/work/gurmic-ci1/build/signoff/gurmic/spec/values.csv` at commit e1a9669 (clean tree) on 2026-12-23). These are model figures.
 <!-- histogram: end -->
 
 ![offset after trim](gurmic_offset_histogram.png)

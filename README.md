@@ -49,43 +49,58 @@ gives the same rows as min, typical and max, with the curves.
 <!-- characteristics: begin -->
 | row | figure | limit | unit | view | tt | slow | fast | status |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | ac.tz_mohm | 1.5 to 2.5 | MOhm | extracted | 2.013 | 2.293 | 1.745 | met |
-| bandwidth | ac.bw_mhz | ≥ 1 | MHz | extracted | 1.66 | 1.267 | 2.043 | met |
-| phase_margin | loop.pm_dm_deg | ≥ 45 | deg | extracted | 57.07 | 56.83 | 57.96 | met |
+| transimpedance | ac.tz_mohm | 1.5 to 2.5 | MOhm | extracted | 2.011 | 2.29 | 1.743 | met |
+| bandwidth | ac.bw_mhz | ≥ 1 | MHz | extracted | 1.624 | 1.237 | 1.993 | met |
+| phase_margin | loop.pm_dm_deg | ≥ 45 | deg | extracted | 58.68 | 58.34 | 59.81 | met |
 | noise | noise.in_fa | ≤ 250 | fA/rtHz | extracted | 95.52 | 82.97 | 111.4 | met |
 | noise_stretch | noise.in_fa | ≤ 150 | fA/rtHz | extracted | 95.52 | 82.97 | 111.4 | met (stretch) |
-| offset_calibrated | chan.vos_cal_mv | -15 to 15 | mV | extracted | 0.04087 to 0.3716 | -0.07218 to 0.395 | -0.005107 to 0.4322 | met |
-| offset_raw | trim.vos_raw_mv | none | mV | extracted | -5.267 to 2.273 | -5.094 to 2.168 | -5.786 to 2.785 | reported (stretch) |
-| settling | chan.t_settle_us | ≤ 25 | us | extracted | 16.7 to 16.82 | 18.84 to 18.92 | 16.52 to 16.6 | met |
-| supply_current | chan.idd_ua | ≤ 160 | uA | extracted | 113.4 |  |  | met |
-| powerdown_current | pd.ipd_na | ≤ 200 | nA | extracted | 29.04 | 7.213 | 136.7 | met |
-| model_agreement | model.tz_err_pct | -3 to 3 | % | model | -0.1413 | -0.1513 | -0.1133 | met |
-| function_typical | chan.zq_mohm | 1.8 to 2.2 | MOhm | extracted | 1.999 |  |  | met |
-| function | chan.zq_mohm | 1.5 to 2.5 | MOhm | extracted | 1.999 | 2.273 | 1.736 | met |
+| offset_calibrated | chan.vos_cal_mv | -15 to 15 | mV | extracted | 0.03391 to 0.607 | -0.03028 to 0.7782 | 0.1157 to 0.6912 | met |
+| offset_raw | trim.vos_raw_mv | none | mV | extracted | -6.538 to 2.873 | -6.231 to 2.791 | -7.066 to 3.079 | reported (stretch) |
+| settling | chan.t_settle_us | ≤ 25 | us | extracted | 16.7 to 16.84 | 18.86 to 18.94 | 16.34 to 16.6 | met |
+| supply_current | chan.idd_ua | ≤ 160 | uA | extracted | 123.3 |  |  | met |
+| powerdown_current | pd.ipd_na | ≤ 200 | nA | extracted | 34.69 | 8.686 | 162.3 | met |
+| model_agreement | model.tz_err_pct | -3 to 3 | % | model | -0.07286 | -0.04358 | -0.06202 | met |
+| function_typical | chan.zq_mohm | 1.8 to 2.2 | MOhm | extracted | 2 |  |  | met |
+| function | chan.zq_mohm | 1.5 to 2.5 | MOhm | extracted | 2 | 2.275 | 1.737 | met |
 | latch_offset_sigma | latch.vos_mv (sigma) | ≤ 3 | mV | schematic | 1.366 |  |  | met |
-| trim_range | trim.vos_over_range (sigma) | ≤ 0.25 |  | extracted | 0.14 | 0.1541 | 0.1203 | met |
-| trim_lsb | dac.lsb_mv | ≤ 3 | mV | extracted | 0.3366 | 0.2895 | 0.4348 | met |
-| cm_phase_margin | loop.pm_cm_deg | ≥ 45 | deg | extracted | 80.83 | 83.3 | 77.99 | met |
-| cal_phase_margin | loop.pm_cal_deg | ≥ 45 | deg | extracted | 70.58 | 68.7 | 74.18 | met |
-| bias_startup | start.t_bias_us | ≤ 5 | us | schematic | 0.5243 to 0.5251 | 0.6266 to 0.6414 | 0.3922 to 0.406 | met |
+| trim_range | trim.vos_over_range (sigma) | ≤ 0.25 |  | extracted | 0.1833 | 0.2043 | 0.1518 | met |
+| trim_lsb | dac.lsb_mv | ≤ 3 | mV | extracted | 0.3365 | 0.2894 | 0.4346 | met |
+| cm_phase_margin | loop.pm_cm_deg | ≥ 45 | deg | extracted | 86.92 | 89.28 | 84.46 | met |
+| cal_phase_margin | loop.pm_cal_deg | ≥ 45 | deg | extracted | 72.12 | 70.12 | 76.12 | met |
+| bias_startup | start.t_bias_us | ≤ 5 | us | schematic | 0.5613 to 0.568 | 0.6809 to 0.6902 | 0.4123 to 0.4344 | met |
 | logic_bench | logic.failures | ≤ 0 |  | RTL | 0 |  |  | met |
 | logic_reset | logic.x_outputs | ≤ 0 |  | RTL | 0 |  |  | met |
 | logic_routed | flow.router_violations | ≤ 0 |  | routed | 0 |  |  | met |
 | logic_electrical | flow.electrical_violations | ≤ 0 |  | routed | 0 |  |  | met |
 | logic_setup_slack | flow.setup_slack_ns | ≥ 0 | ns | routed | 247.2 |  |  | met |
 | logic_hold_slack | flow.hold_slack_ns | ≥ 0 | ns | routed | 0.1152 |  |  | met |
-| headroom | op.headroom_mv | ≥ 50 | mV | schematic | 71.41 to 108.5 | 84.22 to 124 | 57.62 to 83.14 | met |
-| settling_en_before_clock | chan.t_settle_us | ≤ 25 | us | extracted |  | 19.18 |  | met |
-| cal_op_settled | loop.cal_op_err_mv | ≤ 1 | mV | extracted | 0.0005 | 0.0005 | 0.0005 | met |
-| search | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -1.01 to -0.1659 | -1.404 to 0.3511 | -1.08 to 0.04047 | met |
-| search_typical | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -0.4919 |  |  | met |
+| headroom | op.headroom_mv | ≥ 50 | mV | schematic | 70.96 to 108.4 | 83.77 to 123.5 | 57.16 to 82.02 | met |
+| settling_en_before_clock | chan.t_settle_us | ≤ 25 | us | extracted |  | 19.2 |  | met |
+| cal_op_settled | loop.cal_op_err_mv | ≤ 1 | mV | extracted | 0.0512 | 0.1506 | 0.0197 | met |
+| search | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -1.572 to -0.1004 | -2.205 to 0.386 | -1.473 to -0.2457 | met |
+| search_typical | chan.search_err_codes | -2.8 to 1.8 | codes | extracted | -0.4925 |  |  | met |
 | wakeup_reset | wake.bad_wakeups | ≤ 0 |  | extracted | 0 | 0 | 0 | met |
 | latch_offset_sigma_corners | latch.vos_mv (sigma) | ≤ 3 | mV | schematic |  | 1.401 | 1.362 | met |
-| trim_dnl | dnl.dnl_lsb | -1 to 1 | LSB | schematic | -0.4394 to 0.467 | -0.6008 to 0.6384 | -0.2888 to 0.3198 | met |
-| model_transimpedance | model.tz_mohm | 1.5 to 2.5 | MOhm | model | 2.01 | 2.289 | 1.743 | met |
-| model_supply_current | model.i_run_ua | ≤ 160 | uA | model | 112.3 |  |  | met |
+| trim_dnl | dnl.dnl_lsb | -1 to 1 | LSB | schematic | -0.4373 to 0.3554 | -0.6118 to 0.4701 | -0.2777 to 0.2616 | met |
+| model_transimpedance | model.tz_mohm | 1.5 to 2.5 | MOhm | model | 2.009 | 2.289 | 1.742 | met |
+| model_supply_current | model.i_run_ua | ≤ 160 | uA | model | 122.2 |  |  | met |
+| dem_timing | dem.lag_ns | -20 to 20 | ns | extracted | 0.64 | 0.751 | 0.6 | met |
+| bb_sensitivity | bb.sens_mv_ff | 5.8 to 9.6 | mV/fF | extracted | 7.564 | 7.442 | 7.336 | met |
+| bb_offset | bb.vos_mv | -10 to 10 | mV | extracted | -0.01642 | 0.1221 | 0.0005843 | met |
+| bb_ripple | bb.ripple_pct | ≤ 1 | % | extracted | 0.2255 | 0.3588 | 0.3435 | met |
+| bb_settling | bb.t_settle_us | ≤ 60 | us | extracted | 41.25 | 55.49 | 31.46 | met |
+| bb_hold | bb.hold_mv | -5 to 5 | mV | extracted | 0.02657 | 0.02651 | 0.03806 | met |
+| lpf_offset | lpf.vos_mv | -10 to 10 | mV | extracted | -2.852 to 3.574 | -2.728 to 3.801 | -2.756 to 3.576 | met |
+| lpf_cutoff | lpf.fc_khz | 28 to 50 | kHz | extracted | 37.29 | 29.04 | 48.1 | met |
+| lpf_rejection | lpf.rej_db | ≥ 54 | dB | extracted | 62.56 | 69.39 | 55.7 | met |
+| lpf_peaking | lpf.peak_db | ≤ 0.5 | dB | extracted | 0.188 | 0.2673 | 0.1279 | met |
+| lpf_phase_margin | lpf_loop.pm_dm_deg | ≥ 45 | deg | extracted | 78.94 | 84.32 | 71.56 | met |
+| lpf_cm_phase_margin | lpf_loop.pm_cm_deg | ≥ 45 | deg | extracted | 60.03 | 62.79 | 57.32 | met |
+| lpf_ota_gain | lpf_loop.ota_gain_db | ≥ 60 | dB | extracted | 64.71 | 65.78 | 63.86 | met |
+| lpf_ota_gbw | lpf_loop.gbw_mhz | ≥ 2 | MHz | extracted | 4.916 | 3.28 | 7.14 | met |
+| bb_noise | bbnoise.cn_zf | ≤ 150 | zF/rtHz | extracted | 153.7 | 151.4 | 160.5 | missed |
 
-Run: CI run of a clean clone at commit 99ad408 on 2026-12-23 (.ci/run with an empty HOME, exit 0, 1503 s, SIGNOFF PASS on every configuration). Generated by doc/datasheet_table.py from that run's spec/values.csv; a range spans the mismatch samples or the supplies of a corner. Each view is read from the decks of the row's own runs.
+Run: CI's clean-clone run at commit a091171 on 2026-12-23 (.ci/run with an empty HOME; the spec check of signoff/gurmic.toml complete in 1977 s, SIGNOFF FAIL because the planted fault bias_rb_half_length went uncaught, mended at 471007b; bb_noise open). Generated by doc/datasheet_table.py from that run's spec/values.csv; a range spans the mismatch samples or the supplies of a corner. Each view is read from the decks of the row's own runs.
 <!-- characteristics: end -->
 
 The logic and flow rows are one run each, which signoff files under tt: the slack is the worst of

@@ -111,43 +111,58 @@ real-number model, "RTL" the logic in Icarus and "routed" the logic after the st
 <!-- characteristics: begin -->
 | row | figure | min | typ | max | limit | unit | view | status |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | ac.tz_mohm | 1.745 | 2.013 | 2.293 | 1.5 to 2.5 | MOhm | extracted | met |
-| bandwidth | ac.bw_mhz | 1.267 | 1.66 | 2.043 | ≥ 1 | MHz | extracted | met |
-| phase_margin | loop.pm_dm_deg | 56.83 | 57.07 | 57.96 | ≥ 45 | deg | extracted | met |
+| transimpedance | ac.tz_mohm | 1.743 | 2.011 | 2.29 | 1.5 to 2.5 | MOhm | extracted | met |
+| bandwidth | ac.bw_mhz | 1.237 | 1.624 | 1.993 | ≥ 1 | MHz | extracted | met |
+| phase_margin | loop.pm_dm_deg | 58.34 | 58.68 | 59.81 | ≥ 45 | deg | extracted | met |
 | noise | noise.in_fa | 82.97 | 95.52 | 111.4 | ≤ 250 | fA/rtHz | extracted | met |
 | noise_stretch | noise.in_fa | 82.97 | 95.52 | 111.4 | ≤ 150 | fA/rtHz | extracted | met (stretch) |
-| offset_calibrated | chan.vos_cal_mv | -0.07218 | 0.1735 (mean of 16) | 0.4322 | -15 to 15 | mV | extracted | met |
-| offset_raw | trim.vos_raw_mv | -5.786 | -0.3963 (mean of 40) | 2.785 | none | mV | extracted | reported (stretch) |
-| settling | chan.t_settle_us | 16.52 | 16.76 (mean of 2) | 18.92 | ≤ 25 | us | extracted | met |
-| supply_current | chan.idd_ua | 113.4 | 113.4 | 113.4 | ≤ 160 | uA | extracted | met |
-| powerdown_current | pd.ipd_na | 7.213 | 29.04 | 136.7 | ≤ 200 | nA | extracted | met |
-| model_agreement | model.tz_err_pct | -0.1513 | -0.1413 | -0.1133 | -3 to 3 | % | model | met |
-| function_typical | chan.zq_mohm | 1.999 | 1.999 | 1.999 | 1.8 to 2.2 | MOhm | extracted | met |
-| function | chan.zq_mohm | 1.736 | 1.999 | 2.273 | 1.5 to 2.5 | MOhm | extracted | met |
+| offset_calibrated | chan.vos_cal_mv | -0.03028 | 0.2363 (mean of 16) | 0.7782 | -15 to 15 | mV | extracted | met |
+| offset_raw | trim.vos_raw_mv | -7.066 | -0.1531 (mean of 40) | 3.079 | none | mV | extracted | reported (stretch) |
+| settling | chan.t_settle_us | 16.34 | 16.77 (mean of 2) | 18.94 | ≤ 25 | us | extracted | met |
+| supply_current | chan.idd_ua | 123.3 | 123.3 | 123.3 | ≤ 160 | uA | extracted | met |
+| powerdown_current | pd.ipd_na | 8.686 | 34.69 | 162.3 | ≤ 200 | nA | extracted | met |
+| model_agreement | model.tz_err_pct | -0.07286 | -0.07286 | -0.04358 | -3 to 3 | % | model | met |
+| function_typical | chan.zq_mohm | 2 | 2 | 2 | 1.8 to 2.2 | MOhm | extracted | met |
+| function | chan.zq_mohm | 1.737 | 2 | 2.275 | 1.5 to 2.5 | MOhm | extracted | met |
 | latch_offset_sigma | latch.vos_mv (sigma) | 1.366 | 1.366 | 1.366 | ≤ 3 | mV | schematic | met |
-| trim_range | trim.vos_over_range (sigma) | 0.1203 | 0.14 | 0.1541 | ≤ 0.25 |  | extracted | met |
-| trim_lsb | dac.lsb_mv | 0.2895 | 0.3366 | 0.4348 | ≤ 3 | mV | extracted | met |
-| cm_phase_margin | loop.pm_cm_deg | 77.99 | 80.83 | 83.3 | ≥ 45 | deg | extracted | met |
-| cal_phase_margin | loop.pm_cal_deg | 68.7 | 70.58 | 74.18 | ≥ 45 | deg | extracted | met |
-| bias_startup | start.t_bias_us | 0.3922 | 0.5247 (mean of 2) | 0.6414 | ≤ 5 | us | schematic | met |
+| trim_range | trim.vos_over_range (sigma) | 0.1518 | 0.1833 | 0.2043 | ≤ 0.25 |  | extracted | met |
+| trim_lsb | dac.lsb_mv | 0.2894 | 0.3365 | 0.4346 | ≤ 3 | mV | extracted | met |
+| cm_phase_margin | loop.pm_cm_deg | 84.46 | 86.92 | 89.28 | ≥ 45 | deg | extracted | met |
+| cal_phase_margin | loop.pm_cal_deg | 70.12 | 72.12 | 76.12 | ≥ 45 | deg | extracted | met |
+| bias_startup | start.t_bias_us | 0.4123 | 0.5647 (mean of 2) | 0.6902 | ≤ 5 | us | schematic | met |
 | logic_bench | logic.failures | 0 | 0 | 0 | ≤ 0 |  | RTL | met |
 | logic_reset | logic.x_outputs | 0 | 0 | 0 | ≤ 0 |  | RTL | met |
 | logic_routed | flow.router_violations | 0 | 0 | 0 | ≤ 0 |  | routed | met |
 | logic_electrical | flow.electrical_violations | 0 | 0 | 0 | ≤ 0 |  | routed | met |
 | logic_setup_slack | flow.setup_slack_ns | 247.2 | 247.2 | 247.2 | ≥ 0 | ns | routed | met |
 | logic_hold_slack | flow.hold_slack_ns | 0.1152 | 0.1152 | 0.1152 | ≥ 0 | ns | routed | met |
-| headroom | op.headroom_mv | 57.62 | 89.94 (mean of 2) | 124 | ≥ 50 | mV | schematic | met |
-| settling_en_before_clock | chan.t_settle_us | 19.18 |  | 19.18 | ≤ 25 | us | extracted | met |
-| cal_op_settled | loop.cal_op_err_mv | 0.0005 | 0.0005 | 0.0005 | ≤ 1 | mV | extracted | met |
-| search | chan.search_err_codes | -1.404 | -0.5064 (mean of 16) | 0.3511 | -2.8 to 1.8 | codes | extracted | met |
-| search_typical | chan.search_err_codes | -0.4919 | -0.4919 | -0.4919 | -2.8 to 1.8 | codes | extracted | met |
+| headroom | op.headroom_mv | 57.16 | 89.68 (mean of 2) | 123.5 | ≥ 50 | mV | schematic | met |
+| settling_en_before_clock | chan.t_settle_us | 19.2 |  | 19.2 | ≤ 25 | us | extracted | met |
+| cal_op_settled | loop.cal_op_err_mv | 0.0197 | 0.0512 | 0.1506 | ≤ 1 | mV | extracted | met |
+| search | chan.search_err_codes | -2.205 | -0.6503 (mean of 16) | 0.386 | -2.8 to 1.8 | codes | extracted | met |
+| search_typical | chan.search_err_codes | -0.4925 | -0.4925 | -0.4925 | -2.8 to 1.8 | codes | extracted | met |
 | wakeup_reset | wake.bad_wakeups | 0 | 0 | 0 | ≤ 0 |  | extracted | met |
 | latch_offset_sigma_corners | latch.vos_mv (sigma) | 1.362 |  | 1.401 | ≤ 3 | mV | schematic | met |
-| trim_dnl | dnl.dnl_lsb | -0.6008 | -0.006941 (mean of 16) | 0.6384 | -1 to 1 | LSB | schematic | met |
-| model_transimpedance | model.tz_mohm | 1.743 | 2.01 | 2.289 | 1.5 to 2.5 | MOhm | model | met |
-| model_supply_current | model.i_run_ua | 112.3 | 112.3 | 112.3 | ≤ 160 | uA | model | met |
+| trim_dnl | dnl.dnl_lsb | -0.6118 | 0.009569 (mean of 16) | 0.4701 | -1 to 1 | LSB | schematic | met |
+| model_transimpedance | model.tz_mohm | 1.742 | 2.009 | 2.289 | 1.5 to 2.5 | MOhm | model | met |
+| model_supply_current | model.i_run_ua | 122.2 | 122.2 | 122.2 | ≤ 160 | uA | model | met |
+| dem_timing | dem.lag_ns | 0.6 | 0.64 | 0.751 | -20 to 20 | ns | extracted | met |
+| bb_sensitivity | bb.sens_mv_ff | 7.336 | 7.564 | 7.564 | 5.8 to 9.6 | mV/fF | extracted | met |
+| bb_offset | bb.vos_mv | -0.01642 | -0.01642 | 0.1221 | -10 to 10 | mV | extracted | met |
+| bb_ripple | bb.ripple_pct | 0.2255 | 0.2255 | 0.3588 | ≤ 1 | % | extracted | met |
+| bb_settling | bb.t_settle_us | 31.46 | 41.25 | 55.49 | ≤ 60 | us | extracted | met |
+| bb_hold | bb.hold_mv | 0.02651 | 0.02657 | 0.03806 | -5 to 5 | mV | extracted | met |
+| lpf_offset | lpf.vos_mv | -2.852 | 0.3292 (mean of 16) | 3.801 | -10 to 10 | mV | extracted | met |
+| lpf_cutoff | lpf.fc_khz | 29.04 | 37.29 | 48.1 | 28 to 50 | kHz | extracted | met |
+| lpf_rejection | lpf.rej_db | 55.7 | 62.56 | 69.39 | ≥ 54 | dB | extracted | met |
+| lpf_peaking | lpf.peak_db | 0.1279 | 0.188 | 0.2673 | ≤ 0.5 | dB | extracted | met |
+| lpf_phase_margin | lpf_loop.pm_dm_deg | 71.56 | 78.94 | 84.32 | ≥ 45 | deg | extracted | met |
+| lpf_cm_phase_margin | lpf_loop.pm_cm_deg | 57.32 | 60.03 | 62.79 | ≥ 45 | deg | extracted | met |
+| lpf_ota_gain | lpf_loop.ota_gain_db | 63.86 | 64.71 | 65.78 | ≥ 60 | dB | extracted | met |
+| lpf_ota_gbw | lpf_loop.gbw_mhz | 3.28 | 4.916 | 7.14 | ≥ 2 | MHz | extracted | met |
+| bb_noise | bbnoise.cn_zf | 151.4 | 153.7 | 160.5 | ≤ 150 | zF/rtHz | extracted | missed |
 
-Run: CI run of a clean clone at commit 99ad408 on 2026-12-23 (.ci/run with an empty HOME, exit 0, 1503 s, SIGNOFF PASS on every configuration). Generated by doc/datasheet_table.py from that run's spec/values.csv; min and max over the tt, slow and fast corners and every mismatch sample. Each view is read from the decks of the row's own runs.
+Run: CI's clean-clone run at commit a091171 on 2026-12-23 (.ci/run with an empty HOME; the spec check of signoff/gurmic.toml complete in 1977 s, SIGNOFF FAIL because the planted fault bias_rb_half_length went uncaught, mended at 471007b; bb_noise open). Generated by doc/datasheet_table.py from that run's spec/values.csv; min and max over the tt, slow and fast corners and every mismatch sample. Each view is read from the decks of the row's own runs.
 <!-- characteristics: end -->
 
 ## 6. Typical curves
@@ -224,16 +239,17 @@ header, at 85 °C at every process corner: tt, ss and ff in signoff/gurmic.toml 
 1.08 and 1.32 V, in signoff/gurmic_leak.toml. The fast corner (ff, 1.32 V) gives the largest
 current, where the always-on cell and the MOS leakage of the analog dominate.
 
-The following table gives the power-down current at 85 °C from CI's run at commit 99ad408 (extracted
-core, routed logic at transistor level).
+The following table gives the power-down current at 85 °C (extracted core, routed logic at
+transistor level). The tt, ss and ff figures are from CI's run at commit a091171, with the baseband
+path; the sf and fs figures are from CI's run at commit 99ad408, before the baseband path was added.
 
 | process | 1.08 V | 1.2 V | 1.32 V |
 |---|---|---|---|
-| tt (typical passives) | | 29.0 nA | |
-| ss (wcs passives) | 7.2 nA | | |
-| ff (bcs passives) | | | 136.7 nA |
-| sf (typical passives) | 29.7 nA | | 39.3 nA |
-| fs (typical passives) | 26.0 nA | | 51.1 nA |
+| tt (typical passives) | | 34.7 nA | |
+| ss (wcs passives) | 8.7 nA | | |
+| ff (bcs passives) | | | 162.3 nA |
+| sf (typical passives), at 99ad408 | 29.7 nA | | 39.3 nA |
+| fs (typical passives), at 99ad408 | 26.0 nA | | 51.1 nA |
 
 ## 9. Layout
 

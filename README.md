@@ -336,16 +336,14 @@ settling and ripple residue and not the transistors' compression.
 
 ## CI time
 
-`.ci/run` in a clean clone with an empty HOME on this machine's 8 cores at commit 99ad408 on
-2026-12-23: 1503 s wall in all, exit 0, SIGNOFF PASS on `signoff/gurmic.toml`,
-`signoff/gurmic_leak.toml` and `signoff/gurmic_tia.toml`. The flow took about a minute of
-`make build`, the spec check on `signoff/gurmic.toml` 1269 s (381 runs, 8 at a time), its six
-faults 79 s, the power-down configuration 43 s and the drawn core's configuration about 20 s. The
-slowest single runs are the three wake runs (7.0 to 7.4 minutes each with every core busy); chan
-takes about 1.3 minutes. The last clean-clone run of the same checks, at commit 9215ede on
-2026-12-23 (docs and record scripts changed since 99ad408, no circuit), also ended in exit 0 and
-SIGNOFF PASS on the three configurations, in 2015 s wall because three other simulation jobs
-shared the cores.
+With the baseband path, CI's clean-clone run at commit a091171 on 2026-12-23 spent 1977 s on the
+spec check of `signoff/gurmic.toml` alone, against the plan's 30 minutes for the whole of CI (an
+open item in `signoff/pending`). signoff starts runs in the order of the rows, so the wake runs
+(about 10 minutes each) and the bb runs (about 6) start only after every locked row's runs and end
+the check; chan and trim became about 16% slower with the demodulator and filter as the TIA's
+load. That run ended in SIGNOFF FAIL on one planted fault, mended at commit 471007b (design note
+89). Before the baseband path, CI's run at commit 99ad408 took 1503 s in all with SIGNOFF PASS on
+the three configurations.
 
 ## Current table (tt, 1.2 V)
 

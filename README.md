@@ -343,7 +343,10 @@ open item in `signoff/pending`). signoff starts runs in the order of the rows, s
 the check; chan and trim became about 16% slower with the demodulator and filter as the TIA's
 load. That run ended in SIGNOFF FAIL on one planted fault, mended at commit 471007b (design note
 89). Before the baseband path, CI's run at commit 99ad408 took 1503 s in all with SIGNOFF PASS on
-the three configurations.
+the three configurations. The last clean-clone run, at commit e1a9669 (the final circuits and CI
+code), ended in exit 0 after 2907 s with other jobs sharing the cores: SIGNOFF OPEN on
+`signoff/gurmic.toml` with only `bb_noise` open and all six faults caught, and SIGNOFF PASS on
+`signoff/gurmic_leak.toml` and `signoff/gurmic_tia.toml`.
 
 ## Current table (tt, 1.2 V)
 

@@ -159,10 +159,14 @@ XETN1 ea   vdd  ec  vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ delay matched to XEBP
 XETP1 ea   vss  ec  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * cross-coupled pair, kept weak because 2u/0.6u latched it
+* Its pull-downs are footed by run, so with run low nothing holds ec and ea down against XEAP2
+* and power-down is reached whatever the level of car.
 XEKP1 eb   ec   vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1
-XEKN1 eb   ec   vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEKN1 eb   ec   ek1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEKN3 ek1  run  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 $ wide, so the keeper's strength in RUN is kept
 XEKP2 ec   eb   vdd vdd sg13_lv_pmos w=1u   l=0.5u  ng=1
-XEKN2 ec   eb   vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEKN2 ec   eb   ek2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XEKN4 ek2  run  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 $ matched to XEKN3
 
 * final inverters, pull-up and pull-down ~0.7 kOhm alike
 XENP1 excn eb   vdd vdd sg13_lv_pmos w=12u  l=0.5u  ng=4
@@ -209,7 +213,7 @@ cw_d1         d1         vss  11.01f $ 3 pins
 cw_d0         d0         vss  11.01f $ 3 pins
 cw_cal        cal        vss  11.01f $ 3 pins
 cw_lclk       lclk       vss  11.01f $ 3 pins
-cw_run        run        vss  27.52f $ 6 pins
+cw_run        run        vss  38.53f $ 8 pins
 cw_rdy        rdy        vss  11.01f $ 3 pins
 cw_excp       excp       vss  11.01f $ 3 pins
 cw_excn       excn       vss  11.01f $ 3 pins
@@ -270,6 +274,8 @@ cw_ea1        ea1        vss   5.50f $ 2 pins
 cw_ea2        ea2        vss   5.50f $ 2 pins
 cw_eb         eb         vss  60.54f $ 12 pins
 cw_ec         ec         vss  60.54f $ 12 pins
+cw_ek1        ek1        vss   5.50f $ 2 pins
+cw_ek2        ek2        vss   5.50f $ 2 pins
 cw_en1        en1        vss   5.50f $ 2 pins
 cw_ep1        ep1        vss   5.50f $ 2 pins
 cw_dm1        dm1        vss   5.50f $ 2 pins

@@ -401,3 +401,21 @@ the landed circuits, with its arithmetic redone, before the blocks were designed
        from the transient.
      - Row ``bb_offset`` from the ``bb`` run on the extracted core, (V(+10 fF) + V(-10 fF))/2,
        beside ``lpf_offset`` over 16 mismatch samples of the filter alone.
+
+Findings after the baseband path landed
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - en falls in RUN with car high, car stays high: excp stays high, 34 to 102 uA.
+     - serious
+     - Keeper pull-downs footed by run (design note 90).
+     - Rows ``powerdown_current_car_high`` and ``powerdown_current_car_high_mixed``, ``pd_car`` bench.

@@ -594,3 +594,36 @@ and the other blocks as schematics.
     is not in the data, and the fit let it run. Fix: a fitted pole is held at 100 times the top of
     the fit band. On a patched copy the row then reads 215.6 uA against 160 at tt; the clean
     model runs are unchanged (model.tz_err_pct -0.073, -0.044, -0.062 % at tt, slow, fast).
+
+## Power-down with the carrier high (cells/gurmic_aon.sp, benches/pd_car.sp)
+
+Notes 90 to 92 come from `signoff sim signoff/gurmic.toml pd_car` at tt, slow and fast (85 C),
+`signoff run signoff/gurmic_leak.toml`, `signoff sim ... chan --corner tt` and `dem` at tt, slow
+and fast, and scratch decks of the always-on cell alone on the kit's models.
+
+90. With en falling while car is high, and car held high after, the channel stayed with excp high
+    and drew 59.8 uA at tt, 33.7 uA at slow and 102 uA at fast (85 C), and 49.1 to 85.8 uA at sf
+    and fs. Cause: with car high only XEAP2 (0.3/0.13 um, gate run) raises ea when run falls, and
+    through the always-on transmission gate it meets XEKN2 (0.3/0.13 um, gate eb), which holds ec
+    low. ea settled at 0.19 to 0.43 V, below the switching point of the eb inverter, so eb stayed
+    high and the keeper never let go. In RUN the same contest is won when car falls only because
+    XEAP1 is twice as wide. The state is also a DC solution: an operating point of the cell alone
+    with en low, car high and nodesets at the wrong state stayed there at every corner tried. The
+    pd bench starts from an operating point with car low, and no bench left RUN with car high.
+    Fix: both keeper pull-downs are footed by an NMOS on run (2u/0.13u), so with run low nothing
+    holds ec and ea down and no ratio decides the state. The cell alone then reaches ea = vdd from
+    the wrong nodesets at tt, ff, ss, sf and fs, hot and cold. A foot of 1u added 0.03 to 0.06 ns
+    to the chan bench's driver skew at tt (0.076 to 0.109 ns at 1.2 V), 2u adds 0.02 to 0.04 ns,
+    and 4u gave little more. dem_timing and the car-low power-down current did not move by more
+    than 0.01 ns and 0.3 nA.
+91. pd_car co-simulates the logic as chan does. With the routed logic at transistor level a first
+    version of the bench had not finished after 24 minutes at tt and was stopped, against 1.6
+    minutes co-simulated. Behind the open header the logic adds nothing measurable: pd at fast
+    gave 162.3 nA with the routed logic and with the co-simulated one.
+92. At sf, 1.08 V the first pd_car runs stopped on "time reversal in Icarus Shim VPI", 5.4 ns after
+    en fell. Cause: ngspice rejected a step just after the co-simulated logic had been advanced to
+    the rst_n edge, and Icarus cannot step back. Shorter step limits (1 ns and 5 ns), a slower or
+    finer en edge and en falling 100 ns later all hit the same error. reltol 1e-5 in the bench
+    ran at all seven corners and supplies. The tt figure is measured 8 to 10 us after en fell,
+    where the shutdown's tail still adds about 50 nA: an 80 us run gave 87.4 nA there and 35.2 nA
+    after 55 us, the car-low figure. At fast the two are 165.2 and 161.8 nA.

@@ -23,8 +23,9 @@ so its cut-off follows the trimmed sheet resistance. The filter rests until RUN,
 cannot drive it to its rails.
 
 In power-down the bias, the amplifier and the logic's supply are switched off, and always-on clamps
-hold every control at its power-down value. The whole channel leaks at most 162 nA at 85 °C over
-the tt, ss, ff, sf and fs process corners.
+hold every control at its power-down value whatever the level of the carrier. At 85 °C over the tt,
+ss, ff, sf and fs process corners the whole channel leaks at most 162 nA with car low and at most
+165 nA with car held high, 8 to 10 µs after en fell in RUN (section 8, TIA core extracted).
 
 ## 2. Block diagram
 
@@ -73,7 +74,7 @@ in the following table.
 | vdd, vss | supply | | 1.08 to 1.32 V |
 | en | in | vdd | enable, asynchronous; low is power-down |
 | clk | in | vddl | 2 MHz clock; may stop in RUN |
-| car | in | vdd | 200 kHz carrier |
+| car | in | vdd | 200 kHz carrier; either level in power-down |
 | inp, inn | analog in | | bridge centre nodes |
 | outp, outn | analog out | | TIA output, common mode at V_CM (internal test point) |
 | bbp, bbn | analog out | | baseband output to the ADC, common mode at V_CM |
@@ -232,24 +233,32 @@ wake-ups a corner with the routed logic at transistor level).
 ## 8. Power-down
 
 With en low the bias and every tail are off, the header cuts the logic's supply, and the always-on
-cell holds the analog controls at their power-down values. The flow places fill cells only, no
-decaps, because their gate leakage would count in power-down. The powerdown_current row is
-simulated with the routed logic and its extracted wire capacitance at transistor level behind the
-header, at 85 °C at every process corner: tt, ss and ff in signoff/gurmic.toml and sf and fs, at
-1.08 and 1.32 V, in signoff/gurmic_leak.toml. The fast corner (ff, 1.32 V) gives the largest
-current, where the always-on cell and the MOS leakage of the analog dominate.
+cell holds the analog controls at their power-down values. car may stay at either level in
+power-down, and en may fall at any point of the carrier. The flow places fill cells only, no decaps,
+because their gate leakage would count in power-down.
 
-The following table gives the power-down current at 85 °C (extracted core, routed logic at
-transistor level). The tt, ss and ff figures are from CI's run at commit a091171, with the baseband
-path; the sf and fs figures are from CI's run at commit 99ad408, before the baseband path was added.
+Two rows hold the current to 200 nA at 85 °C at every process corner, tt, ss and ff in
+signoff/gurmic.toml and sf and fs, at 1.08 and 1.32 V, in signoff/gurmic_leak.toml. For
+powerdown_current (pd bench) the channel starts from an operating point with en, clk and car low,
+with the routed logic and its extracted wire capacitance at transistor level behind the header.
+For powerdown_current_car_high (pd_car bench) the channel wakes into RUN with its logic
+co-simulated, en falls while car is high, car stays high, and the current is averaged 8 to 10 µs
+after en fell, where the tail of the shutdown still counts. The fast corner (ff, 1.32 V) gives the
+largest current, where the always-on cell and the MOS leakage of the analog dominate.
 
-| process | 1.08 V | 1.2 V | 1.32 V |
+The following table gives the power-down current at 85 °C with the TIA core extracted. The figures
+are from `signoff run signoff/gurmic_leak.toml` and `signoff sim signoff/gurmic.toml pd` and
+`pd_car` at tt, slow and fast (85 °C), run on the tree of commit 7a3006c.
+
+| process | supply | car low (pd) | car high from RUN (pd_car) |
 |---|---|---|---|
-| tt (typical passives) | | 34.7 nA | |
-| ss (wcs passives) | 8.7 nA | | |
-| ff (bcs passives) | | | 162.3 nA |
-| sf (typical passives), at 99ad408 | 29.7 nA | | 39.3 nA |
-| fs (typical passives), at 99ad408 | 26.0 nA | | 51.1 nA |
+| tt (typical passives) | 1.2 V | 34.7 nA | 87.4 nA |
+| ss (wcs passives) | 1.08 V | 8.7 nA | 28.9 nA |
+| ff (bcs passives) | 1.32 V | 162.1 nA | 165.3 nA |
+| sf (typical passives) | 1.08 V | 34.5 nA | 68.4 nA |
+| sf (typical passives) | 1.32 V | 45.0 nA | 78.7 nA |
+| fs (typical passives) | 1.08 V | 31.8 nA | 46.1 nA |
+| fs (typical passives) | 1.32 V | 59.7 nA | 88.8 nA |
 
 ## 9. Layout
 

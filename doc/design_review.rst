@@ -419,3 +419,9 @@ Findings after the baseband path landed
      - serious
      - Keeper pull-downs footed by run (design note 90).
      - Rows ``powerdown_current_car_high`` and ``powerdown_current_car_high_mixed``, ``pd_car`` bench.
+   * - F2
+     - The datasheet's wake-up settling figures hold for the chan bench's carrier phase only; at
+       another the first pulse comes up to one carrier period later.
+     - minor
+     - Datasheet sections 1 and 7 name the phase and the shift.
+     - ``chan`` bench, one phase.

@@ -14,7 +14,7 @@ At every wake-up the channel trims its own offset. The inputs are tied to the co
 through R_p, the carrier is held off, and a six-step successive-approximation search sets a 6-bit
 current DAC in the first stage's load from the decisions of a StrongARM latch. The code is then
 frozen and the bridge carrier is released in its low phase. Enable to a calibrated output takes
-about 17 µs.
+about 17 µs at the chan bench's carrier phase, and up to one carrier period more at another.
 
 Behind the TIA a synchronous demodulator rectifies each carrier edge's pulse with the sign of the
 bridge's change, and a third-order Butterworth low-pass filter near 38 kHz with a gain of 4 hands
@@ -224,7 +224,10 @@ The bias settles within 0.65 µs of en at every corner (row bias_startup), and c
 after en (wake bench, routed logic). RUN begins about 15 µs after en. The first released carrier
 pulse settles within 1% at 16.5 to 16.8 µs after en at tt and fast and at 18.9 µs at slow, where
 the offset's return from its calibration value still moves the first pulse's area (row settling),
-against 25 µs. En falling at any time returns the channel to power-down, and the clock may stop in RUN.
+against 25 µs. These figures are for the chan bench's carrier phase, with en 0.5 µs before a
+carrier rise. The first pulse comes at the first carrier rise after run, so another phase moves
+them by up to one carrier period. En falling at any time returns the channel to power-down, and
+the clock may stop in RUN.
 
 The logic wakes on a supply that the header has just brought up. An always-on reset holds it
 cleared until vddl is up, so every wake-up starts in PRE with d = 32 (row wakeup_reset, two

@@ -10,9 +10,9 @@ Gurmic pd_car bench
 *   t_run_us   EN rising to run rising
 * ipd_na is printed only if excp was high just before EN fell, so a wake-up that had not reached
 * RUN by then gives no figure.
-* The logic is co-simulated because the routed netlist at transistor level needs about 25 minutes
-* to reach RUN. Behind the open header it adds nothing measurable in power-down (pd at fast gave
-* 162.3 nA with either).
+* The logic is co-simulated because a run with the routed netlist at transistor level had not
+* finished after 24 minutes at tt. Behind the open header it adds nothing measurable in power-down
+* (pd at fast gave 162.3 nA with either).
 .include ../cells/gurmic_afe.sp
 .include bridge.inc
 .include gain_trim.inc

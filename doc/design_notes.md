@@ -608,7 +608,8 @@ and fast, and scratch decks of the always-on cell alone on the kit's models.
     low. ea settled at 0.19 to 0.43 V, below the switching point of the eb inverter, so eb stayed
     high and the keeper never let go. In RUN the same contest is won when car falls only because
     XEAP1 is twice as wide. The state is also a DC solution: an operating point of the cell alone
-    with en low, car high and nodesets at the wrong state stayed there at every corner tried. The
+    with en low, car high and nodesets at the wrong state stayed there at tt and ff (85 C), ss and
+    fs (-20 C) and fs (85 C, 1.08 V), but not at sf (85 C, 1.32 V). The
     pd bench starts from an operating point with car low, and no bench left RUN with car high.
     Fix: both keeper pull-downs are footed by an NMOS on run (2u/0.13u), so with run low nothing
     holds ec and ea down and no ratio decides the state. The cell alone then reaches ea = vdd from
